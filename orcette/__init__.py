@@ -1,0 +1,4 @@
+# ----------------------------------------------------------------------------
+# __init__.py   Orcette LNA measurement package
+# ----------------------------------------------------------------------------
+"""Measurements of the Orcette LNA from ngspice results."""
