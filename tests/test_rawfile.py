@@ -117,32 +117,33 @@ def test_truncated_ascii_fails(rc, tmp_path, points):
 
 
 GARBLINGS = {           # what is changed, to what, and the error it makes
-    "no variable count": (b"No. Variables: 4\n", b"",
+    "no_variable_count": (b"No. Variables: 4\n", b"",
                           "no 'No. Variables:' line"),
-    "no point count": (b"No. Points: 16\n", b"", "no 'No. Points:' line"),
-    "no flags": (b"Flags: complex\n", b"", "no 'Flags:' line"),
-    "no variable list": (b"Variables:\n", b"",
+    "no_point_count": (b"No. Points: 16\n", b"", "no 'No. Points:' line"),
+    "no_flags": (b"Flags: complex\n", b"", "no 'Flags:' line"),
+    "no_variable_list": (b"Variables:\n", b"",
                          "variable line .* before 'Variables:'"),
-    "no data mark": (None, b"", "no 'Binary:' or 'Values:' line after the "
+    "no_data_mark": (None, b"", "no 'Binary:' or 'Values:' line after the "
                                 "4 variables"),
-    "non-numeric count": (b"No. Points: 16\n", b"No. Points: sixteen\n",
+    "non_numeric_count": (b"No. Points: 16\n", b"No. Points: sixteen\n",
                           "'No. Points: sixteen' is not a count"),
-    "negative count": (b"No. Points: 16\n", b"No. Points: -16\n",
+    "negative_count": (b"No. Points: 16\n", b"No. Points: -16\n",
                        "'No. Points: -16' is not a count"),
-    "one variable more": (b"No. Variables: 4\n", b"No. Variables: 5\n",
+    "one_variable_more": (b"No. Variables: 4\n", b"No. Variables: 5\n",
                           "says 5 variables but lists 4"),
-    "one variable fewer": (b"No. Variables: 4\n", b"No. Variables: 3\n",
+    "one_variable_fewer": (b"No. Variables: 4\n", b"No. Variables: 3\n",
                            "says 3 variables but lists 4"),
-    "a variable dropped": (b"\t3\ti(v1)\tcurrent\n", b"",
+    "a_variable_dropped": (b"\t3\ti(v1)\tcurrent\n", b"",
                            "says 4 variables but lists 3"),
-    "an unknown line": (b"Flags: complex\n", b"Flags: complex\nFoo: 1\n",
+    "an_unknown_line": (b"Flags: complex\n", b"Flags: complex\nFoo: 1\n",
                         "unexpected header line 'Foo: 1'"),
 }
 
 
 @pytest.mark.parametrize("what", GARBLINGS)
 @pytest.mark.parametrize("raw, mark", [("rc.raw", b"Binary:\n"),
-                                       ("rc_ascii.raw", b"Values:\n")])
+                                       ("rc_ascii.raw", b"Values:\n")],
+                         ids=["binary", "ascii"])
 def test_garbled_header_fails(rc, tmp_path, raw, mark, what):
     old, new, error = GARBLINGS[what]
     old = old or mark
