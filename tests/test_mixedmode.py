@@ -118,6 +118,16 @@ def test_mu_of_a_matched_pad_is_its_loss():
     np.testing.assert_allclose(mu(s), k ** 2, rtol=1e-12)
 
 
+@pytest.mark.parametrize("r", [10.0, 50.0, 200.0])
+def test_mu_of_a_series_resistor_is_one(r):
+    # r between two 50 ohm ports: S11 = S22 = x = r/(r + 100),
+    # S21 = S12 = 1 - x, Delta = 2x - 1, so |S22 - Delta conj(S11)| =
+    # 2x(1 - x) and mu = (1 - x^2)/(2x(1 - x) + (1 - x)^2) = 1
+    x = r / (r + 2 * Z0)
+    s = np.array([[[x, 1 - x], [1 - x, x]]], complex)
+    np.testing.assert_allclose(mu(s), 1.0, rtol=1e-12)
+
+
 def one_way(s11, s22, s21=4.0):
     """Two-ports over frequency with S12 = 0, whose mu is 1/|S22|."""
     s22 = np.asarray(s22, complex)
