@@ -156,3 +156,38 @@ def frequency_index(f: np.ndarray, f0: float) -> int:
         raise ValueError(f"{f0:g} Hz is not a point of the data; the "
                          f"nearest is {f[i]:g} Hz")
     return i
+
+
+def terminated_gains(net: skrf.Network, load_y: np.ndarray, inp: int,
+                     inn: int, outp: int, outn: int, source_ohm=50.0):
+    """Voltage gains of a four-port driven from source_ohm on each input and
+    loaded by the two-port admittance load_y (2 x 2, siemens) across out+
+    and out-: 2 Vod / Esd for a differential drive, 2 Voc / Esc and
+    Vod / Esc for a common-mode drive. With a 50 ohm load to ground on
+    each output these are Sdd21, Scc21 and Sdc21."""
+    k = [p - 1 for p in (inp, inn, outp, outn)]
+    y = net.y[:, k][:, :, k]
+    a = y.copy()
+    a[:, 0, 0] += 1 / source_ohm
+    a[:, 1, 1] += 1 / source_ohm
+    a[:, 2:4, 2:4] += np.asarray(load_y)
+    drives = np.array([[0.5, -0.5, 0, 0], [1.0, 1.0, 0, 0]]).T / source_ohm
+    v = np.linalg.solve(a, np.broadcast_to(drives, (len(a), 4, 2)))
+    vod, voc = v[:, 2] - v[:, 3], (v[:, 2] + v[:, 3]) / 2
+    return 2 * vod[:, 0], 2 * voc[:, 1], vod[:, 1]
+
+
+def cmrr_floating_load_db(net: skrf.Network, load_ohm: float, f0: float,
+                          inp: int, inn: int, outp: int, outn: int) -> float:
+    """CMRR at f0, in dB, with one floating resistor of load_ohm across the
+    outputs (a mixer input), which does not load the common mode."""
+    g = 1 / load_ohm
+    dd, cc, dc = terminated_gains(net, np.array([[g, -g], [-g, g]]),
+                                  inp, inn, outp, outn)
+    i = frequency_index(net.f, f0)
+    differential = abs(dd[i])
+    common = max(abs(cc[i]), abs(dc[i]))
+    if not (0 < differential < np.inf and 0 < common < np.inf):
+        raise ValueError(f"CMRR at {f0:g} Hz with the floating load is "
+                         f"undefined")
+    return float(20 * np.log10(differential / common))

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from ngspice_run import run_deck
-from orcette.mixedmode import (MixedMode, cmrr_db, mixed_mode, mu, mu_min,
-                               network_from_plot, sdd11_max_db)
+from orcette.mixedmode import (MixedMode, cmrr_db, cmrr_floating_load_db,
+                               mixed_mode, mu, mu_min, network_from_plot,
+                               sdd11_max_db, terminated_gains)
 from orcette.rawfile import RawFileError, find_plot, read_raw
 
 Z0 = 50.0
@@ -20,7 +21,8 @@ F_SP = np.array([2.40e9, 2.44e9, 2.48e9])
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sp")
-    for deck in ("star_sp.sp", "star_sp_renumbered.sp", "unilateral_sp.sp"):
+    for deck in ("star_sp.sp", "star_sp_renumbered.sp", "unilateral_sp.sp",
+                 "lattice_sp.sp", "lattice_sp_renumbered.sp"):
         run_deck(deck, folder)
     return folder
 
@@ -164,6 +166,67 @@ def test_cmrr_of_the_star_matches_closed_form(runs):
                                         abs(want["dc"][1, 0]))
     assert cmrr_db(mm, 2.44e9) == pytest.approx(20 * math.log10(ratio),
                                                 abs=1e-9)
+
+
+LATTICE = [("inp", "outp", 30.0), ("inn", "outn", 50.0), ("inp", "outn", 200.0),
+           ("inn", "outp", 300.0), ("inp", None, 70.0), ("inn", None, 90.0),
+           ("outp", None, 100.0), ("outn", None, 150.0)]
+NODES = ("inp", "inn", "outp", "outn")
+
+
+def lattice_gains(load):
+    """Voltage gains of tests/cases/lattice4.cir driven from 50 ohm per
+    input, by nodal analysis of the whole circuit; load is a list of
+    (node, node or None for ground, ohm) across the outputs."""
+    g = np.zeros((4, 4))
+    for a, b, ohm in LATTICE + load:
+        stamp(g, NODES.index(a), None if b is None else NODES.index(b),
+              1 / ohm)
+    g[0, 0] += 1 / Z0
+    g[1, 1] += 1 / Z0
+    out = []
+    for ep, en in ((0.5, -0.5), (1.0, 1.0)):
+        v = np.linalg.solve(g, [ep / Z0, en / Z0, 0, 0])
+        out.append((v[2] - v[3], (v[2] + v[3]) / 2))
+    (vod_d, _), (vod_c, voc_c) = out
+    return 2 * vod_d, 2 * voc_c, vod_c
+
+
+def stamp(g, a, b, y):
+    g[a, a] += y
+    if b is not None:
+        g[b, b] += y
+        g[a, b] -= y
+        g[b, a] -= y
+
+
+ORDERS = [("lattice_sp.raw", (1, 2, 3, 4)),
+          ("lattice_sp_renumbered.raw", (3, 1, 4, 2))]
+
+
+@pytest.mark.parametrize("raw, order", ORDERS)
+def test_gains_into_50_ohm_loads_are_the_s_parameters(runs, raw, order):
+    net = sp_network(runs, raw)
+    mm = mixed_mode(net, *order)
+    dd, cc, dc = terminated_gains(net, np.eye(2) / Z0, *order)
+    assert dd[1] == pytest.approx(mm.dd[1, 1, 0], abs=1e-9)
+    assert cc[1] == pytest.approx(mm.cc[1, 1, 0], abs=1e-9)
+    assert dc[1] == pytest.approx(mm.dc[1, 1, 0], abs=1e-9)
+    want = lattice_gains([("outp", None, Z0), ("outn", None, Z0)])
+    assert (dd[1], cc[1], dc[1]) == pytest.approx(want, abs=1e-9)
+
+
+@pytest.mark.parametrize("raw, order", ORDERS)
+def test_cmrr_with_a_floating_load_matches_nodal_analysis(runs, raw, order):
+    net = sp_network(runs, raw)
+    dd, cc, dc = lattice_gains([("outp", "outn", 100.0)])
+    assert abs(dc) > 0.01 and abs(cc) > 0.01 and abs(dd) > 0.1
+    want = 20 * math.log10(abs(dd) / max(abs(cc), abs(dc)))
+    assert cmrr_floating_load_db(net, 100.0, 2.44e9, *order) == \
+        pytest.approx(want, abs=1e-9)
+    got = terminated_gains(net, np.array([[1, -1], [-1, 1]]) / 100.0, *order)
+    assert (got[0][1], got[1][1], got[2][1]) == pytest.approx((dd, cc, dc),
+                                                              abs=1e-9)
 
 
 def gains(sdd21, scc21, sdc21):
