@@ -1,0 +1,182 @@
+*------------------------------------------------------------------------------
+* orcette_trim_dac.sp   replica current DAC and bias mirror
+*------------------------------------------------------------------------------
+.subckt orcette_trim_dac vdd vss iref trim3 trim2 trim1 trim0 rep ibias
+
+*------------------------------------------------------------------------------
+* Reference
+*------------------------------------------------------------------------------
+
+* Reference diode
+xdiode0       iref          iref          vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=2    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ 5 uA each, gm/ID 13, L=2 for matching
+xdiode1       iref          iref          vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=2    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ 5 uA each, gm/ID 13, L=2 for matching
+xdiode2       iref          iref          vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=2    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ 5 uA each, gm/ID 13, L=2 for matching
+xdiode3       iref          iref          vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=2    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ 5 uA each, gm/ID 13, L=2 for matching
+
+* Reference copy
+* The pfet VSG and the nfet VGS add up to more than 1.62 V at ss and -40 C, so
+* the sink cannot sit under a pfet diode. The gate amplifier holds sense at iref
+* instead, which gives the sinks exactly the diode's VDS at every supply.
+xsink0        sense         iref          vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=2    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ copy of the diode at the same VDS
+xsink1        sense         iref          vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=2    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ copy of the diode at the same VDS
+xsink2        sense         iref          vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=2    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ copy of the diode at the same VDS
+xsink3        sense         iref          vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=2    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ copy of the diode at the same VDS
+
+* Tail and cascode bias sinks
+xtail         tail          iref          vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=2    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ one mirror unit, 5 uA tail
+xbias_sink    cascode_bias  iref          vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=2    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ one mirror unit, 5 uA
+
+*------------------------------------------------------------------------------
+* Mirror gate amplifier
+*------------------------------------------------------------------------------
+
+* Input pair
+xinput_sense  load          sense         tail          vss  sky130_fd_pr__nfet_01v8_lvt  w=12.5  l=1    nf=1  ad=3.625   as=3.625   pd=25.58   ps=25.58   $ lvt at gm/ID 22 for a low VGS over the tail
+xinput_ref    mirror_gate   iref          tail          vss  sky130_fd_pr__nfet_01v8_lvt  w=12.5  l=1    nf=1  ad=3.625   as=3.625   pd=25.58   ps=25.58   $ matches the sense input
+
+* Load
+xload_diode   load          load          vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit source, rests at the mirror gate
+xload_out     mirror_gate   load          vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit source, rests at the mirror gate
+
+* Compensation
+* Miller capacitor across the reference branch, bottom plate on mirror_gate.
+xcomp         sense         mirror_gate                      sky130_fd_pr__cap_mim_m3_1   w=40    l=40                                                              $ 3.2 pF, unity gain 8x below the mirror-gate pole
+
+*------------------------------------------------------------------------------
+* Current sources
+*------------------------------------------------------------------------------
+
+* Cascode bias
+xbias_diode   cascode_bias  cascode_bias  vdd           vdd  sky130_fd_pr__pfet_01v8      w=2     l=2    nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 0.4 V above the cascode VSG
+
+* Reference branch, 8 units
+xref_0        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xref_1        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xref_2        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xref_3        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xref_4        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xref_5        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xref_6        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xref_7        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xcasc_ref     sense         cascode_bias  ref_drain     vdd  sky130_fd_pr__pfet_01v8      w=36    l=0.5  nf=8  ad=5.22    as=6.525   pd=38.32   ps=47.9    $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+
+* Base, 40 units
+xbase_0       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_1       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_2       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_3       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_4       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_5       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_6       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_7       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_8       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_9       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_10      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_11      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_12      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_13      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_14      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_15      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_16      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_17      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_18      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_19      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_20      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_21      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_22      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_23      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_24      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_25      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_26      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_27      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_28      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_29      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_30      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_31      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_32      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_33      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_34      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_35      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_36      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_37      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_38      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbase_39      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xcasc_base    rep           cascode_bias  base_drain    vdd  sky130_fd_pr__pfet_01v8      w=180   l=0.5  nf=40 ad=26.1    as=27.405  pd=191.6   ps=201.18  $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+
+* Bit 3, 8 units
+* A pfet switch in the drain would not turn on at rep, so each bit switches
+* its cascode gate between cascode_bias and vdd instead.
+xbit3_0       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit3_1       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit3_2       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit3_3       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit3_4       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit3_5       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit3_6       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit3_7       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xcasc_bit3    rep           cascode3      bit3_drain    vdd  sky130_fd_pr__pfet_01v8      w=36    l=0.5  nf=8  ad=5.22    as=6.525   pd=38.32   ps=47.9    $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+
+* Bit 2, 4 units
+xbit2_0       bit2_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit2_1       bit2_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit2_2       bit2_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit2_3       bit2_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xcasc_bit2    rep           cascode2      bit2_drain    vdd  sky130_fd_pr__pfet_01v8      w=18    l=0.5  nf=4  ad=2.61    as=3.915   pd=19.16   ps=28.74   $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+
+* Bit 1, 2 units
+xbit1_0       bit1_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xbit1_1       bit1_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xcasc_bit1    rep           cascode1      bit1_drain    vdd  sky130_fd_pr__pfet_01v8      w=9     l=0.5  nf=2  ad=1.305   as=2.61    pd=9.58    ps=19.16   $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+
+* Bit 0, 1 unit
+xbit0_0       bit0_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xcasc_bit0    rep           cascode0      bit0_drain    vdd  sky130_fd_pr__pfet_01v8      w=4.5   l=0.5  nf=1  ad=1.305   as=1.305   pd=9.58    ps=9.58    $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+
+* Regulator bias, 8 units
+xibias_0      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xibias_1      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xibias_2      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xibias_3      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xibias_4      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xibias_5      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xibias_6      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xibias_7      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
+xcasc_ibias   ibias         cascode_bias  ibias_drain   vdd  sky130_fd_pr__pfet_01v8      w=36    l=0.5  nf=8  ad=5.22    as=6.525   pd=38.32   ps=47.9    $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+
+*------------------------------------------------------------------------------
+* Trim switches
+*------------------------------------------------------------------------------
+
+* Bit 3
+xinv3a_n      trim3_n       trim3         vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv3a_p      trim3_n       trim3         vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xinv3b_n      enable3       trim3_n       vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv3b_p      enable3       trim3_n       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xpass3        cascode3      enable3       cascode_bias  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xpull3        cascode3      enable3       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+
+* Bit 2
+xinv2a_n      trim2_n       trim2         vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv2a_p      trim2_n       trim2         vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xinv2b_n      enable2       trim2_n       vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv2b_p      enable2       trim2_n       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xpass2        cascode2      enable2       cascode_bias  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xpull2        cascode2      enable2       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+
+* Bit 1
+xinv1a_n      trim1_n       trim1         vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv1a_p      trim1_n       trim1         vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xinv1b_n      enable1       trim1_n       vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv1b_p      enable1       trim1_n       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xpass1        cascode1      enable1       cascode_bias  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xpull1        cascode1      enable1       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+
+* Bit 0
+xinv0a_n      trim0_n       trim0         vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv0a_p      trim0_n       trim0         vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xinv0b_n      enable0       trim0_n       vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv0b_p      enable0       trim0_n       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xpass0        cascode0      enable0       cascode_bias  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xpull0        cascode0      enable0       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+
+.ends orcette_trim_dac
