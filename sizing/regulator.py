@@ -1,0 +1,199 @@
+#----------------------------------------------------------------
+# regulator.py   rail regulator sizing from gm/ID tables
+#----------------------------------------------------------------
+import cmath
+import math
+import os
+
+import numpy as np
+
+TYPICAL = "tt_27C_1v80"
+HEADROOM = "ss_n40C_1v62"
+
+TABLE_WIDTH = 10.0
+COLUMNS = ("vgs", "id", "gm", "gds", "cgg", "cgd")
+
+# MIM and high-poly constants of the kit
+MIM_DENSITY = 2.0e-15
+MIM_EDGE = 0.15
+POLY_SHEET = 325.0
+POLY_HEAD = 345.8
+POLY_EXTRA_LENGTH = 0.247
+POLY_HEAD_WIDTH = 0.1558
+
+
+class Table:
+    def __init__(self, root, corner, device, bias, length):
+        name = f"{device}_{bias}_l{length:g}.txt"
+        data = np.loadtxt(os.path.join(root, corner, name), skiprows=1)
+        for index, column in enumerate(COLUMNS):
+            setattr(self, column, data[:, index])
+        self.device = device
+        self.length = length
+
+    def at_vgs(self, vgs):
+        return {column: float(np.interp(vgs, self.vgs, getattr(self, column)))
+                for column in COLUMNS}
+
+    # Densities are per um of width
+    def at_density(self, density):
+        current = np.log(np.maximum(self.id, 1e-30))
+        vgs = float(np.interp(math.log(density * TABLE_WIDTH), current, self.vgs))
+        return self.at_vgs(vgs)
+
+    def at_gm_id(self, gm_id):
+        # Search above the weak-inversion peak, where gm/ID falls with VGS
+        ratio = self.gm / np.maximum(self.id, 1e-30)
+        peak = int(np.argmax(np.where(self.vgs > 0.1, ratio, 0)))
+        falling = ratio[peak:]
+        vgs = float(np.interp(gm_id, falling[::-1], self.vgs[peak:][::-1]))
+        return self.at_vgs(vgs)
+
+
+def junctions(w, nf):
+    wf = w / nf
+    drains = math.floor((nf + 1) / 2)
+    sources = math.floor((nf + 2) / 2)
+    return {
+        "ad": drains * wf * 0.29,
+        "as": sources * wf * 0.29,
+        "pd": 2 * drains * (wf + 0.29),
+        "ps": 2 * sources * (wf + 0.29),
+    }
+
+
+def device(name, model, w, l, nf, point, current):
+    scale = current / point["id"]
+    entry = {
+        "name": name,
+        "model": "sky130_fd_pr__" + model,
+        "w": w,
+        "l": l,
+        "nf": nf,
+        "id": current,
+        "vgs": point["vgs"],
+        "gm": point["gm"] * scale,
+        "gds": point["gds"] * scale,
+        "cgg": point["cgg"] * w / TABLE_WIDTH,
+    }
+    entry.update(junctions(w, nf))
+    return entry
+
+
+def round_up(value, step):
+    return step * math.ceil(value / step - 1e-9)
+
+
+def load_admittance(frequency, load):
+    s = 2j * math.pi * frequency
+    tau = load["rbias"] * load["cg1"]
+    return load["gm2"] + load["gm1"] / (1 + s * tau) + s * load["cout"]
+
+
+def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, load=None,
+                   vreg_headroom=0.81, vdd_min=1.62, vds_pair_min=0.2, body_shift=0.04,
+                   crossover=3e6):
+    # Rail load at tt, code 1000b, from the stand-in
+    if load is None:
+        load = {"gm1": 50e-3, "gm2": 39e-3, "rbias": 20e3, "cg1": 3.3e-12, "cout": 21e-12}
+    branch = ibias / 2
+    cold = (273.15 - 40) / 300.15
+
+    # Bias mirror and tail
+    tail_table = Table(table_root, TYPICAL, "nfet_01v8", "sat", 1)
+    tail_point = tail_table.at_gm_id(19)
+    tail_w = round_up(ibias / (tail_point["id"] / TABLE_WIDTH), 10)
+    tail_nf = int(tail_w / 10)
+    diode_point = Table(table_root, TYPICAL, "nfet_01v8", "diode", 1).at_density(ibias / tail_w)
+    tail_point = tail_table.at_density(ibias / tail_w)
+
+    # Input pair
+    pair_table = Table(table_root, TYPICAL, "nfet_01v8_lvt", "diode", 2)
+    pair_w = round_up(branch / (pair_table.at_gm_id(19)["id"] / TABLE_WIDTH), 10)
+    pair_nf = int(pair_w / 10)
+    pair_point = pair_table.at_density(branch / pair_w)
+
+    # Mirror and pass density from the cold headroom
+    # xm2 drain is the pass gate, so VSG of the mirror must leave
+    # vds_pair_min across xm2 with the rail at its highest cold value.
+    # The tables hold VSB = 0, and body_shift adds the threshold rise of
+    # the pair with its source near 0.23 V.
+    pair_cold = Table(table_root, HEADROOM, "nfet_01v8_lvt", "diode", 2)
+    pair_vgs_cold = pair_cold.at_density(branch * cold / pair_w)["vgs"] + body_shift
+    tail_cold = vreg_headroom - pair_vgs_cold
+    vsg_max = vdd_min - tail_cold - vds_pair_min
+    pmos_cold = Table(table_root, HEADROOM, "pfet_01v8", "diode", 0.35)
+    current_cold = np.log(np.maximum(pmos_cold.id, 1e-30))
+    density_cold = float(np.exp(np.interp(vsg_max, pmos_cold.vgs, current_cold))) / TABLE_WIDTH
+    mirror_w = round_up(branch * cold / density_cold, 1)
+    pmos_table = Table(table_root, TYPICAL, "pfet_01v8", "diode", 0.35)
+    mirror_point = pmos_table.at_density(branch / mirror_w)
+
+    # Pass device, 100-finger instances of the mirror finger
+    pass_fingers = 100 * round(rail_current / branch / 100)
+    pass_instances = pass_fingers // 100
+    pass_w = mirror_w * 100
+    pass_current = rail_current / pass_instances
+    pass_point = pmos_table.at_density(pass_current / pass_w)
+
+    devices = [
+        device("xm5", "nfet_01v8", tail_w, 1, tail_nf, diode_point, ibias),
+        device("xm6", "nfet_01v8", tail_w, 1, tail_nf, tail_point, ibias),
+        device("xm1", "nfet_01v8_lvt", pair_w, 2, pair_nf, pair_point, branch),
+        device("xm2", "nfet_01v8_lvt", pair_w, 2, pair_nf, pair_point, branch),
+        device("xm3", "pfet_01v8", mirror_w, 0.35, 1, mirror_point, branch),
+        device("xm4", "pfet_01v8", mirror_w, 0.35, 1, mirror_point, branch),
+    ]
+    for index in range(pass_instances):
+        devices.append(device(f"xmp{index + 1}", "pfet_01v8", pass_w, 0.35, 100,
+                              pass_point, pass_current))
+
+    # Loop estimates
+    pair_gm = devices[3]["gm"]
+    first_gain = pair_gm / (devices[3]["gds"] + devices[5]["gds"])
+    pass_gm = pass_instances * devices[6]["gm"]
+    pass_gds = pass_instances * devices[6]["gds"]
+    gate_cap = pass_instances * devices[6]["cgg"]
+
+    # Miller capacitor from the crossover target
+    # Solve gm1 |A2| / (2 pi fc) = Cg + Cc (1 + |A2|), with A2 taken at fc.
+    second_gain = abs(pass_gm / (load_admittance(crossover, load) + pass_gds))
+    cc_exact = (pair_gm * second_gain / (2 * math.pi * crossover) - gate_cap) / (1 + second_gain)
+    cc_unit = 1e-12
+    cc_units = max(1, round(cc_exact / cc_unit))
+    cc_side = math.sqrt(cc_unit / MIM_DENSITY) - MIM_EDGE
+
+    # Nulling resistor puts the Miller zero on the output pole
+    rz_exact = (1 + load["cout"] / (cc_units * cc_unit)) / pass_gm
+    rz_w = 5.73
+    head = POLY_HEAD / (rz_w + POLY_HEAD_WIDTH)
+    rz_l = round((rz_exact - head) * rz_w / POLY_SHEET - POLY_EXTRA_LENGTH, 1)
+    rz = head + POLY_SHEET * (rz_l + POLY_EXTRA_LENGTH) / rz_w
+
+    cc = cc_units * cc_unit
+    crossover_estimate = pair_gm * second_gain / (2 * math.pi * (gate_cap + cc * (1 + second_gain)))
+    compensation = {
+        "cc": cc,
+        "cc_units": cc_units,
+        "cc_unit_w": round(cc_side, 1),
+        "cc_unit_l": round(cc_side, 1),
+        "rz": rz,
+        "rz_w": rz_w,
+        "rz_l": rz_l,
+        "first_stage_gain": first_gain,
+        "pass_gain_dc": pass_gm / (load["gm1"] + load["gm2"] + pass_gds),
+        "gate_cap": gate_cap,
+        "crossover": crossover_estimate,
+    }
+    return {"devices": devices, "compensation": compensation}
+
+
+if __name__ == "__main__":
+    import sys
+    result = size_regulator(sys.argv[1] if len(sys.argv) > 1 else "sizing/tables")
+    for entry in result["devices"]:
+        print(f"{entry['name']:5s} {entry['model']:28s} w={entry['w']:<6g} l={entry['l']:<5g} nf={entry['nf']:<4d}"
+              f" id={entry['id'] * 1e6:8.2f}u gm={entry['gm'] * 1e3:8.4f}m gds={entry['gds'] * 1e6:8.3f}u"
+              f" cgg={entry['cgg'] * 1e15:8.1f}f vgs={entry['vgs']:.3f}")
+    for key, value in result["compensation"].items():
+        print(f"{key:18s} {value:.4g}")
