@@ -1,25 +1,38 @@
 #----------------------------------------------------------------
 # regulator.py   rail regulator sizing from gm/ID tables
 #----------------------------------------------------------------
-import cmath
 import math
 import os
 
 import numpy as np
 
-TYPICAL = "tt_27C_1v80"
+TYPICAL  = "tt_27C_1v80"
 HEADROOM = "ss_n40C_1v62"
 
 TABLE_WIDTH = 10.0
-COLUMNS = ("vgs", "id", "gm", "gds", "cgg", "cgd")
+COLUMNS     = ("vgs", "id", "gm", "gds", "cgg", "cgd")
+
+# Design choices
+TAIL_LENGTH    = 1
+TAIL_GM_ID     = 19
+PAIR_LENGTH    = 2
+PAIR_GM_ID     = 19
+PMOS_LENGTH    = 0.35
+PASS_FINGERS   = 100
+FINGER_STEP    = 10
+MILLER_UNIT    = 1e-12
+NULLING_WIDTH  = 5.73
+
+# Rail load at tt, code 1000b, as the stand-in presents it
+RAIL_LOAD = {"gm1": 50e-3, "gm2": 39e-3, "rbias": 20e3, "cg1": 3.3e-12, "cout": 21e-12}
 
 # MIM and high-poly constants of the kit
-MIM_DENSITY = 2.0e-15
-MIM_EDGE = 0.15
-POLY_SHEET = 325.0
-POLY_HEAD = 345.8
+MIM_DENSITY       = 2.0e-15
+MIM_EDGE          = 0.15
+POLY_SHEET        = 325.0
+POLY_HEAD         = 345.8
 POLY_EXTRA_LENGTH = 0.247
-POLY_HEAD_WIDTH = 0.1558
+POLY_HEAD_WIDTH   = 0.1558
 
 
 class Table:
@@ -93,24 +106,26 @@ def load_admittance(frequency, load):
 def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, load=None,
                    vreg_headroom=0.81, vdd_min=1.62, vds_pair_min=0.2, body_shift=0.04,
                    crossover=3e6):
-    # Rail load at tt, code 1000b, from the stand-in
-    if load is None:
-        load = {"gm1": 50e-3, "gm2": 39e-3, "rbias": 20e3, "cg1": 3.3e-12, "cout": 21e-12}
+    load = load or RAIL_LOAD
     branch = ibias / 2
-    cold = (273.15 - 40) / 300.15
+    cold_scale = (273.15 - 40) / 300.15
 
     # Bias mirror and tail
-    tail_table = Table(table_root, TYPICAL, "nfet_01v8", "sat", 1)
-    tail_point = tail_table.at_gm_id(19)
-    tail_w = round_up(ibias / (tail_point["id"] / TABLE_WIDTH), 10)
-    tail_nf = int(tail_w / 10)
-    diode_point = Table(table_root, TYPICAL, "nfet_01v8", "diode", 1).at_density(ibias / tail_w)
+    # The tail sits near 0.2 V, well below the 1.8 V of the sat table, so the
+    # table understates its gds.
+    tail_table = Table(table_root, TYPICAL, "nfet_01v8", "sat", TAIL_LENGTH)
+    tail_density = tail_table.at_gm_id(TAIL_GM_ID)["id"] / TABLE_WIDTH
+    tail_w = round_up(ibias / tail_density, FINGER_STEP)
+    tail_nf = int(tail_w / FINGER_STEP)
+    diode_table = Table(table_root, TYPICAL, "nfet_01v8", "diode", TAIL_LENGTH)
+    diode_point = diode_table.at_density(ibias / tail_w)
     tail_point = tail_table.at_density(ibias / tail_w)
 
     # Input pair
-    pair_table = Table(table_root, TYPICAL, "nfet_01v8_lvt", "diode", 2)
-    pair_w = round_up(branch / (pair_table.at_gm_id(19)["id"] / TABLE_WIDTH), 10)
-    pair_nf = int(pair_w / 10)
+    pair_table = Table(table_root, TYPICAL, "nfet_01v8_lvt", "diode", PAIR_LENGTH)
+    pair_density = pair_table.at_gm_id(PAIR_GM_ID)["id"] / TABLE_WIDTH
+    pair_w = round_up(branch / pair_density, FINGER_STEP)
+    pair_nf = int(pair_w / FINGER_STEP)
     pair_point = pair_table.at_density(branch / pair_w)
 
     # Mirror and pass density from the cold headroom
@@ -118,35 +133,35 @@ def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, load=None,
     # vds_pair_min across xm2 with the rail at its highest cold value.
     # The tables hold VSB = 0, and body_shift adds the threshold rise of
     # the pair with its source near 0.23 V.
-    pair_cold = Table(table_root, HEADROOM, "nfet_01v8_lvt", "diode", 2)
-    pair_vgs_cold = pair_cold.at_density(branch * cold / pair_w)["vgs"] + body_shift
+    pair_cold = Table(table_root, HEADROOM, "nfet_01v8_lvt", "diode", PAIR_LENGTH)
+    pair_vgs_cold = pair_cold.at_density(branch * cold_scale / pair_w)["vgs"] + body_shift
     tail_cold = vreg_headroom - pair_vgs_cold
     vsg_max = vdd_min - tail_cold - vds_pair_min
-    pmos_cold = Table(table_root, HEADROOM, "pfet_01v8", "diode", 0.35)
+    pmos_cold = Table(table_root, HEADROOM, "pfet_01v8", "diode", PMOS_LENGTH)
     current_cold = np.log(np.maximum(pmos_cold.id, 1e-30))
     density_cold = float(np.exp(np.interp(vsg_max, pmos_cold.vgs, current_cold))) / TABLE_WIDTH
-    mirror_w = round_up(branch * cold / density_cold, 1)
-    pmos_table = Table(table_root, TYPICAL, "pfet_01v8", "diode", 0.35)
+    mirror_w = round_up(branch * cold_scale / density_cold, 1)
+    pmos_table = Table(table_root, TYPICAL, "pfet_01v8", "diode", PMOS_LENGTH)
     mirror_point = pmos_table.at_density(branch / mirror_w)
 
-    # Pass device, 100-finger instances of the mirror finger
-    pass_fingers = 100 * round(rail_current / branch / 100)
-    pass_instances = pass_fingers // 100
-    pass_w = mirror_w * 100
+    # Pass device
+    # Instances of PASS_FINGERS mirror fingers, so the pass gate tracks the mirror.
+    pass_instances = round(rail_current / branch / PASS_FINGERS)
+    pass_w = mirror_w * PASS_FINGERS
     pass_current = rail_current / pass_instances
     pass_point = pmos_table.at_density(pass_current / pass_w)
 
     devices = [
-        device("xm5", "nfet_01v8", tail_w, 1, tail_nf, diode_point, ibias),
-        device("xm6", "nfet_01v8", tail_w, 1, tail_nf, tail_point, ibias),
-        device("xm1", "nfet_01v8_lvt", pair_w, 2, pair_nf, pair_point, branch),
-        device("xm2", "nfet_01v8_lvt", pair_w, 2, pair_nf, pair_point, branch),
-        device("xm3", "pfet_01v8", mirror_w, 0.35, 1, mirror_point, branch),
-        device("xm4", "pfet_01v8", mirror_w, 0.35, 1, mirror_point, branch),
+        device("xm5", "nfet_01v8", tail_w, TAIL_LENGTH, tail_nf, diode_point, ibias),
+        device("xm6", "nfet_01v8", tail_w, TAIL_LENGTH, tail_nf, tail_point, ibias),
+        device("xm1", "nfet_01v8_lvt", pair_w, PAIR_LENGTH, pair_nf, pair_point, branch),
+        device("xm2", "nfet_01v8_lvt", pair_w, PAIR_LENGTH, pair_nf, pair_point, branch),
+        device("xm3", "pfet_01v8", mirror_w, PMOS_LENGTH, 1, mirror_point, branch),
+        device("xm4", "pfet_01v8", mirror_w, PMOS_LENGTH, 1, mirror_point, branch),
     ]
     for index in range(pass_instances):
-        devices.append(device(f"xmp{index + 1}", "pfet_01v8", pass_w, 0.35, 100,
-                              pass_point, pass_current))
+        devices.append(device(f"xmp{index + 1}", "pfet_01v8", pass_w, PMOS_LENGTH,
+                              PASS_FINGERS, pass_point, pass_current))
 
     # Loop estimates
     pair_gm = devices[3]["gm"]
@@ -159,18 +174,16 @@ def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, load=None,
     # Solve gm1 |A2| / (2 pi fc) = Cg + Cc (1 + |A2|), with A2 taken at fc.
     second_gain = abs(pass_gm / (load_admittance(crossover, load) + pass_gds))
     cc_exact = (pair_gm * second_gain / (2 * math.pi * crossover) - gate_cap) / (1 + second_gain)
-    cc_unit = 1e-12
-    cc_units = max(1, round(cc_exact / cc_unit))
-    cc_side = math.sqrt(cc_unit / MIM_DENSITY) - MIM_EDGE
+    cc_units = max(1, round(cc_exact / MILLER_UNIT))
+    cc_side = math.sqrt(MILLER_UNIT / MIM_DENSITY) - MIM_EDGE
+    cc = cc_units * MILLER_UNIT
 
     # Nulling resistor puts the Miller zero on the output pole
-    rz_exact = (1 + load["cout"] / (cc_units * cc_unit)) / pass_gm
-    rz_w = 5.73
-    head = POLY_HEAD / (rz_w + POLY_HEAD_WIDTH)
-    rz_l = round((rz_exact - head) * rz_w / POLY_SHEET - POLY_EXTRA_LENGTH, 1)
-    rz = head + POLY_SHEET * (rz_l + POLY_EXTRA_LENGTH) / rz_w
+    rz_exact = (1 + load["cout"] / cc) / pass_gm
+    head = POLY_HEAD / (NULLING_WIDTH + POLY_HEAD_WIDTH)
+    rz_l = round((rz_exact - head) * NULLING_WIDTH / POLY_SHEET - POLY_EXTRA_LENGTH, 1)
+    rz = head + POLY_SHEET * (rz_l + POLY_EXTRA_LENGTH) / NULLING_WIDTH
 
-    cc = cc_units * cc_unit
     crossover_estimate = pair_gm * second_gain / (2 * math.pi * (gate_cap + cc * (1 + second_gain)))
     compensation = {
         "cc": cc,
@@ -178,7 +191,7 @@ def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, load=None,
         "cc_unit_w": round(cc_side, 1),
         "cc_unit_l": round(cc_side, 1),
         "rz": rz,
-        "rz_w": rz_w,
+        "rz_w": NULLING_WIDTH,
         "rz_l": rz_l,
         "first_stage_gain": first_gain,
         "pass_gain_dc": pass_gm / (load["gm1"] + load["gm2"] + pass_gds),
