@@ -17,11 +17,11 @@ xm4 gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 ad=1.45 as=1.45 
 
 * Pass device
 xmp1 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58   $ 600 fingers of xm3, 6 mA at its density
-xmp2 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-xmp3 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-xmp4 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-xmp5 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
-xmp6 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58
+xmp2 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58   $ copy of xmp1
+xmp3 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58   $ copy of xmp1
+xmp4 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58   $ copy of xmp1
+xmp5 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58   $ copy of xmp1
+xmp6 vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58   $ copy of xmp1
 
 * Compensation
 xrz gate zero vss sky130_fd_pr__res_high_po w=5.73 l=0.7   $ 112 ohm, Miller zero onto the output pole
