@@ -1,14 +1,16 @@
 *----------------------------------------------------------------
 * orcette_regulator.sp   rail regulator, two-stage Miller
 *----------------------------------------------------------------
-.subckt orcette_regulator vdd vss rep vreg ibias
+.subckt orcette_regulator vdd vss rep vreg sense ibias
 
 * Bias
 xm5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ gm/ID 19, VDSAT under 0.1 V
 xm6 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74    $ copy of xm5, 20 uA tail
 
 * Input pair
-xm1 mirror vreg tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ gm/ID 19, long for gain at low VDS
+* The rail is sensed on its own pin, at the core, so that the loop can be
+* broken at the feedback input.
+xm1 mirror sense tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ gm/ID 19, long for gain at low VDS
 xm2 gate rep tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74      $ matches xm1
 
 * Mirror load

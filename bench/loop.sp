@@ -1,0 +1,85 @@
+* orcette loop: rail regulator loop gain by Tian's method, three codes
+*----------------------------------------------------------------
+* Parameters
+*----------------------------------------------------------------
+.param code = 0
+
+*----------------------------------------------------------------
+* Supplies and references
+*----------------------------------------------------------------
+.include supplies.sp
+
+*----------------------------------------------------------------
+* Source and mixer load
+*----------------------------------------------------------------
+rsrcp  inp   0     50
+rsrcn  inn   0     50
+rmix   outp  outn  100
+
+*----------------------------------------------------------------
+* Device under test
+*----------------------------------------------------------------
+* The top level of orcette, repeated here with Tian's probe between the
+* rail and the regulator's sense pin. Keep it equal to circuit/orcette.sp.
+.include ../circuit/orcette_core.sp
+xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd 0  orcette_core
+xwire  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd 0  orcette_core_wires
+xreg   vdd 0 rep vreg sense ibias                      orcette_regulator
+xdac   vdd 0 iref trim3 trim2 trim1 trim0 rep ibias    orcette_trim_dac
+xlgp   inp   in1p  orcette_inductor l=15.8n
+xlgn   inn   in1n  orcette_inductor l=15.8n
+xlsp   s1p   t1    orcette_inductor l=0.2n
+xlsn   s1n   t1    orcette_inductor l=0.2n
+xlt1   t1    0     orcette_inductor l=0.95n
+xld1p  vreg  d1p   orcette_inductor l=2.0n
+xld1n  vreg  d1n   orcette_inductor l=2.0n
+xlt2   t2    0     orcette_inductor l=1.6n
+xld2p  vreg  d2p   orcette_inductor l=1.68n
+xld2n  vreg  d2n   orcette_inductor l=1.68n
+xlt3   t3    0     orcette_inductor l=1.1n
+xld3p  vdd   outp  orcette_inductor l=2.3n
+xld3n  vdd   outn  orcette_inductor l=2.3n
+
+*----------------------------------------------------------------
+* Loop probe
+*----------------------------------------------------------------
+vprobe sense vreg  dc 0 ac 1
+iprobe 0     sense dc 0 ac 0
+
+*----------------------------------------------------------------
+* Analyses
+*----------------------------------------------------------------
+* Voltage and current injection in two AC runs at each code; the return
+* ratio is -1 / (1 - 1 / (2 (Iv Vi - Vv Ii) + Vv + Ii)).
+.control
+set num_threads=1
+foreach trim 0 8 15
+  alterparam code = $trim
+  reset
+  op
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 40 1k 10g
+  let vv = v(sense)
+  let iv = i(vprobe)
+  set voltage_run = $curplot
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 40 1k 10g
+  let vi = v(sense)
+  let ii = i(vprobe)
+  let vv = {$voltage_run}.vv
+  let iv = {$voltage_run}.iv
+  let tloop = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))
+  if $trim = 0
+    write loop_0000.raw frequency tloop
+  end
+  if $trim = 8
+    write loop_1000.raw frequency tloop
+  end
+  if $trim = 15
+    write loop_1111.raw frequency tloop
+  end
+end
+.endc
+.end

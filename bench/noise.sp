@@ -1,0 +1,50 @@
+* orcette noise: noise figure at 2.44 GHz, source resistors at 290 K
+*----------------------------------------------------------------
+* Parameters
+*----------------------------------------------------------------
+.param code = 8
+
+*----------------------------------------------------------------
+* Supplies and references
+*----------------------------------------------------------------
+.include supplies.sp
+
+*----------------------------------------------------------------
+* Source and mixer load
+*----------------------------------------------------------------
+* Both source resistors and the mixer load are noiseless. The post adds
+* the source noise of 4 k 290 K 50 ohm from the AC transfer of each side,
+* so the figure holds the ports at 290 K at every corner.
+vsrcp  srcp  0  dc 0 ac 1
+vsrcn  srcn  0  dc 0 ac 0
+rsrcp  srcp  inp   50   noisy=0
+rsrcn  srcn  inn   50   noisy=0
+rmix   outp  outn  100  noisy=0
+
+*----------------------------------------------------------------
+* Device under test
+*----------------------------------------------------------------
+.include ../circuit/orcette.sp
+.include ../circuit/orcette_core.sp
+xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
+
+*----------------------------------------------------------------
+* Analyses
+*----------------------------------------------------------------
+* KLU does not support .noise
+.options sparse
+.control
+set num_threads=1
+noise v(outp,outn) vsrcp lin 3 2.43g 2.45g
+setplot noise1
+write noise.raw
+ac lin 3 2.43g 2.45g
+let vout = v(outp) - v(outn)
+write ac_p.raw vout
+alter vsrcp acmag = 0
+alter vsrcn acmag = 1
+ac lin 3 2.43g 2.45g
+let vout = v(outp) - v(outn)
+write ac_n.raw vout
+.endc
+.end

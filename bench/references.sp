@@ -1,0 +1,19 @@
+*----------------------------------------------------------------
+* references.sp   reference current and trim pins of the testbenches
+*----------------------------------------------------------------
+* A deck sets code (0 to 15) before including this file.
+
+* Reference
+* 20 uA at 27 C, proportional to absolute temperature, pushed into the
+* pin. It follows the supply up, so a ramped supply ramps it too.
+biref  vdd     iref  i = {20u/300.15}*(temper+273.15)*min(1, max(0, v(vdd)/{vdd}))
+
+* Trim pins, static CMOS levels through 1 kohm
+vtrim3 trim3s  0  {vdd*floor(code/8)}
+vtrim2 trim2s  0  {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim1s  0  {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0s  0  {vdd*(code-2*floor(code/2))}
+rtrim3 trim3s  trim3  1k
+rtrim2 trim2s  trim2  1k
+rtrim1 trim1s  trim1  1k
+rtrim0 trim0s  trim0  1k

@@ -1,0 +1,52 @@
+* orcette tran: transient gain of a -40 dBm tone at 2.44 GHz
+*----------------------------------------------------------------
+* Parameters
+*----------------------------------------------------------------
+.param code = 8
+.param fin  = 2.44g
+.param pin  = -40
+* Open-circuit differential EMF of a 100 ohm source that delivers pin
+.param vsrc = {sqrt(8*100*1e-3*10**(pin/10))}
+
+*----------------------------------------------------------------
+* Supplies and references
+*----------------------------------------------------------------
+.include supplies.sp
+
+*----------------------------------------------------------------
+* Source and mixer load
+*----------------------------------------------------------------
+vsrcp  srcp  0  dc 0 sin(0 {vsrc/2} {fin})
+vsrcn  srcn  0  dc 0 sin(0 {-vsrc/2} {fin})
+rsrcp  srcp  inp   50
+rsrcn  srcn  inn   50
+rmix   outp  outn  100
+
+*----------------------------------------------------------------
+* Device under test
+*----------------------------------------------------------------
+.include ../circuit/orcette.sp
+.include ../circuit/orcette_core.sp
+xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
+
+*----------------------------------------------------------------
+* Analysis
+*----------------------------------------------------------------
+* Stage currents come from the inductors that carry them: Ls for one
+* stage-1 side, the tails for both sides of stages 2 and 3.
+.control
+set num_threads=1
+save v(outp) v(outn) v(srcp) v(srcn) v(vdd) i(vdd) v(xdut.t3)
+save @m.xdut.xcore.xrep.xmr.msky130_fd_pr__nfet_01v8[id]
+save i(l.xdut.xlsp.l1) i(l.xdut.xlt2.l1) i(l.xdut.xlt3.l1)
+tran 2p 30n 0 5p
+let rep_current    = @m.xdut.xcore.xrep.xmr.msky130_fd_pr__nfet_01v8[id]
+let stage1_current = i(l.xdut.xlsp.l1)
+let stage2_current = i(l.xdut.xlt2.l1)/2
+let stage3_current = i(l.xdut.xlt3.l1)/2
+let vds3           = v(outp) - v(xdut.t3)
+* write names a vector of type current i(name), so the types are dropped
+settype notype rep_current stage1_current stage2_current stage3_current
+write tran.raw v(outp) v(outn) v(srcp) v(srcn) v(vdd) i(vdd) rep_current stage1_current stage2_current stage3_current vds3
+.endc
+.end

@@ -1,0 +1,28 @@
+*----------------------------------------------------------------
+* orcette.sp   Orcette LNA top level
+*----------------------------------------------------------------
+.subckt orcette inp inn outp outn vdd vss iref trim3 trim2 trim1 trim0
+
+* Core
+xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss  orcette_core
+xwire  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss  orcette_core_wires
+
+* Bias
+xreg   vdd vss rep vreg vreg ibias                     orcette_regulator
+xdac   vdd vss iref trim3 trim2 trim1 trim0 rep ibias  orcette_trim_dac
+
+* Inductors, Q = 10 at 2.44 GHz
+xlgp   inp   in1p  orcette_inductor l=15.8n
+xlgn   inn   in1n  orcette_inductor l=15.8n
+xlsp   s1p   t1    orcette_inductor l=0.2n
+xlsn   s1n   t1    orcette_inductor l=0.2n
+xlt1   t1    vss   orcette_inductor l=0.95n
+xld1p  vreg  d1p   orcette_inductor l=2.0n
+xld1n  vreg  d1n   orcette_inductor l=2.0n
+xlt2   t2    vss   orcette_inductor l=1.6n
+xld2p  vreg  d2p   orcette_inductor l=1.68n
+xld2n  vreg  d2n   orcette_inductor l=1.68n
+xlt3   t3    vss   orcette_inductor l=1.1n
+xld3p  vdd   outp  orcette_inductor l=2.3n
+xld3n  vdd   outn  orcette_inductor l=2.3n
+.ends orcette

@@ -1,0 +1,90 @@
+*----------------------------------------------------------------
+* orcette_core.sp   drawn core: stages, replica, tanks, bypass
+*----------------------------------------------------------------
+.subckt orcette_core in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss
+
+* Stages
+xs1   in1p in1n d1p d1n s1p s1n vreg vss  orcette_stage1
+xs2   d1p  d1n  d2p d2n t2  vss           orcette_stage2
+xs3   d2p  d2n  outp outn t3 vss          orcette_stage3
+xrep  rep  vss                            orcette_replica
+
+* Stage-1 load
+* The resistors set a loaded Q near 4 with Ld1, so a MIM corner of
+* 11 % detunes the tank by well under its bandwidth. The floating MIM
+* is split into two plates of opposite sense to keep the pair balanced.
+xr1p   vreg  d1p  vss  sky130_fd_pr__res_high_po w=2.85 l=1.12         $ 270 ohm a side, about 130 ohm with Ld1 and the stage-2 input
+xr1n   vreg  d1n  vss  sky130_fd_pr__res_high_po w=2.85 l=1.12
+xc1a   d1p   d1n  sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1             $ 0.93 pF across, Ld1 resonant at 2.44 GHz with the device load
+xc1b   d1n   d1p  sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+
+* Stage-2 load
+xr2p   vreg  d2p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.76         $ 116 ohm a side, loaded Q near 3, stage-2 gain near -1 dB
+xr2n   vreg  d2n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.76
+xc2a   d2p   d2n  sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4             $ 0.85 pF across, tunes Ld2 with the stage-3 gates
+xc2b   d2n   d2p  sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
+
+* Output load
+* The resistors to VDD damp the output in common mode, where the floating
+* tank and mixer load leave only Ld3, and keep mu above one near 4 GHz.
+xr3p   vdd   outp vss  sky130_fd_pr__res_high_po w=2.85 l=4.0          $ 600 ohm a side
+xr3n   vdd   outn vss  sky130_fd_pr__res_high_po w=2.85 l=4.0
+xc3a   outp  outn sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6             $ 0.87 pF across, tunes Ld3 with the stage-3 drains
+xc3b   outn  outp sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+
+* Stage-1 tail damping
+* No tail MIM here: a resonated stage-1 tail is capacitive above 2.44 GHz
+* and gives the inputs a negative resistance in common mode. Four
+* resistors across Lt1 damp it instead, with no DC drop.
+xrt1a  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.5          $ 25 ohm for the four
+xrt1b  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrt1c  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrt1d  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* Tail tanks
+xct21   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4           $ 2.6 pF, Lt2 resonant at 2.44 GHz with the pair's sources
+xct22   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4
+xct31   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 3.8 pF, Lt3 resonant at 2.44 GHz with the pair's sources
+xct32   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct33   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* Rail bypass, unit plates of 25 x 25 um
+xcbr1   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 22.8 pF, at least 20 pF at the low MIM corner
+xcbr2   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr3   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr4   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr5   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr6   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr7   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr8   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr9   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr10  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr11  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr12  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr13  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr14  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr15  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr16  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr17  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbr18  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* Supply bypass, unit plates of 25 x 25 um
+xcbd1   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 22.8 pF
+xcbd2   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd3   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd4   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd5   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd6   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd7   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd8   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd9   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd10  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd11  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd12  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd13  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd14  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd15  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd16  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd17  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd18  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+.ends orcette_core

@@ -1,0 +1,36 @@
+*----------------------------------------------------------------
+* orcette_stage1.sp   input pair with MIM coupling and rail bias
+*----------------------------------------------------------------
+.subckt orcette_stage1 inp inn dp dn sp sn vreg vss
+
+* Input coupling, 4 plates of 20 x 20 um a side
+xcinp1  inp  gp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 3.25 pF, over ten times Cgs so Lg stays near 16 nH
+xcinp2  inp  gp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinp3  inp  gp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinp4  inp  gp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinn1  inn  gn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinn2  inn  gn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinn3  inn  gn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinn4  inn  gn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Gate bias from the rail
+xrbp  vreg  gp  vss  sky130_fd_pr__res_high_po w=0.35 l=19.1   $ 20 kohm, corner with Cin and Cgs near 2.4 MHz
+xrbn  vreg  gn  vss  sky130_fd_pr__res_high_po w=0.35 l=19.1
+
+* Gate resistance estimate
+* The kit's models have no gate resistance. 78 fingers of 2 um,
+* contacted at both ends, with 48 ohm/sq poly give 48 (2/0.15) / 12 / 78.
+rgp  gp  gip  0.68
+rgn  gn  gin  0.68
+
+* Pair, 13 replica units of 12 um a side
+xm1p  dp  gip  sp  vss  sky130_fd_pr__nfet_01v8 w=156 l=0.15 nf=78 ad=22.62 as=23.20 pd=178.62 ps=183.20   $ 1.56 mA at the replica density of 10 uA/um
+xm1n  dn  gin  sn  vss  sky130_fd_pr__nfet_01v8 w=156 l=0.15 nf=78 ad=22.62 as=23.20 pd=178.62 ps=183.20
+
+* Neutralization
+* Cross-coupled plates cancel 80 % of Cgd. Without them the inductive
+* stage-1 load below resonance gives the inputs a negative resistance
+* near 2.1 GHz in differential mode.
+xcnp  dn  gp  sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7   $ 30 fF against a Cgd of 38 fF
+xcnn  dp  gn  sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+.ends orcette_stage1

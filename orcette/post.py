@@ -1,0 +1,242 @@
+# ----------------------------------------------------------------------------
+# post.py   figures of the bench decks from their raw files
+# ----------------------------------------------------------------------------
+"""Run as `python3 -m orcette.post BENCH [FOLDER]` after a bench deck; FOLDER
+defaults to $SIGNOFF_DIR. Figures print as `name = number`."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import mixedmode, noise
+from .rawfile import RawFileError, find_plot, find_vector, read_raw
+from .worst import worst
+
+F0 = 2.44e9
+BAND = (2.40e9, 2.48e9)
+PORTS = dict(inp=1, inn=2, outp=3, outn=4)
+MIXER_OHM = 100.0
+CODES = ("0000", "1000", "1111")
+
+
+def figure(name, value):
+    if not np.isfinite(value):
+        raise RawFileError(f"figure {name} is {value}")
+    print(f"{name} = {value:.6g}")
+
+
+def only_plot(path):
+    plots = read_raw(path)
+    if len(plots) != 1:
+        raise RawFileError(f"{path}: {len(plots)} plots, one expected")
+    return plots[0]
+
+
+def at_frequency(plot, f0):
+    f = np.real(find_vector(plot, "frequency"))
+    k = int(np.argmin(abs(f - f0)))
+    if abs(f[k] - f0) > 1e-6 * f0:
+        raise RawFileError(f"{plot.path}: no point at {f0:g} Hz")
+    return k
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def sp(folder):
+    band = mixedmode.mixed_mode(
+        mixedmode.network_from_plot(only_plot(folder / "sp_band.raw")), **PORTS)
+    wide = mixedmode.mixed_mode(
+        mixedmode.network_from_plot(only_plot(folder / "sp_wide.raw")), **PORTS)
+    k = int(np.argmin(abs(band.f - F0)))
+    figure("sdd21_db", 20 * np.log10(abs(band.dd[k, 1, 0])))
+    figure("sdd11_db", mixedmode.sdd11_max_db(band, *BAND))
+    figure("sdd22_db", 20 * np.log10(abs(band.dd[k, 1, 1])))
+    figure("scc21_db", 20 * np.log10(abs(band.cc[k, 1, 0])))
+    figure("mu_dd_min", float(np.min(mixedmode.mu(wide.dd))))
+    figure("mu_cc_min", float(np.min(mixedmode.mu(wide.cc))))
+    figure("mu_min", mixedmode.mu_min(wide))
+
+
+def cmrr(folder):
+    net = mixedmode.network_from_plot(only_plot(folder / "cmrr.raw"))
+    ports = mixedmode.cmrr_db(mixedmode.mixed_mode(net, **PORTS), F0)
+    mixer = mixedmode.cmrr_floating_load_db(net, MIXER_OHM, F0, **PORTS)
+    figure("cmrr_ports_db", ports)
+    figure("cmrr_mixer_db", mixer)
+    figure("cmrr_db", min(ports, mixer))
+
+
+def noise_bench(folder):
+    spectrum = find_plot(read_raw(folder / "noise.raw"),
+                         "Noise Spectral Density Curves")
+    k = at_frequency(spectrum, F0)
+    n_dut = noise.output_noise_psd(spectrum)[k]
+    transfers = []
+    for side in ("p", "n"):
+        ac = only_plot(folder / f"ac_{side}.raw")
+        transfers.append(find_vector(ac, "vout")[at_frequency(ac, F0)])
+    figure("nf_db", float(noise.noise_figure_db(n_dut, [50.0, 50.0],
+                                                transfers)))
+
+
+def tran(folder):
+    plot = only_plot(folder / "tran.raw")
+    t = np.real(find_vector(plot, "time"))
+    periods = 40
+    window = periods / F0
+    if t[-1] < window + 5e-9:
+        raise RawFileError(f"{plot.path}: the run ends at {t[-1]:g} s")
+    tone = lambda v: tone_amplitude(t, np.real(v), t[-1] - window, t[-1])
+    vout = find_vector(plot, "v(outp)") - find_vector(plot, "v(outn)")
+    vsrc = find_vector(plot, "v(srcp)") - find_vector(plot, "v(srcn)")
+    figure("gain_db", 20 * np.log10(2 * tone(vout) / tone(vsrc)))
+
+    power = -np.real(find_vector(plot, "v(vdd)") * find_vector(plot, "i(vdd)"))
+    figure("power_mw", 1e3 * mean_over(t, power, 5e-9, t[-1]))
+
+    irep = mean_over(t, np.real(find_vector(plot, "rep_current")), 5e-9, t[-1])
+    for stage, units in (("stage1", 13), ("stage2", 8)):
+        i = mean_over(t, np.real(find_vector(plot, f"{stage}_current")), 5e-9,
+                      t[-1])
+        figure(f"{stage}_ratio", i / (units * irep))
+    i3 = mean_over(t, np.real(find_vector(plot, "stage3_current")), 5e-9,
+                   t[-1])
+    figure("stage3_ma", 1e3 * i3)
+    vds3 = np.real(find_vector(plot, "vds3"))
+    figure("stage3_vds_max_v", float(np.max(vds3[t > 5e-9])))
+
+
+def loop(folder):
+    margins = {}
+    gains = {}
+    for code in CODES:
+        plot = only_plot(folder / f"loop_{code}.raw")
+        f = np.real(find_vector(plot, "frequency"))
+        t = find_vector(plot, "tloop")
+        pm, gm, fc = loop_margins(f, t, plot.path)
+        margins[code] = (pm, gm, fc)
+        print(f"# code {code}b: phase margin {pm:.1f} deg, gain margin "
+              f"{gm:.1f} dB, crossover {fc / 1e6:.1f} MHz, DC loop gain "
+              f"{20 * np.log10(abs(t[0])):.1f} dB")
+        gains[code] = 20 * np.log10(abs(t[0]))
+    pm, code_pm = worst({c: m[0] for c, m in margins.items()}, "smallest")
+    gm, code_gm = worst({c: m[1] for c, m in margins.items()}, "smallest")
+    fc, code_fc = worst({c: m[2] for c, m in margins.items()}, "largest")
+    dc, code_dc = worst(gains, "smallest")
+    figure("phase_margin_deg", pm)
+    figure("gain_margin_db", gm)
+    figure("crossover_mhz", fc / 1e6)
+    figure("dc_gain_db", dc)
+
+
+def startup(folder):
+    settle = {}
+    error = {}
+    for code in CODES:
+        plot = only_plot(folder / f"startup_{code}.raw")
+        t = np.real(find_vector(plot, "time"))
+        vdd = np.real(find_vector(plot, "supply"))
+        vreg = np.real(find_vector(plot, "rail"))
+        vrep = np.real(find_vector(plot, "replica"))
+        settle[code], error[code] = settling(t, vdd, vreg, vrep, plot.path)
+        print(f"# code {code}b: settled {1e6 * settle[code]:.2f} us after "
+              f"VDD reached 90 %, final VREG - Vrep {1e3 * error[code]:.2f} mV")
+    t_worst, _ = worst(settle, "largest")
+    e_worst, _ = worst({c: abs(e) for c, e in error.items()}, "largest")
+    figure("settle_us", 1e6 * t_worst)
+    figure("vreg_error_mv", 1e3 * e_worst)
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+
+def tone_amplitude(t, v, start, stop):
+    """Amplitude of the F0 component of v over [start, stop], by a sum
+    over a uniform grid of the interval."""
+    grid = np.linspace(start, stop, 4096, endpoint=False)
+    u = np.interp(grid, t, v)
+    phasor = 2 * np.mean(u * np.exp(-2j * np.pi * F0 * grid))
+    return abs(phasor)
+
+
+def mean_over(t, v, start, stop):
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise RawFileError(f"no points between {start:g} and {stop:g} s")
+    return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+def loop_margins(f, t, where):
+    """Phase margin (deg), gain margin (dB) and crossover (Hz) of the loop
+    gain t over f; t[0] must be the low-frequency gain, above one."""
+    mag = 20 * np.log10(abs(t))
+    phase = np.unwrap(np.angle(t)) * 180 / np.pi
+    if mag[0] <= 0:
+        raise RawFileError(f"{where}: the loop gain is below one at "
+                           f"{f[0]:g} Hz")
+    down = np.nonzero((mag[:-1] > 0) & (mag[1:] <= 0))[0]
+    if len(down) == 0:
+        raise RawFileError(f"{where}: the loop gain never falls through one")
+    k = down[0]
+    fc = crossing(np.log10(f), mag, k, 0.0)
+    pm = 180 + np.interp(np.log10(fc), np.log10(f[k:k + 2]), phase[k:k + 2])
+    below = phase[0] - 180
+    under = np.nonzero((phase[:-1] > below) & (phase[1:] <= below))[0]
+    if len(under) == 0:
+        raise RawFileError(f"{where}: the phase never turns through -180 deg,"
+                           f" so the gain margin is not bounded by this sweep")
+    j = under[0]
+    f180 = crossing(np.log10(f), phase, j, below)
+    gm = -np.interp(np.log10(f180), np.log10(f[j:j + 2]), mag[j:j + 2])
+    return float(pm), float(gm), float(fc)
+
+
+def crossing(x, y, k, level):
+    """The frequency where y passes level between points k and k + 1, with
+    x = log10(f)."""
+    share = (level - y[k]) / (y[k + 1] - y[k])
+    return 10 ** (x[k] + share * (x[k + 1] - x[k]))
+
+
+def settling(t, vdd, vreg, vrep, where):
+    """Time from VDD at 90 % of its final value until VREG stays within
+    1 % of the replica's final voltage, and VREG minus Vrep at the end."""
+    t90 = t[np.argmax(vdd >= 0.9 * vdd[-1])]
+    target = vrep[-1]
+    outside = np.nonzero(abs(vreg - target) > 0.01 * target)[0]
+    if len(outside) and outside[-1] == len(t) - 1:
+        raise RawFileError(f"{where}: VREG ends at {vreg[-1]:.4f} V, not "
+                           f"within 1 % of the replica's {target:.4f} V")
+    last = t[outside[-1] + 1] if len(outside) else t[0]
+    return max(0.0, float(last - t90)), float(vreg[-1] - vrep[-1])
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+BENCHES = dict(sp=sp, cmrr=cmrr, noise=noise_bench, tran=tran, loop=loop,
+               startup=startup)
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m orcette.post {{{'|'.join(BENCHES)}}} "
+              f"[FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"])
+    try:
+        BENCHES[argv[1]](folder)
+    except (RawFileError, ValueError, KeyError) as e:
+        print(f"orcette.post {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
