@@ -10,21 +10,9 @@
 .include supplies.sp
 
 *----------------------------------------------------------------
-* Ports
+* Ports and device under test
 *----------------------------------------------------------------
-vp1   inp   0  dc 0 ac 1 portnum 1 z0 50
-vp2   inn   0  dc 0 ac 0 portnum 2 z0 50
-vp3   p3    0  dc 0 ac 0 portnum 3 z0 50
-vp4   p4    0  dc 0 ac 0 portnum 4 z0 50
-cblk3 p3    outp  1u
-cblk4 p4    outn  1u
-
-*----------------------------------------------------------------
-* Device under test
-*----------------------------------------------------------------
-.include ../circuit/orcette.sp
-.include ../circuit/orcette_core.sp
-xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
+.include ports.sp
 
 *----------------------------------------------------------------
 * Analyses

@@ -40,11 +40,13 @@ setplot noise1
 write noise.raw
 ac lin 3 2.43g 2.45g
 let vout = v(outp) - v(outn)
-write ac_p.raw vout
+let vd1  = v(xdut.d1p) - v(xdut.d1n)
+write ac_p.raw vout vd1
 alter vsrcp acmag = 0
 alter vsrcn acmag = 1
 ac lin 3 2.43g 2.45g
 let vout = v(outp) - v(outn)
-write ac_n.raw vout
+let vd1  = v(xdut.d1p) - v(xdut.d1n)
+write ac_n.raw vout vd1
 .endc
 .end

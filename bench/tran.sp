@@ -32,10 +32,21 @@ xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
 *----------------------------------------------------------------
 * Analysis
 *----------------------------------------------------------------
-* Stage currents come from the inductors that carry them: Ls for one
+* The inductor DC drops come from the operating point, and the stage
+* currents from the inductors that carry them: Ls for one
 * stage-1 side, the tails for both sides of stages 2 and 3.
 .control
 set num_threads=1
+op
+let drop_ls  = v(xdut.s1p) - v(xdut.t1)
+let drop_lt1 = v(xdut.t1)
+let drop_ld1 = v(xdut.vreg) - v(xdut.d1p)
+let drop_lt2 = v(xdut.t2)
+let drop_ld2 = v(xdut.vreg) - v(xdut.d2p)
+let drop_lt3 = v(xdut.t3)
+let drop_ld3 = v(vdd) - v(outp)
+settype notype drop_ls drop_lt1 drop_ld1 drop_lt2 drop_ld2 drop_lt3 drop_ld3
+write drops.raw drop_ls drop_lt1 drop_ld1 drop_lt2 drop_ld2 drop_lt3 drop_ld3
 save v(outp) v(outn) v(srcp) v(srcn) v(vdd) i(vdd) v(xdut.t3)
 save @m.xdut.xcore.xrep.xmr.msky130_fd_pr__nfet_01v8[id]
 save i(l.xdut.xlsp.l1) i(l.xdut.xlt2.l1) i(l.xdut.xlt3.l1)
@@ -48,5 +59,15 @@ let vds3           = v(outp) - v(xdut.t3)
 * write names a vector of type current i(name), so the types are dropped
 settype notype rep_current stage1_current stage2_current stage3_current
 write tran.raw v(outp) v(outn) v(srcp) v(srcn) v(vdd) i(vdd) rep_current stage1_current stage2_current stage3_current vds3
+
+* Stage-3 current at both supply ends, from the operating point
+foreach supply 1.62 1.98
+  alterparam vdd = $supply
+  reset
+  op
+  let stage3_current = i(l.xdut.xlt3.l1)/2
+  settype notype stage3_current
+  write stage3_{$supply}.raw stage3_current
+end
 .endc
 .end

@@ -12,8 +12,8 @@ xreg   vdd vss rep vreg vreg ibias                     orcette_regulator
 xdac   vdd vss iref trim3 trim2 trim1 trim0 rep ibias  orcette_trim_dac
 
 * Inductors, Q = 10 at 2.44 GHz
-xlgp   inp   in1p  orcette_inductor l=15.8n
-xlgn   inn   in1n  orcette_inductor l=15.8n
+xlgp   inp   in1p  orcette_inductor l=16.5n
+xlgn   inn   in1n  orcette_inductor l=16.5n
 xlsp   s1p   t1    orcette_inductor l=0.2n
 xlsn   s1n   t1    orcette_inductor l=0.2n
 xlt1   t1    vss   orcette_inductor l=0.95n
@@ -22,7 +22,7 @@ xld1n  vreg  d1n   orcette_inductor l=2.0n
 xlt2   t2    vss   orcette_inductor l=1.6n
 xld2p  vreg  d2p   orcette_inductor l=1.68n
 xld2n  vreg  d2n   orcette_inductor l=1.68n
-xlt3   t3    vss   orcette_inductor l=1.1n
-xld3p  vdd   outp  orcette_inductor l=2.3n
-xld3n  vdd   outn  orcette_inductor l=2.3n
+xlt3   t3    vss   orcette_inductor l=1.0n
+xld3p  vdd   outp  orcette_inductor l=2.0n
+xld3n  vdd   outn  orcette_inductor l=2.0n
 .ends orcette

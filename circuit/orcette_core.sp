@@ -27,10 +27,10 @@ xc2b   d2n   d2p  sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
 * Output load
 * The resistors to VDD damp the output in common mode, where the floating
 * tank and mixer load leave only Ld3, and keep mu above one near 4 GHz.
-xr3p   vdd   outp vss  sky130_fd_pr__res_high_po w=2.85 l=4.0          $ 600 ohm a side
-xr3n   vdd   outn vss  sky130_fd_pr__res_high_po w=2.85 l=4.0
-xc3a   outp  outn sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6             $ 0.87 pF across, tunes Ld3 with the stage-3 drains
-xc3b   outn  outp sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+xr3p   vdd   outp vss  sky130_fd_pr__res_high_po w=2.85 l=2.25         $ 400 ohm a side
+xr3n   vdd   outn vss  sky130_fd_pr__res_high_po w=2.85 l=2.25
+xc3a   outp  outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8             $ 1.0 pF across, tunes Ld3 with the stage-3 drains
+xc3b   outn  outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * Stage-1 tail damping
 * No tail MIM here: a resonated stage-1 tail is capacitive above 2.44 GHz
@@ -44,9 +44,9 @@ xrt1d  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.5
 * Tail tanks
 xct21   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4           $ 2.6 pF, Lt2 resonant at 2.44 GHz with the pair's sources
 xct22   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4
-xct31   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 3.8 pF, Lt3 resonant at 2.44 GHz with the pair's sources
-xct32   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xct33   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xct31   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2           $ 4.2 pF, Lt3 resonant at 2.44 GHz with the pair's sources
+xct32   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+xct33   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
 
 * Rail bypass, unit plates of 25 x 25 um
 xcbr1   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 22.8 pF, at least 20 pF at the low MIM corner

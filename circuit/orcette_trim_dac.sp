@@ -58,7 +58,7 @@ xref_4        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_
 xref_5        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xref_6        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xref_7        ref_drain     mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
-xcasc_ref     sense         cascode_bias  ref_drain     vdd  sky130_fd_pr__pfet_01v8      w=36    l=0.5  nf=8  ad=5.22    as=6.525   pd=38.32   ps=47.9    $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+xcasc_ref     sense         cascode_bias  ref_drain     vdd  sky130_fd_pr__pfet_01v8      w=40    l=0.5  nf=8  ad=5.8    as=7.25   pd=42.32   ps=52.9    $ 5 um per unit, gm/ID 15 for a low VDSAT
 
 * Base, 40 units
 xbase_0       base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
@@ -101,7 +101,7 @@ xbase_36      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_
 xbase_37      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xbase_38      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xbase_39      base_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
-xcasc_base    rep           cascode_bias  base_drain    vdd  sky130_fd_pr__pfet_01v8      w=180   l=0.5  nf=40 ad=26.1    as=27.405  pd=191.6   ps=201.18  $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+xcasc_base    rep           cascode_bias  base_drain    vdd  sky130_fd_pr__pfet_01v8      w=200   l=0.5  nf=40 ad=29    as=30.45  pd=211.6   ps=222.18  $ 5 um per unit, gm/ID 15 for a low VDSAT
 
 * Bit 3, 8 units
 * A pfet switch in the drain would not turn on at rep, so each bit switches
@@ -114,23 +114,23 @@ xbit3_4       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_
 xbit3_5       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xbit3_6       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xbit3_7       bit3_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
-xcasc_bit3    rep           cascode3      bit3_drain    vdd  sky130_fd_pr__pfet_01v8      w=36    l=0.5  nf=8  ad=5.22    as=6.525   pd=38.32   ps=47.9    $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+xcasc_bit3    rep           cascode3      bit3_drain    vdd  sky130_fd_pr__pfet_01v8      w=40    l=0.5  nf=8  ad=5.8    as=7.25   pd=42.32   ps=52.9    $ 5 um per unit, gm/ID 15 for a low VDSAT
 
 * Bit 2, 4 units
 xbit2_0       bit2_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xbit2_1       bit2_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xbit2_2       bit2_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xbit2_3       bit2_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
-xcasc_bit2    rep           cascode2      bit2_drain    vdd  sky130_fd_pr__pfet_01v8      w=18    l=0.5  nf=4  ad=2.61    as=3.915   pd=19.16   ps=28.74   $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+xcasc_bit2    rep           cascode2      bit2_drain    vdd  sky130_fd_pr__pfet_01v8      w=20    l=0.5  nf=4  ad=2.9    as=4.35   pd=21.16   ps=31.74   $ 5 um per unit, gm/ID 15 for a low VDSAT
 
 * Bit 1, 2 units
 xbit1_0       bit1_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xbit1_1       bit1_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
-xcasc_bit1    rep           cascode1      bit1_drain    vdd  sky130_fd_pr__pfet_01v8      w=9     l=0.5  nf=2  ad=1.305   as=2.61    pd=9.58    ps=19.16   $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+xcasc_bit1    rep           cascode1      bit1_drain    vdd  sky130_fd_pr__pfet_01v8      w=10     l=0.5  nf=2  ad=1.45   as=2.9    pd=10.58    ps=21.16   $ 5 um per unit, gm/ID 15 for a low VDSAT
 
 * Bit 0, 1 unit
 xbit0_0       bit0_drain    mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
-xcasc_bit0    rep           cascode0      bit0_drain    vdd  sky130_fd_pr__pfet_01v8      w=4.5   l=0.5  nf=1  ad=1.305   as=1.305   pd=9.58    ps=9.58    $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+xcasc_bit0    rep           cascode0      bit0_drain    vdd  sky130_fd_pr__pfet_01v8      w=5   l=0.5  nf=1  ad=1.45   as=1.45   pd=10.58    ps=10.58    $ 5 um per unit, gm/ID 15 for a low VDSAT
 
 * Regulator bias, 8 units
 xibias_0      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
@@ -141,7 +141,7 @@ xibias_4      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_
 xibias_5      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xibias_6      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
 xibias_7      ibias_drain   mirror_gate   vdd           vdd  sky130_fd_pr__pfet_01v8      w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58   $ unit, 2.5 uA at gm/ID 13, L=1
-xcasc_ibias   ibias         cascode_bias  ibias_drain   vdd  sky130_fd_pr__pfet_01v8      w=36    l=0.5  nf=8  ad=5.22    as=6.525   pd=38.32   ps=47.9    $ 4.5 um per unit, gm/ID 15 for a low VDSAT
+xcasc_ibias   ibias         cascode_bias  ibias_drain   vdd  sky130_fd_pr__pfet_01v8      w=40    l=0.5  nf=8  ad=5.8    as=7.25   pd=42.32   ps=52.9    $ 5 um per unit, gm/ID 15 for a low VDSAT
 
 *------------------------------------------------------------------------------
 * Trim switches

@@ -75,12 +75,16 @@ def noise_bench(folder):
                          "Noise Spectral Density Curves")
     k = at_frequency(spectrum, F0)
     n_dut = noise.output_noise_psd(spectrum)[k]
-    transfers = []
+    transfers, drains = [], []
     for side in ("p", "n"):
         ac = only_plot(folder / f"ac_{side}.raw")
-        transfers.append(find_vector(ac, "vout")[at_frequency(ac, F0)])
+        k = at_frequency(ac, F0)
+        transfers.append(find_vector(ac, "vout")[k])
+        drains.append(find_vector(ac, "vd1")[k])
     figure("nf_db", float(noise.noise_figure_db(n_dut, [50.0, 50.0],
                                                 transfers)))
+    # 2 Vd1 / Vs for a differential EMF Vs split +-Vs/2 over the two sides
+    figure("stage1_gain_db", 20 * np.log10(abs(drains[0] - drains[1])))
 
 
 def tran(folder):
@@ -108,6 +112,14 @@ def tran(folder):
     figure("stage3_ma", 1e3 * i3)
     vds3 = np.real(find_vector(plot, "vds3"))
     figure("stage3_vds_max_v", float(np.max(vds3[t > 5e-9])))
+    ends = [float(np.real(find_vector(only_plot(folder / f"stage3_{v}.raw"),
+                                      "stage3_current")[0]))
+            for v in ("1.62", "1.98")]
+    figure("stage3_supply_pct", 100 * abs(ends[1] - ends[0]) / i3)
+    drops = only_plot(folder / "drops.raw")
+    figure("inductor_drop_mv", 1e3 * max(
+        abs(float(np.real(v[0]))) for n, v in zip(drops.names, drops.vectors)
+        if n.startswith("drop_")))
 
 
 def loop(folder):

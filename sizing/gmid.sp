@@ -3,7 +3,9 @@
 * gmid.sp   gm/ID sweep of the kit devices
 *----------------------------------------------------------------
 * The corner comes from corner.spice in the run folder (.lib and .temp),
-* written by the Makefile, so one deck serves the four corners.
+* written by the Makefile, so one deck serves the four corners. The run
+* folder also holds the kit's .spiceinit (ngbehavior=hsa), without which
+* ngspice reads W and nf otherwise and VGS moves by about 15 mV.
 .include corner.spice
 
 *----------------------------------------------------------------
@@ -42,9 +44,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
+* Tables are for w = 10 um in 2 fingers of 5 um or 5 fingers of 2 um.
 * Overlap capacitances are kept apart from cgg and cgd in the kit's BSIM4
 * instances, so the tables add cgso and cgdo back in.
-foreach len 0.15 0.18 0.25 0.3 0.35 0.5 1 2
+foreach fingers 2 5
+foreach len 0.15 0.18 0.25 0.3 0.35 0.4 0.5 1 2
+  alterparam nfx=$fingers
   alterparam lx=$len
   reset
 
@@ -66,9 +71,10 @@ foreach len 0.15 0.18 0.25 0.3 0.35 0.5 1 2
       let gds = {$inst}[gds]
       let cgg = {$inst}[cgg] + {$inst}[cgso] + {$inst}[cgdo]
       let cgd = abs({$inst}[cgd]) + {$inst}[cgdo]
-      wrdata {$mos}_{$bias}_l{$len}.txt id gm gds cgg cgd
+      wrdata {$mos}_{$bias}_nf{$fingers}_l{$len}.txt id gm gds cgg cgd
     end
   end
+end
 end
 .endc
 .end

@@ -37,7 +37,7 @@ POLY_HEAD_WIDTH   = 0.1558
 
 class Table:
     def __init__(self, root, corner, device, bias, length):
-        name = f"{device}_{bias}_l{length:g}.txt"
+        name = f"{device}_{bias}_nf2_l{length:g}.txt"
         data = np.loadtxt(os.path.join(root, corner, name), skiprows=1)
         for index, column in enumerate(COLUMNS):
             setattr(self, column, data[:, index])

@@ -62,7 +62,7 @@ MODELS = {
 
 def load_table(folder, device, bias, length):
     """Read one table as per-micron rows sorted by |VGS|."""
-    name = f"{device}_{bias}_l{length:g}.txt"
+    name = f"{device}_{bias}_nf2_l{length:g}.txt"
     rows = []
     with open(Path(folder) / name) as handle:
         next(handle)

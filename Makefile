@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile   Orcette tables, sizing, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+LIB      := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+TABLES   := build/tables
+CORNERS  := tt_27C_1v80:tt:27 ss_n40C_1v62:ss:-40 ss_85C_1v62:ss:85 ff_n40C_1v98:ff:-40
+
+.PHONY: all deps tables sizing test signoff clean
+
+all: signoff
+
+deps:
+	python3 -m pip install --quiet -r requirements.txt
+
+# gm/ID tables, one ngspice run a corner with the kit's start-up file
+tables: $(TABLES)/done
+$(TABLES)/done: sizing/gmid.sp
+	@for spec in $(CORNERS); do \
+	  name=$${spec%%:*}; rest=$${spec#*:}; process=$${rest%%:*}; temp=$${rest#*:}; \
+	  mkdir -p $(TABLES)/$$name; \
+	  cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $(TABLES)/$$name/.spiceinit; \
+	  printf '* corner %s\n.lib %s %s\n.temp %s\n' $$name $(LIB) $$process $$temp > $(TABLES)/$$name/corner.spice; \
+	  ( cd $(TABLES)/$$name && ngspice -b $(CURDIR)/sizing/gmid.sp > gmid.log 2>&1 ) & \
+	done; wait
+	@for spec in $(CORNERS); do name=$${spec%%:*}; \
+	  test -s $(TABLES)/$$name/pfet_01v8_sat_nf5_l2.txt || { echo "gm/ID tables of $$name missing"; exit 1; }; \
+	  ! grep -qi error $(TABLES)/$$name/gmid.log || { echo "ngspice failed on $$name"; exit 1; }; \
+	done
+	@touch $@
+
+sizing: tables deps
+	python3 sizing/size.py $(TABLES)
+
+test: deps
+	python3 -m pytest -q
+
+signoff: deps tables
+	signoff run signoff/orcette.toml
+
+clean:
+	rm -rf build spec
