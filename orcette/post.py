@@ -187,7 +187,10 @@ def loop_margins(f, t, where):
     """Phase margin (deg), gain margin (dB) and crossover (Hz) of the loop
     gain t over f; t[0] must be the low-frequency gain, above one."""
     mag = 20 * np.log10(abs(t))
+    # Phase against the DC phase taken to a whole turn, so 0 deg is the
+    # phase of a negative-feedback return ratio at DC
     phase = np.unwrap(np.angle(t)) * 180 / np.pi
+    phase = phase - 360 * np.round(phase[0] / 360)
     if mag[0] <= 0:
         raise RawFileError(f"{where}: the loop gain is below one at "
                            f"{f[0]:g} Hz")
@@ -197,13 +200,12 @@ def loop_margins(f, t, where):
     k = down[0]
     fc = crossing(np.log10(f), mag, k, 0.0)
     pm = 180 + np.interp(np.log10(fc), np.log10(f[k:k + 2]), phase[k:k + 2])
-    below = phase[0] - 180
-    under = np.nonzero((phase[:-1] > below) & (phase[1:] <= below))[0]
+    under = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
     if len(under) == 0:
         raise RawFileError(f"{where}: the phase never turns through -180 deg,"
                            f" so the gain margin is not bounded by this sweep")
     j = under[0]
-    f180 = crossing(np.log10(f), phase, j, below)
+    f180 = crossing(np.log10(f), phase, j, -180.0)
     gm = -np.interp(np.log10(f180), np.log10(f[j:j + 2]), mag[j:j + 2])
     return float(pm), float(gm), float(fc)
 
