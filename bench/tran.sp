@@ -16,8 +16,11 @@
 *----------------------------------------------------------------
 * Source and mixer load
 *----------------------------------------------------------------
-vsrcp  srcp  0  dc 0 sin(0 {vsrc/2} {fin})
-vsrcn  srcn  0  dc 0 sin(0 {-vsrc/2} {fin})
+* A common-mode pulse under both sides at 2 ns kicks any common-mode
+* oscillation, which a balanced start from the operating point would not.
+vkick  kick  0  pwl(0 0 2n 0 2.05n 20m 2.1n 0)
+vsrcp  srcp  kick  dc 0 sin(0 {vsrc/2} {fin})
+vsrcn  srcn  kick  dc 0 sin(0 {-vsrc/2} {fin})
 rsrcp  srcp  inp   50
 rsrcn  srcn  inn   50
 rmix   outp  outn  100

@@ -98,6 +98,9 @@ def tran(folder):
     vout = find_vector(plot, "v(outp)") - find_vector(plot, "v(outn)")
     vsrc = find_vector(plot, "v(srcp)") - find_vector(plot, "v(srcn)")
     figure("gain_db", 20 * np.log10(2 * tone(vout) / tone(vsrc)))
+    common = np.real(find_vector(plot, "v(outp)") + find_vector(plot, "v(outn)")) / 2
+    figure("cm_residue_mv", 1e3 * off_harmonic_swing(t, common, t[-1] - window,
+                                                     t[-1]))
 
     power = -np.real(find_vector(plot, "v(vdd)") * find_vector(plot, "i(vdd)"))
     figure("power_mw", 1e3 * mean_over(t, power, 5e-9, t[-1]))
@@ -174,6 +177,20 @@ def tone_amplitude(t, v, start, stop):
     u = np.interp(grid, t, v)
     phasor = 2 * np.mean(u * np.exp(-2j * np.pi * F0 * grid))
     return abs(phasor)
+
+
+def off_harmonic_swing(t, v, start, stop, harmonics=5):
+    """Peak-to-peak of v over [start, stop] once its DC and the first
+    harmonics of F0 are fitted out, so what is left is not the tone's."""
+    grid = np.linspace(start, stop, 4096, endpoint=False)
+    u = np.interp(grid, t, v)
+    columns = [np.ones_like(grid)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * k * F0 * grid),
+                    np.sin(2 * np.pi * k * F0 * grid)]
+    basis = np.array(columns).T
+    residue = u - basis @ np.linalg.lstsq(basis, u, rcond=None)[0]
+    return float(np.max(residue) - np.min(residue))
 
 
 def mean_over(t, v, start, stop):

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from orcette.post import loop_margins, mean_over, settling, tone_amplitude
+from orcette.post import (loop_margins, mean_over, off_harmonic_swing, settling,
+                          tone_amplitude)
 from orcette.rawfile import RawFileError
 from orcette.trim import nearest_code, spread_db
 
@@ -27,6 +28,17 @@ def test_tone_amplitude_of_a_sine_with_a_harmonic_and_an_offset():
         + 0.005 * np.sin(2 * np.pi * 2 * F0 * t)
     assert tone_amplitude(t, v, 10e-9, 10e-9 + 40 / F0) == \
         pytest.approx(0.012, rel=1e-3)
+
+
+def test_off_harmonic_swing_leaves_out_the_tone_and_keeps_a_ring():
+    t = np.linspace(0, 30e-9, 60001)
+    tone = 1.8 + 0.02 * np.sin(2 * np.pi * F0 * t) \
+        + 0.008 * np.cos(2 * np.pi * 2 * F0 * t + 1.0)
+    ring = 1e-3 * np.sin(2 * np.pi * 3.3e9 * t)
+    start, stop = 30e-9 - 40 / F0, 30e-9
+    assert off_harmonic_swing(t, tone, start, stop) < 1e-6
+    assert off_harmonic_swing(t, tone + ring, start, stop) == \
+        pytest.approx(2e-3, rel=0.05)
 
 
 def test_mean_over_a_ramp_is_its_midpoint():
