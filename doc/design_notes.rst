@@ -1,0 +1,141 @@
+..
+   ----------------------------------------------------------------------------
+   design_notes.rst   design failures met in Orcette, cause and fix
+   ----------------------------------------------------------------------------
+
+==========================
+Orcette design notes
+==========================
+
+Each note below is a failure met while the first transistor-level cut was
+built, with its cause, its fix and the run that showed it. Runs named
+"exploration" were plain ngspice runs of the signal chain with an ideal rail
+source; the others are ``signoff sim`` or ``signoff run`` on the schematic.
+
+1. Stage-1 gain short of 20 dB
+==============================
+
+At the plan's density of 7.5 uA/um, 2 Vd1 / Vs stayed near 19.7 dB once
+every inductor was held under 5 mV of DC drop (exploration, tt, 27 C, after
+an optimizer run over the passives). The effective transconductance of an
+inductively degenerated, matched stage is set by its transit frequency, not
+by its width, and the 5 mV rule caps the drain impedance at about
+Q_L Q 5 mV / I1. The replica density was raised to 10 uA/um (transit
+frequency 14 to 17.5 GHz) and the stage-1 width lowered to 156 um, so the
+stage current stays at 1.56 mA. The same run then gave 21.4 dB.
+
+2. Common-mode oscillation of the resonated stage-1 tail
+========================================================
+
+With Lt1 resonated by a 4.25 pF MIM, the common-mode input reflection
+reached 3.4 near 3 GHz and the common-mode mu factor fell to -1.4
+(exploration, tt). Above its resonance the tail tank is capacitive and gives
+the gates a negative resistance in common mode, as the second review of the
+plan predicted. The tail MIM was removed and four 100 ohm high-poly
+resistors were put across Lt1, which carry no DC. Stages 2 and 3 keep their
+resonated tails and carry the rejection.
+
+3. Common-mode negative resistance at the stage-3 gates
+=======================================================
+
+With the stage-2 load resistor floating between d2p and d2n, the
+common-mode mu factor stayed at 0.975 near 3.1 GHz even after fix 2
+(exploration, tt). A floating resistor does not load the common mode, so
+the d2 node was left with Ld2 alone while the stage-3 tail tank, capacitive
+above 2.44 GHz, made its gates negative. The load resistors were split into
+one resistor from each drain to the rail. The differential load is the same,
+and the common-mode mu factor rose to 1.056.
+
+4. Differential negative input resistance near 2.1 GHz
+======================================================
+
+|Sdd11| reached 1.04 near 2.1 GHz (exploration, tt). Below its resonance the
+stage-1 drain tank is inductive, and Cgd then reflects a negative
+conductance to the gate that the 0.2 nH degeneration cannot cover. Cross
+coupled MIM plates of 30 fF from each drain to the opposite gate cancel
+80 % of the 38 fF Cgd. The differential mu factor then stayed above one
+from 0.1 to 20 GHz, and the noise figure fell from 2.90 to 2.76 dB.
+
+5. Oversized stage 3
+====================
+
+With stage 3 at 272 um and 1.85 mA a side, the optimizer detuned the output
+tank to give 2.7 dB of stage-3 loss (exploration, tt). The current bought
+nothing. Stage 3 went to 200 um and later 216 um at L = 0.4 um (note 10), at
+1.55 mA a side.
+
+6. Common-mode mu below one near 4 to 5 GHz at the slow corners
+===============================================================
+
+With the real regulator and DAC in place, the common-mode mu factor was
+0.954 at ss, 85 C and 0.963 at ss, -40 C, near 5 GHz (``signoff sim`` sp,
+all corners). The floating output tank and mixer load leave the common mode
+at the outputs with Ld3 alone. Resistors from each output to VDD damp it,
+first 600 ohm and then 400 ohm. The common-mode mu factor is now at least
+1.046 at every corner, for 0.3 dB of gain.
+
+7. Tables and tuning without the kit's ngspice start-up file
+============================================================
+
+The first gm/ID tables and the exploration runs did not load the kit's
+``spinit`` (``set ngbehavior=hsa``), which signoff loads. Under it the
+replica VGS was 20 mV higher at the same current (0.777 V against 0.758 V at
+120 uA, tt), the input match moved above the band, and S11 at ff, -40 C
+fell to -8.2 dB (``signoff sim`` sp). The Makefile now copies the kit's
+``spinit`` beside the table runs, and every later figure comes from signoff
+itself. Lg went from 15.8 to 16.5 nH, which gives S11 of -9.7 dB or better
+at every corner.
+
+8. Loop break at a shared output and feedback pin
+=================================================
+
+Tian's probe between the regulator's output pin and the rail measured a loop
+gain near 1e-13, because the loop was wholly inside the cell when the output
+pin was also its feedback input (regulator bench, tt). The regulator now
+senses the rail on its own pin, ``sense``, tied to the rail at the top
+level. The loop bench repeats the top level with the probe in the sense line,
+and a test keeps that copy equal to ``circuit/orcette.sp``.
+
+9. ngspice vector names in the benches
+======================================
+
+Two benches failed in their posts on the first run. ``write`` names a vector
+of type current ``i(name)``, and after ``.noise`` the current plot is the
+integrated one, not the spectrum. The tran bench now drops the type with
+``settype notype`` and the noise bench writes after ``setplot noise1``.
+
+10. Stage-3 current over the supply at ff, -40 C
+================================================
+
+At L = 0.35 um the stage-3 current moved by 5.2 % from 1.62 to 1.98 V at ff,
+-40 C (``signoff run``, row stage3_supply), against 5 % at every corner. The
+length went to 0.4 um and the width to 216 um, for 4.4 % at that corner and
+3.4 % at typical. The common-mode mu factor at the slow corners fell to 0.993
+with this larger device until the output dampers went to 400 ohm (note 6).
+
+11. Trim target out of reach at ff
+==================================
+
+With a trim target of 19.5 dB, the fast corner reached only 19.08 dB at code
+1111b and 27 C, and its held-code spread was 3.47 dB (``signoff run``, row
+gain_spread). The fast corner has 2.2 dB less gain than typical, mostly
+because the low poly corner lowers the stage-1 and stage-2 load resistors.
+The target went to 19.0 dB, 0.3 dB below the typical gain at 1000b, and the
+spread at ff is now 2.5 dB.
+
+12. Inductor drops above 5 mV
+=============================
+
+Once stage 3 drew 1.54 mA a side, Ld3 dropped 5.36 mV and Lt3 5.15 mV
+(``signoff sim`` tran, tt). Ld3 went to 2.0 nH and Lt3 to 1.0 nH, with the
+output and tail MIMs retuned, for a largest drop of 4.73 mV.
+
+13. Common-mode kick measure
+============================
+
+The first measure of the common-mode kick, the swing over the last 10 ns,
+read 7.9 mV at ss, -40 C with no oscillation present (``signoff run``, row
+cm_ringing). That swing was the tone's second harmonic, which the
+common-mode gain peak near 4.9 GHz lifts. The measure now fits out the DC and
+the first five harmonics of 2.44 GHz before taking the swing, which leaves
+0.04 to 0.06 mV.

@@ -1,0 +1,191 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst   review findings on the Orcette plan and their cover
+   ----------------------------------------------------------------------------
+
+=======================
+Orcette design review
+=======================
+
+The plan was reviewed twice before the circuit was built, by reading and hand
+calculation. The first review gave findings R1 to R11. The second gave cases
+S1 to S4, each of which was then checked by the shortest simulation that
+would show it. B1 to B3 were found while the first cut was built and changed
+the plan. Figures are from ``signoff run signoff/orcette.toml`` on the
+schematic unless a row names another run.
+
+1. Findings
+===========
+
+The findings, their fixes and the checks that cover them are listed in the
+following table. Rows named in the last column are ``signoff`` rows of
+``signoff/orcette.toml`` or its locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 9 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Stage 3 has VGS = VREG but VDS near VDD, so DIBL raises its current
+       1.3 to 2 times at L = 0.15 um and power and supply sensitivity grow.
+     - serious
+     - Sized from tables at VDS = VDD. L = 0.4 um, the shortest length with at
+       most 5 % over 1.62 to 1.98 V at every corner (3.4 % at tt, 4.4 % at ff).
+       Its current is measured. The peak VDS at ff, 1.98 V is 1.988 V, above
+       the 1.95 V model range, and is recorded, not fixed.
+     - rows power, gain_spread, stage3_supply; tran prints stage3_ma and
+       stage3_vds_max_v
+   * - R2
+     - The rail is loaded by diode-like stages, about 60 mS at DC and only
+       stage 2 above the Rbias Cg1 corner, so a loop designed for a current
+       sink crosses too high with too little margin.
+     - serious
+     - Loop designed on Y(s); crossover 2.9 to 3.5 MHz, DC loop gain 33.1 dB
+       or more, VREG within 0.52 mV of the replica.
+     - rows regulator_phase_margin, regulator_gain_margin,
+       regulator_crossover, regulator_dc_gain, rail_error
+   * - R3
+     - Codes other than 1000b were never run, and the rail load spans 2.8 to
+       7.0 mA.
+     - serious
+     - The loop and startup benches run 0000b, 1000b and 1111b and print the
+       worst. The regulator was run alone at ff, 85 C, 1.62 V with a stand-in
+       load (tail VDS 0.20 V). The whole circuit has not been run there yet.
+     - loop and startup benches; crossing run pending
+   * - R4
+     - Inductor DC drops pull the stages off the replica density, and a bare
+       tail ties its rejection to its drop.
+     - serious
+     - Every inductor under 5 mV (largest 4.73 mV). Rrs = 40 ohm in the
+       replica. Stages 2 and 3 sized at their real VGS. Stage-2 and stage-3
+       tails resonated, stage-1 tail damped (S1). Density error at tt:
+       stage 1 1.000, stage 2 0.961 of the replica-scaled current.
+     - rows inductor_drop, stage1_density, stage2_density, cmrr, s21
+   * - R5
+     - The trim bench missed two supply and temperature crossings and its
+       target sat off the typical gain.
+     - serious
+     - Code set at 27 C, 1.80 V and held at all four crossings. The target is
+       19.0 dB, 0.3 dB below the typical gain at 1000b, because the fast
+       corner reaches no more than 19.0 dB (design note 11).
+     - rows gain_spread, gain_spread_untrimmed
+   * - R6
+     - Ports and loads on DC-coupled nodes draw DC current.
+     - serious
+     - Output ports behind bench DC blocks; the mixer is one floating 100 ohm
+       resistor; the inputs carry no DC behind Cin. Operating points read once
+       (section 2).
+     - row power; section 2
+   * - R7
+     - Too little stage-1 gain lets stage 2 add noise.
+     - serious
+     - 2 Vd1 / Vs is 22.9 dB at tt. Lg includes Cin and Cgd. The stage-2 and
+       output loads do include poly resistors, for S2; the noise figure is
+       2.87 dB at tt and 3.25 dB at worst, so their noise was accepted.
+     - rows stage1_gain, nf_typical, nf, nf_stretch
+   * - R8
+     - Tail tanks can make a stage unstable in common mode while the
+       differential mu stays above one.
+     - serious
+     - The stability figure is the smaller mu of both modes over 0.1 to 20 GHz.
+       Common-mode mu is at least 1.046 at every corner.
+     - row lna_stability
+   * - R9
+     - A -22 dBm compression point cannot be reached; a DC sweep reads high.
+     - minor
+     - Budget -27 dBm from the model. The model is not built yet.
+     - pending: model
+   * - R10
+     - The trim step was 0.5 dB.
+     - minor
+     - Irep = Irep0 (40 + code) / 48, measured within 0.03 % of the ideal ratio
+       at five corners on the DAC alone.
+     - row gain_spread
+   * - R11
+     - 20 pF of bypass needs unit plates.
+     - minor
+     - Bypass and input MIMs are repeated plates (18 of 25 x 25 um, 22.8 pF
+       nominal, 20.0 pF at the low corner). Drawing is pending.
+     - pending: orcette_core
+   * - S1
+     - The resonated stage-1 tail makes the inputs oscillate in common mode
+       near 3 GHz.
+     - serious, held
+     - Confirmed in an exploration run: common-mode input reflection 3.4 and
+       mu -1.4 near 3 GHz. Ct1 removed, 25 ohm of poly across Lt1. A 20 mV
+       common-mode kick was added to the tran bench.
+     - rows lna_stability, cm_ringing
+   * - S2
+     - MIM variation detunes Q = 10 drain tanks by more than the budgets allow.
+     - serious, held
+     - Loaded Q near 4 at d1 and 3 at d2 by poly resistors. With typical
+       devices and only the MIM corner moved, S21 falls by 1.15 dB at
+       +11.5 % and 0.09 dB at -11.5 % (sp bench deck, tt, 27 C). The detuning
+       is part of the corner rows.
+     - rows s21, gain_spread
+   * - S3
+     - The CMRR row loads the common-mode output with 25 ohm, which the mixer
+       does not.
+     - serious, held
+     - The cmrr bench also computes the CMRR into the floating 100 ohm
+       resistor from the same four-port data and prints the lower of the two.
+       With the present loads both give the same least sample (36.5 dB at ff).
+     - rows cmrr, cmrr_mixer; test_mixedmode.py
+   * - S4
+     - The startup row passes when the rail settles at a wrong voltage.
+     - serious, held
+     - Settling is taken against the replica's voltage, and a rail that ends
+       more than 1 % off fails the bench. The final error has its own row.
+     - rows startup, rail_error; test_post.py
+   * - B1
+     - Below its resonance the inductive stage-1 load reflects a negative
+       conductance through Cgd: |Sdd11| 1.04 near 2.1 GHz.
+     - serious
+     - Cross-coupled 30 fF MIMs neutralize 80 % of Cgd (design note 4).
+     - row lna_stability
+   * - B2
+     - A loop cannot be broken at a pin that is both the output and the
+       feedback input of the regulator.
+     - serious
+     - The regulator senses the rail on its own pin, tied to the rail at the
+       top level. The loop bench repeats the top level with the probe in the
+       sense line.
+     - loop bench; test_post.py
+   * - B3
+     - Without the kit's ngspice start-up file the tables put VGS 14 to 20 mV
+       low.
+     - serious
+     - The tables are run beside the kit's ``spinit``, and every figure comes
+       from signoff, which loads it.
+     - make tables; make sizing
+
+2. Operating points
+===================
+
+The operating point of the sp bench at tt, 27 C, 1.80 V, code 1000b was read
+once from a ``signoff`` run folder. The other benches share its supply,
+reference and trim sources, and their signal sources and loads carry no DC.
+Every device below is in saturation.
+
+=====================  ========  =======  =======  =======  ========
+Device                 ID (uA)   VGS (V)  VDS (V)  VDSAT    gm (mS)
+=====================  ========  =======  =======  =======  ========
+M1, stage 1            1559.7    0.771    0.766    0.080    21.33
+M2, stage 2            906.4     0.767    0.769    0.078    12.59
+M3, stage 3            1543.8    0.769    1.790    0.133    18.38
+Replica                120.0     0.771    0.770    0.080    1.64
+Regulator pair         9.5       0.524    0.489    0.070    0.195
+Regulator mirror       9.5       1.057    1.057    0.141    0.113
+Regulator tail         19.0      0.615    0.253    0.075    0.376
+Pass device, one of 6  822.0     1.045    1.022    0.133    10.19
+DAC base unit          2.5       1.102    0.286    0.126    0.033
+DAC base cascode       100.0     1.085    0.737    0.099    1.544
+=====================  ========  =======  =======  =======  ========
+
+VREG is 0.7769 V against 0.7767 V at the replica, the stage-1 sources sit at
+4.8 mV and the outputs at 1.795 V.
