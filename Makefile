@@ -33,8 +33,9 @@ $(TABLES)/done: sizing/gmid.sp
 sizing: tables deps
 	python3 sizing/size.py $(TABLES)
 
-test: deps
+test: deps tables
 	python3 -m pytest -q
+	python3 sizing/size.py $(TABLES) > $(TABLES)/sizing.txt
 
 signoff: deps tables
 	signoff run signoff/orcette.toml

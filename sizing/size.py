@@ -121,7 +121,10 @@ def size_chain(root):
                                                     poly(5.73, 0.5) / 4)) * STAGE1_UNITS
     vreg = vgs_rep + IREP0 * rrs
     out["devices"] += [mosfet("xmr", "nfet_01v8", w_unit, 0.15, replica),
-                       mosfet("xm1p", "nfet_01v8", w1, 0.15, stage1)]
+                       mosfet("xmd1", "nfet_01v8", FINGER, 0.15, diode.at_vgs(0, FINGER)),
+                       mosfet("xmd2", "nfet_01v8", FINGER, 0.15, diode.at_vgs(0, FINGER)),
+                       mosfet("xm1p", "nfet_01v8", w1, 0.15, stage1),
+                       mosfet("xm1n", "nfet_01v8", w1, 0.15, stage1)]
     out["notes"].append(f"replica density {REPLICA_DENSITY:g} uA/um at VGS "
                         f"{vgs_rep:.4f} V, VREG {vreg:.4f} V, Rrs {rrs:.1f} ohm "
                         f"(three plates of {poly(5.73, 0.83):.1f} ohm give "
@@ -132,7 +135,8 @@ def size_chain(root):
         diode, STAGE2_TARGET, 4.0,
         lambda i2: vreg - i1 * series_r(INDUCTORS["ld1"])
         - 2 * i2 * series_r(INDUCTORS["lt2"]))
-    out["devices"].append(mosfet("xm2p", "nfet_01v8", w2, 0.15, stage2))
+    out["devices"] += [mosfet(f"xm2{side}", "nfet_01v8", w2, 0.15, stage2)
+                       for side in "pn"]
     out["notes"].append(f"stage 2 VGS {vgs2:.4f} V, {1e3 * stage2['id']:.3f} mA, "
                         f"{stage2['id'] / (w2 / w_unit * IREP0):.3f} of the "
                         f"replica-scaled current")
@@ -160,7 +164,8 @@ def size_chain(root):
         sat3, STAGE3_TARGET, STAGE3_STEP,
         lambda i3: vreg - stage2["id"] * series_r(INDUCTORS["ld2"])
         - 2 * i3 * series_r(INDUCTORS["lt3"]))
-    out["devices"].append(mosfet("xm3p", "nfet_01v8", w3, length3, stage3))
+    out["devices"] += [mosfet(f"xm3{side}", "nfet_01v8", w3, length3, stage3)
+                       for side in "pn"]
 
     # Inductors
     currents = {"lg": 0.0, "ls": i1, "lt1": 2 * i1, "ld1": i1,
@@ -216,21 +221,22 @@ def parallel(a, b):
 # Passives
 # ----------------------------------------------------------------------------
 
-MIMS = [("xcinp1", 20, 4, "input coupling, per side"),
-        ("xcnp", 3.7, 1, "neutralization, per side"),
-        ("xc1a", 15.1, 2, "stage-1 tank, across d1"),
-        ("xc2a", 14.4, 2, "stage-2 tank, across d2"),
-        ("xc3a", 15.8, 2, "output tank, across the outputs"),
-        ("xct21", 25.4, 2, "stage-2 tail tank"),
-        ("xct31", 26.2, 3, "stage-3 tail tank"),
-        ("xcbr1", 25, 18, "rail bypass"),
-        ("xcbd1", 25, 18, "supply bypass")]
-RESISTORS = [("xrbp", 0.35, 19.1, 1, "stage-1 gate bias"),
-             ("xr1p", 2.85, 1.12, 1, "stage-1 load, per side"),
-             ("xr2p", 5.73, 0.76, 1, "stage-2 load, per side"),
-             ("xr3p", 2.85, 2.25, 1, "output damping, per side"),
-             ("xrt1a", 5.73, 0.5, 4, "stage-1 tail damping"),
-             ("xrrs1", 5.73, 0.83, 3, "replica source resistor")]
+# Instance names match the pattern; the plate count is per side or per node
+MIMS = [(r"xcin[pn][1-4]", 20, 4, "input coupling, per side"),
+        (r"xcn[pn]", 3.7, 1, "neutralization, per side"),
+        (r"xc1[ab]", 15.1, 2, "stage-1 tank, across d1"),
+        (r"xc2[ab]", 14.4, 2, "stage-2 tank, across d2"),
+        (r"xc3[ab]", 15.8, 2, "output tank, across the outputs"),
+        (r"xct2[12]", 25.4, 2, "stage-2 tail tank"),
+        (r"xct3[1-3]", 26.2, 3, "stage-3 tail tank"),
+        (r"xcbr\d+", 25, 18, "rail bypass"),
+        (r"xcbd\d+", 25, 18, "supply bypass")]
+RESISTORS = [(r"xrb[pn]", 0.35, 19.1, 1, "stage-1 gate bias"),
+             (r"xr1[pn]", 2.85, 1.12, 1, "stage-1 load, per side"),
+             (r"xr2[pn]", 5.73, 0.76, 1, "stage-2 load, per side"),
+             (r"xr3[pn]", 2.85, 2.25, 1, "output damping, per side"),
+             (r"xrt1[a-d]", 5.73, 0.5, 4, "stage-1 tail damping"),
+             (r"xrrs[1-3]", 5.73, 0.83, 3, "replica source resistor")]
 
 
 # ----------------------------------------------------------------------------
@@ -267,12 +273,20 @@ def compare(devices, mims, resistors):
         for key, want in (("ad", j["ad"]), ("as", j["as_"]), ("pd", j["pd"]),
                           ("ps", j["ps"])):
             check(d["name"], key, want, 2e-3)
-    for name, w, _, _ in mims:
-        check(name, "w", w)
-        check(name, "l", w)
-    for name, w, l, _, _ in resistors:
-        check(name, "w", w)
-        check(name, "l", l)
+    for pattern, w, plates, _ in mims:
+        names = [n for n in inst if re.fullmatch(pattern, n)]
+        if len(names) not in (plates, 2 * plates):
+            problems.append(f"{pattern}: {len(names)} plates in circuit/")
+        for name in names:
+            check(name, "w", w)
+            check(name, "l", w)
+    for pattern, w, l, count, _ in resistors:
+        names = [n for n in inst if re.fullmatch(pattern, n)]
+        if len(names) not in (count, 2 * count):
+            problems.append(f"{pattern}: {len(names)} resistors in circuit/")
+        for name in names:
+            check(name, "w", w)
+            check(name, "l", l)
     return problems
 
 
@@ -306,11 +320,13 @@ def main(argv):
               f"{1e9 * ind['limit']:9.2f}n")
 
     print("\nMIM capacitors, cap_mim_m3_1 at 2 fF/um2")
-    for name, w, plates, what in MIMS:
+    for pattern, w, plates, what in MIMS:
+        name = pattern.split("[")[0].split("\\")[0]
         print(f"  {name:8s} {plates:2d} x {w:5.1f} um  {1e12 * plates * mim(w):6.3f} pF"
               f"  {what}")
     print("\nPoly resistors, res_high_po")
-    for name, w, l, count, what in RESISTORS:
+    for pattern, w, l, count, what in RESISTORS:
+        name = pattern.split("[")[0]
         print(f"  {name:8s} {count} x w {w:4.2f} l {l:5.2f}  "
               f"{poly(w, l) / count:8.1f} ohm  {what}")
 
