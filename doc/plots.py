@@ -43,7 +43,7 @@ def sparameters():
     ax.set_ylim(-40, 25)
     ax.grid(True, color="0.85")
     ax.legend(loc="lower right")
-    ax.set_title(f"Mixed-mode S-parameters ({NOTE})", fontsize=9)
+    ax.set_title(f"Mixed-mode S-parameters\n{NOTE}", fontsize=9)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "sparameters.png")
 
@@ -63,7 +63,7 @@ def loop():
     for ax in (mag, phase):
         ax.grid(True, color="0.85")
     mag.legend(loc="upper right")
-    mag.set_title(f"Rail regulator loop gain ({NOTE})", fontsize=9)
+    mag.set_title(f"Rail regulator loop gain\n{NOTE}", fontsize=9)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "loop.png")
 
@@ -80,7 +80,7 @@ def startup():
     ax.set_ylabel("V")
     ax.grid(True, color="0.85")
     ax.legend(loc="center right")
-    ax.set_title(f"Start-up after a 1 us supply ramp ({NOTE})", fontsize=9)
+    ax.set_title(f"Start-up after a 1 us supply ramp\n{NOTE}", fontsize=9)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "startup.png")
 
