@@ -273,17 +273,12 @@ def compare(devices, mims, resistors):
         for key, want in (("ad", j["ad"]), ("as", j["as_"]), ("pd", j["pd"]),
                           ("ps", j["ps"])):
             check(d["name"], key, want, 2e-3)
-    for pattern, w, plates, _ in mims:
-        names = [n for n in inst if re.fullmatch(pattern, n)]
-        if len(names) not in (plates, 2 * plates):
-            problems.append(f"{pattern}: {len(names)} plates in circuit/")
-        for name in names:
-            check(name, "w", w)
-            check(name, "l", w)
-    for pattern, w, l, count, _ in resistors:
+    groups = [(pattern, w, w, plates) for pattern, w, plates, _ in mims] + \
+        [(pattern, w, l, count) for pattern, w, l, count, _ in resistors]
+    for pattern, w, l, count in groups:
         names = [n for n in inst if re.fullmatch(pattern, n)]
         if len(names) not in (count, 2 * count):
-            problems.append(f"{pattern}: {len(names)} resistors in circuit/")
+            problems.append(f"{pattern}: {len(names)} instances in circuit/")
         for name in names:
             check(name, "w", w)
             check(name, "l", l)
