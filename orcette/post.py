@@ -35,11 +35,7 @@ def only_plot(path):
 
 
 def at_frequency(plot, f0):
-    f = np.real(find_vector(plot, "frequency"))
-    k = int(np.argmin(abs(f - f0)))
-    if abs(f[k] - f0) > 1e-6 * f0:
-        raise RawFileError(f"{plot.path}: no point at {f0:g} Hz")
-    return k
+    return mixedmode.frequency_index(np.real(find_vector(plot, "frequency")), f0)
 
 
 # ----------------------------------------------------------------------------
@@ -51,7 +47,7 @@ def sp(folder):
         mixedmode.network_from_plot(only_plot(folder / "sp_band.raw")), **PORTS)
     wide = mixedmode.mixed_mode(
         mixedmode.network_from_plot(only_plot(folder / "sp_wide.raw")), **PORTS)
-    k = int(np.argmin(abs(band.f - F0)))
+    k = mixedmode.frequency_index(band.f, F0)
     figure("sdd21_db", 20 * np.log10(abs(band.dd[k, 1, 0])))
     figure("sdd11_db", mixedmode.sdd11_max_db(band, *BAND))
     figure("sdd22_db", 20 * np.log10(abs(band.dd[k, 1, 1])))
@@ -102,16 +98,15 @@ def tran(folder):
     figure("cm_residue_mv", 1e3 * off_harmonic_swing(t, common, t[-1] - window,
                                                      t[-1]))
 
-    power = -np.real(find_vector(plot, "v(vdd)") * find_vector(plot, "i(vdd)"))
-    figure("power_mw", 1e3 * mean_over(t, power, 5e-9, t[-1]))
+    settled = lambda v: mean_over(t, np.real(v), 5e-9, t[-1])
+    mean = lambda name: settled(find_vector(plot, name))
+    figure("power_mw", -1e3 * settled(find_vector(plot, "v(vdd)")
+                                     * find_vector(plot, "i(vdd)")))
 
-    irep = mean_over(t, np.real(find_vector(plot, "rep_current")), 5e-9, t[-1])
+    irep = mean("rep_current")
     for stage, units in (("stage1", 13), ("stage2", 8)):
-        i = mean_over(t, np.real(find_vector(plot, f"{stage}_current")), 5e-9,
-                      t[-1])
-        figure(f"{stage}_ratio", i / (units * irep))
-    i3 = mean_over(t, np.real(find_vector(plot, "stage3_current")), 5e-9,
-                   t[-1])
+        figure(f"{stage}_ratio", mean(f"{stage}_current") / (units * irep))
+    i3 = mean("stage3_current")
     figure("stage3_ma", 1e3 * i3)
     vds3 = np.real(find_vector(plot, "vds3"))
     figure("stage3_vds_max_v", float(np.max(vds3[t > 5e-9])))
@@ -134,14 +129,14 @@ def loop(folder):
         t = find_vector(plot, "tloop")
         pm, gm, fc = loop_margins(f, t, plot.path)
         margins[code] = (pm, gm, fc)
+        gains[code] = 20 * np.log10(abs(t[0]))
         print(f"# code {code}b: phase margin {pm:.1f} deg, gain margin "
               f"{gm:.1f} dB, crossover {fc / 1e6:.1f} MHz, DC loop gain "
-              f"{20 * np.log10(abs(t[0])):.1f} dB")
-        gains[code] = 20 * np.log10(abs(t[0]))
-    pm, code_pm = worst({c: m[0] for c, m in margins.items()}, "smallest")
-    gm, code_gm = worst({c: m[1] for c, m in margins.items()}, "smallest")
-    fc, code_fc = worst({c: m[2] for c, m in margins.items()}, "largest")
-    dc, code_dc = worst(gains, "smallest")
+              f"{gains[code]:.1f} dB")
+    pm, _ = worst({c: m[0] for c, m in margins.items()}, "smallest")
+    gm, _ = worst({c: m[1] for c, m in margins.items()}, "smallest")
+    fc, _ = worst({c: m[2] for c, m in margins.items()}, "largest")
+    dc, _ = worst(gains, "smallest")
     figure("phase_margin_deg", pm)
     figure("gain_margin_db", gm)
     figure("crossover_mhz", fc / 1e6)

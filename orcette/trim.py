@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from . import mixedmode
-from .post import F0, PORTS, figure
-from .rawfile import RawFileError, read_raw
+from .post import F0, PORTS, figure, only_plot
+from .rawfile import RawFileError
 
 TARGET_DB = 19.0
 TRIM_POINT = (27, 1.80)
@@ -66,8 +66,7 @@ def s21_db(folder, temp, vdd, codes):
         raise RawFileError(f"{deck}: the run is not at {temp} C")
     gains = {}
     for code in codes:
-        net = mixedmode.network_from_plot(
-            read_raw(folder / f"{stem}_{code}.raw")[0])
+        net = mixedmode.network_from_plot(only_plot(folder / f"{stem}_{code}.raw"))
         mm = mixedmode.mixed_mode(net, **PORTS)
         k = mixedmode.frequency_index(mm.f, F0)
         gains[code] = float(20 * np.log10(abs(mm.dd[k, 1, 0])))
