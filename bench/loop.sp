@@ -1,4 +1,4 @@
-* orcette loop: rail regulator loop gain by Tian's method, three codes
+* orcette loop: rail and trim DAC loop gains by Tian's method, three codes
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
@@ -19,15 +19,18 @@ rmix   outp  outn  100
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-* The top level of orcette, repeated here with Tian's probe between the
-* rail and the regulator's sense pin. Keep it equal to circuit/orcette.sp.
+* The top level of orcette, repeated here with Tian's probes between the
+* rail and the regulator's sense pin, and between the DAC's sense node and
+* its amplifier input. Keep it equal to circuit/orcette.sp.
 .include ../circuit/orcette_core.sp
 xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd 0  orcette_core
 xwire  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd 0  orcette_core_wires
-xreg   vdd 0 rep vreg sense ibias                      orcette_regulator
-xdac   vdd 0 iref trim3 trim2 trim1 trim0 rep ibias    orcette_trim_dac
-xlgp   inp   in1p  orcette_inductor l=16.5n
-xlgn   inn   in1n  orcette_inductor l=16.5n
+xreg   vdd 0 rep vreg sense ibias                                          orcette_regulator
+xdac   vdd 0 iref trim3 trim2 trim1 trim0 rep ibias sense_dac dac_in      orcette_trim_dac
+rgp    lgp   in1p  0.68
+rgn    lgn   in1n  0.68
+xlgp   inp   lgp   orcette_inductor l=16.5n
+xlgn   inn   lgn   orcette_inductor l=16.5n
 xlsp   s1p   t1    orcette_inductor l=0.2n
 xlsn   s1n   t1    orcette_inductor l=0.2n
 xlt1   t1    0     orcette_inductor l=0.95n
@@ -41,22 +44,36 @@ xld3p  vdd   outp  orcette_inductor l=2.0n
 xld3n  vdd   outn  orcette_inductor l=2.0n
 
 *----------------------------------------------------------------
-* Loop probe
+* Loop probes
 *----------------------------------------------------------------
-vprobe sense vreg  dc 0 ac 1
-iprobe 0     sense dc 0 ac 0
+vprobe  sense   vreg       dc 0 ac 1
+iprobe  0       sense      dc 0 ac 0
+vdprobe dac_in  sense_dac  dc 0 ac 0
+idprobe 0       dac_in     dc 0 ac 0
 
 *----------------------------------------------------------------
 * Analyses
 *----------------------------------------------------------------
-* Voltage and current injection in two AC runs at each code; the return
-* ratio is -1 / (1 - 1 / (2 (Iv Vi - Vv Ii) + Vv + Ii)).
+* Voltage and current injection in two AC runs for each loop at each
+* code, with the other probe silent; the return ratio is
+* -1 / (1 - 1 / (2 (Iv Vi - Vv Ii) + Vv + Ii)).
 .control
 set num_threads=1
 foreach trim 0 8 15
   alterparam code = $trim
   reset
   op
+  if $trim = 0
+    set code_name = "0000"
+  end
+  if $trim = 8
+    set code_name = "1000"
+  end
+  if $trim = 15
+    set code_name = "1111"
+  end
+
+  * Rail loop
   alter vprobe acmag = 1
   alter iprobe acmag = 0
   ac dec 40 1k 10g
@@ -71,15 +88,26 @@ foreach trim 0 8 15
   let vv = {$voltage_run}.vv
   let iv = {$voltage_run}.iv
   let tloop = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))
-  if $trim = 0
-    write loop_0000.raw frequency tloop
-  end
-  if $trim = 8
-    write loop_1000.raw frequency tloop
-  end
-  if $trim = 15
-    write loop_1111.raw frequency tloop
-  end
+  write loop_{$code_name}.raw frequency tloop
+  alter iprobe acmag = 0
+
+  * DAC loop
+  alter vdprobe acmag = 1
+  alter idprobe acmag = 0
+  ac dec 40 1k 10g
+  let vv = v(dac_in)
+  let iv = i(vdprobe)
+  set voltage_run = $curplot
+  alter vdprobe acmag = 0
+  alter idprobe acmag = 1
+  ac dec 40 1k 10g
+  let vi = v(dac_in)
+  let ii = i(vdprobe)
+  let vv = {$voltage_run}.vv
+  let iv = {$voltage_run}.iv
+  let tloop = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))
+  write dac_loop_{$code_name}.raw frequency tloop
+  alter idprobe acmag = 0
 end
 .endc
 .end

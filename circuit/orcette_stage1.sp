@@ -17,15 +17,9 @@ xcinn4  inn  gn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrbp  vreg  gp  vss  sky130_fd_pr__res_high_po w=0.35 l=19.1   $ 20 kohm, corner with Cin and Cgs near 2.4 MHz
 xrbn  vreg  gn  vss  sky130_fd_pr__res_high_po w=0.35 l=19.1
 
-* Gate resistance estimate
-* The kit's models have no gate resistance. 78 fingers of 2 um,
-* contacted at both ends, with 48 ohm/sq poly give 48 (2/0.15) / 12 / 78.
-rgp  gp  gip  0.68
-rgn  gn  gin  0.68
-
 * Pair, 13 replica units of 12 um a side
-xm1p  dp  gip  sp  vss  sky130_fd_pr__nfet_01v8 w=156 l=0.15 nf=78 ad=22.62 as=23.20 pd=178.62 ps=183.20   $ 1.56 mA at the replica density of 10 uA/um
-xm1n  dn  gin  sn  vss  sky130_fd_pr__nfet_01v8 w=156 l=0.15 nf=78 ad=22.62 as=23.20 pd=178.62 ps=183.20
+xm1p  dp  gp   sp  vss  sky130_fd_pr__nfet_01v8 w=156 l=0.15 nf=78 ad=22.62 as=23.20 pd=178.62 ps=183.20   $ 1.56 mA at the replica density of 10 uA/um
+xm1n  dn  gn   sn  vss  sky130_fd_pr__nfet_01v8 w=156 l=0.15 nf=78 ad=22.62 as=23.20 pd=178.62 ps=183.20
 
 * Neutralization
 * Cross-coupled plates cancel 80 % of Cgd. Without them the inductive

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * orcette_trim_dac.sp   replica current DAC and bias mirror
 *------------------------------------------------------------------------------
-.subckt orcette_trim_dac vdd vss iref trim3 trim2 trim1 trim0 rep ibias
+.subckt orcette_trim_dac vdd vss iref trim3 trim2 trim1 trim0 rep ibias sense sense_in
 
 *------------------------------------------------------------------------------
 * Reference
@@ -31,7 +31,9 @@ xbias_sink    cascode_bias  iref          vss           vss  sky130_fd_pr__nfet_
 *------------------------------------------------------------------------------
 
 * Input pair
-xinput_sense  load          sense         tail          vss  sky130_fd_pr__nfet_01v8_lvt  w=12.5  l=1    nf=1  ad=3.625   as=3.625   pd=25.58   ps=25.58   $ lvt at gm/ID 22 for a low VGS over the tail
+* The sense input's gate has its own pin, joined to sense at the top level,
+* so that the loop bench can break the loop there.
+xinput_sense  load          sense_in      tail          vss  sky130_fd_pr__nfet_01v8_lvt  w=12.5  l=1    nf=1  ad=3.625   as=3.625   pd=25.58   ps=25.58   $ lvt at gm/ID 22 for a low VGS over the tail
 xinput_ref    mirror_gate   iref          tail          vss  sky130_fd_pr__nfet_01v8_lvt  w=12.5  l=1    nf=1  ad=3.625   as=3.625   pd=25.58   ps=25.58   $ matches the sense input
 
 * Load

@@ -137,8 +137,9 @@ most 5 % from 1.62 to 1.98 V at every corner (3.4 % at typical, 4.4 % at ff,
 at 0.961 times, with the largest inductor drop 4.73 mV.
 
 The kit's models have no gate resistance. For stage 1, 78 fingers of 2 um
-contacted at both ends with 48 ohm/sq poly give 0.68 ohm a side, which is
-placed in the schematic.
+contacted at both ends with 48 ohm/sq poly give 0.68 ohm a side. The
+estimate sits at the top level in series with Lg, in the same loop, because
+the drawn core can hold no ideal element.
 
 5. Trim
 =======

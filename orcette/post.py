@@ -142,6 +142,22 @@ def loop(folder):
     figure("crossover_mhz", fc / 1e6)
     figure("dc_gain_db", dc)
 
+    # Trim DAC mirror-gate loop
+    dac = {}
+    for code in CODES:
+        plot = only_plot(folder / f"dac_loop_{code}.raw")
+        f = np.real(find_vector(plot, "frequency"))
+        t = find_vector(plot, "tloop")
+        dac[code] = loop_margins(f, t, plot.path)
+        print(f"# DAC loop, code {code}b: phase margin {dac[code][0]:.1f} deg, "
+              f"gain margin {dac[code][1]:.1f} dB, crossover "
+              f"{dac[code][2] / 1e6:.2f} MHz, DC loop gain "
+              f"{20 * np.log10(abs(t[0])):.1f} dB")
+    pm, _ = worst({c: m[0] for c, m in dac.items()}, "smallest")
+    gm, _ = worst({c: m[1] for c, m in dac.items()}, "smallest")
+    figure("dac_phase_margin_deg", pm)
+    figure("dac_gain_margin_db", gm)
+
 
 def startup(folder):
     settle = {}

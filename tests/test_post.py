@@ -152,7 +152,7 @@ def test_spread_of_nothing_fails():
 
 def instances(text):
     lines = [re.sub(r"\s+", " ", line.split("$")[0]).strip()
-             for line in text.splitlines() if re.match(r"^x\w+\s", line)]
+             for line in text.splitlines() if re.match(r"^[xr]\w+\s", line)]
     return {line.split()[0]: line.split()[1:] for line in lines}
 
 
@@ -165,4 +165,6 @@ def test_loop_bench_repeats_the_top_level():
         fields = ["0" if f == "vss" else f for f in fields]
         if name == "xreg":
             fields[4] = "sense"
+        if name == "xdac":
+            fields[10] = "dac_in"
         assert bench_lines.get(name) == fields, name
