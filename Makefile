@@ -7,7 +7,7 @@ LIB      := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 TABLES   := build/tables
 CORNERS  := tt_27C_1v80:tt:27 ss_n40C_1v62:ss:-40 ss_85C_1v62:ss:85 ff_n40C_1v98:ff:-40
 
-.PHONY: all deps tables sizing test signoff clean
+.PHONY: all deps tables sizing test signoff crossings clean
 
 all: signoff
 
@@ -39,6 +39,10 @@ test: deps tables
 
 signoff: deps tables
 	signoff run signoff/orcette.toml
+
+# Corner crossings outside CI, recorded in doc/crossings.rst
+crossings: deps
+	python3 -m orcette.crossings
 
 clean:
 	rm -rf build spec

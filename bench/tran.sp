@@ -51,10 +51,14 @@ let drop_ld3 = v(vdd) - v(outp)
 settype notype drop_ls drop_lt1 drop_ld1 drop_lt2 drop_ld2 drop_lt3 drop_ld3
 write drops.raw drop_ls drop_lt1 drop_ld1 drop_lt2 drop_ld2 drop_lt3 drop_ld3
 save v(outp) v(outn) v(srcp) v(srcn) v(vdd) i(vdd) v(xdut.t3)
-save @m.xdut.xcore.xrep.xmr.msky130_fd_pr__nfet_01v8[id]
+* The replica current is taken from the DAC's output cascodes, since the
+* drawn core's devices are renumbered in its extracted netlist.
+save @m.xdut.xdac.xcasc_base.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdac.xcasc_bit3.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xdac.xcasc_bit2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdac.xcasc_bit1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xdac.xcasc_bit0.msky130_fd_pr__pfet_01v8[id]
 save i(l.xdut.xlsp.l1) i(l.xdut.xlt2.l1) i(l.xdut.xlt3.l1)
 tran 2p 30n 0 5p
-let rep_current    = @m.xdut.xcore.xrep.xmr.msky130_fd_pr__nfet_01v8[id]
+let rep_current    = @m.xdut.xdac.xcasc_base.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit0.msky130_fd_pr__pfet_01v8[id]
 let stage1_current = i(l.xdut.xlsp.l1)
 let stage2_current = i(l.xdut.xlt2.l1)/2
 let stage3_current = i(l.xdut.xlt3.l1)/2
