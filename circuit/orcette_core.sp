@@ -36,10 +36,10 @@ xc3b   outn  outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * No tail MIM here: a resonated stage-1 tail is capacitive above 2.44 GHz
 * and gives the inputs a negative resistance in common mode. Four
 * resistors across Lt1 damp it instead, with no DC drop.
-xrt1a  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.5          $ 25 ohm for the four
-xrt1b  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrt1c  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrt1d  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrt1a  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51         $ 25 ohm for the four
+xrt1b  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrt1c  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrt1d  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * Tail tanks
 xct21   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4           $ 2.6 pF, Lt2 resonant at 2.44 GHz with the pair's sources

@@ -139,3 +139,13 @@ cm_ringing). That swing was the tone's second harmonic, which the
 common-mode gain peak near 4.9 GHz lifts. The measure now fits out the DC and
 the first five harmonics of 2.44 GHz before taking the swing, which leaves
 0.04 to 0.06 mV.
+
+14. Tail damping resistors too short for Magic
+==============================================
+
+The four stage-1 tail resistors were drawn 0.5 um long. Magic reads a
+res_high_po body 0.08 um shorter at each end, so it saw a resistor layer
+0.34 um wide and reported four errors against its 0.35 um minimum
+(``signoff run`` of the resistor piece, Magic DRC). The kit's KLayout deck
+passed the same layout. The bodies went to 0.51 um, which adds 0.6 % to the
+25 ohm of the four in parallel.

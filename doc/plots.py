@@ -3,15 +3,18 @@
 # ----------------------------------------------------------------------------
 """Run as `python3 doc/plots.py` after `signoff run signoff/orcette.toml`.
 Writes doc/sparameters.png, doc/loop.png and doc/startup.png from the
-schematic runs of build/signoff/orcette at tt_27C_1v80."""
+runs of build/signoff/orcette at tt_27C_1v80, and doc/layout.png from
+build/layout/orcette_core.gds."""
 
 import sys
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
+import gdstk  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -85,7 +88,35 @@ def startup():
     fig.savefig(ROOT / "doc" / "startup.png")
 
 
+# Drawn layers, bottom to top, with their colours
+LAYERS = [((65, 20), "diff", "#2e8b57"), ((66, 20), "poly", "#d62728"),
+          ((68, 20), "met1", "#1f77b4"), ((69, 20), "met2", "#9467bd"),
+          ((70, 20), "met3", "#17becf"), ((89, 44), "capm", "#8c564b"),
+          ((71, 20), "met4", "#bcbd22"), ((72, 20), "met5", "#7f7f7f")]
+
+
+def layout():
+    cell = gdstk.read_gds(ROOT / "build" / "layout" / "orcette_core.gds").top_level()[0]
+    fig, ax = plt.subplots(figsize=(6, 6), dpi=100)
+    for (layer, datatype), name, colour in LAYERS:
+        shapes = [p.points for p in cell.get_polygons(layer=layer, datatype=datatype)]
+        ax.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
+                                         alpha=0.45, label=name))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    ax.set_xlim(x0, x1)
+    ax.set_ylim(y0, y1)
+    ax.set_aspect("equal")
+    ax.set_xlabel("x (um)")
+    ax.set_ylabel("y (um)")
+    ax.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=8)
+    ax.set_title(f"orcette_core, {x1 - x0:.0f} x {y1 - y0:.0f} um\n"
+                 "build/layout/orcette_core.gds, drawn by doc/plots.py", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "layout.png")
+
+
 if __name__ == "__main__":
     sparameters()
     loop()
     startup()
+    layout()

@@ -118,7 +118,7 @@ def size_chain(root):
     i1 = STAGE1_UNITS * IREP0
     stage1 = diode.at_vgs(vgs_rep, w1)
     rrs = (series_r(INDUCTORS["ls"]) + 2 * parallel(series_r(INDUCTORS["lt1"]),
-                                                    poly(5.73, 0.5) / 4)) * STAGE1_UNITS
+                                                    poly(5.73, 0.51) / 4)) * STAGE1_UNITS
     vreg = vgs_rep + IREP0 * rrs
     out["devices"] += [mosfet("xmr", "nfet_01v8", w_unit, 0.15, replica),
                        mosfet("xmd1", "nfet_01v8", FINGER, 0.15, diode.at_vgs(0, FINGER)),
@@ -235,7 +235,7 @@ RESISTORS = [(r"xrb[pn]", 0.35, 19.1, 1, "stage-1 gate bias"),
              (r"xr1[pn]", 2.85, 1.12, 1, "stage-1 load, per side"),
              (r"xr2[pn]", 5.73, 0.76, 1, "stage-2 load, per side"),
              (r"xr3[pn]", 2.85, 2.25, 1, "output damping, per side"),
-             (r"xrt1[a-d]", 5.73, 0.5, 4, "stage-1 tail damping"),
+             (r"xrt1[a-d]", 5.73, 0.51, 4, "stage-1 tail damping"),
              (r"xrrs[1-3]", 5.73, 0.83, 3, "replica source resistor")]
 
 
