@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile   Orcette tables, sizing, tests and sign-off
+# Makefile   Orcette tables, sizing, layout, tests and sign-off
 # ----------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
@@ -7,7 +7,7 @@ LIB      := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 TABLES   := build/tables
 CORNERS  := tt_27C_1v80:tt:27 ss_n40C_1v62:ss:-40 ss_85C_1v62:ss:85 ff_n40C_1v98:ff:-40
 
-.PHONY: all deps tables sizing test signoff crossings clean
+.PHONY: all deps tables sizing layout test signoff crossings clean
 
 all: signoff
 
@@ -33,15 +33,21 @@ $(TABLES)/done: sizing/gmid.sp
 sizing: tables deps
 	python3 sizing/size.py $(TABLES)
 
+# The drawn core, for DRC, LVS and extraction
+layout: build/layout/orcette_core.gds
+build/layout/orcette_core.gds: layout/*.py
+	python3 layout/orcette_core.py
+
 test: deps tables
 	python3 -m pytest -q
 	python3 sizing/size.py $(TABLES) > $(TABLES)/sizing.txt
 
-signoff: deps tables
+signoff: deps tables layout
+	signoff run signoff/orcette_core.toml
 	signoff run signoff/orcette.toml
 
 # Corner crossings outside CI, recorded in doc/crossings.rst
-crossings: deps
+crossings: deps layout
 	python3 -m orcette.crossings
 
 clean:

@@ -24,15 +24,14 @@ rmix   outp  outn  100
 * its amplifier input. Keep it equal to circuit/orcette.sp.
 .include ../circuit/orcette_core.sp
 xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd 0  orcette_core
-xwire  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd 0  orcette_core_wires
 xreg   vdd 0 rep vreg sense ibias                                          orcette_regulator
 xdac   vdd 0 iref trim3 trim2 trim1 trim0 rep ibias sense_dac dac_in      orcette_trim_dac
-rgp    lgp   in1p  0.68
-rgn    lgn   in1n  0.68
-xlgp   inp   lgp   orcette_inductor l=16.5n
-xlgn   inn   lgn   orcette_inductor l=16.5n
-xlsp   s1p   t1    orcette_inductor l=0.2n
-xlsn   s1n   t1    orcette_inductor l=0.2n
+rgp    lgp   in1p  4.3
+rgn    lgn   in1n  4.3
+xlgp   inp   lgp   orcette_inductor l=12.5n
+xlgn   inn   lgn   orcette_inductor l=12.5n
+xlsp   s1p   t1    orcette_inductor l=0.3n
+xlsn   s1n   t1    orcette_inductor l=0.3n
 xlt1   t1    0     orcette_inductor l=0.95n
 xld1p  vreg  d1p   orcette_inductor l=2.0n
 xld1n  vreg  d1n   orcette_inductor l=2.0n

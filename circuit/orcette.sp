@@ -5,7 +5,6 @@
 
 * Core
 xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss  orcette_core
-xwire  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss  orcette_core_wires
 
 * Bias
 xreg   vdd vss rep vreg vreg ibias                                         orcette_regulator
@@ -14,16 +13,17 @@ xdac   vdd vss iref trim3 trim2 trim1 trim0 rep ibias sense_dac sense_dac  orcet
 * Stage-1 gate resistance
 * The kit's models have no gate resistance, and an ideal resistor cannot
 * sit in the drawn core, so the estimate is put here in series with Lg,
-* in the same loop. 78 fingers of 2 um, contacted at both ends, with
-* 48 ohm/sq poly give 48 (2/0.15) / 12 / 78.
-rgp    lgp   in1p  0.68
-rgn    lgn   in1n  0.68
+* in the same loop. The drawn fingers are contacted at one end only:
+* 78 fingers of 2 um at 48 ohm/sq give 48 (2/0.15) / 3 / 78 = 2.75 ohm,
+* 156 poly contacts of 152 ohm add 1.0 ohm and the bars and buses 0.5.
+rgp    lgp   in1p  4.3
+rgn    lgn   in1n  4.3
 
 * Inductors, Q = 10 at 2.44 GHz
-xlgp   inp   lgp   orcette_inductor l=16.5n
-xlgn   inn   lgn   orcette_inductor l=16.5n
-xlsp   s1p   t1    orcette_inductor l=0.2n
-xlsn   s1n   t1    orcette_inductor l=0.2n
+xlgp   inp   lgp   orcette_inductor l=12.5n
+xlgn   inn   lgn   orcette_inductor l=12.5n
+xlsp   s1p   t1    orcette_inductor l=0.3n
+xlsn   s1n   t1    orcette_inductor l=0.3n
 xlt1   t1    vss   orcette_inductor l=0.95n
 xld1p  vreg  d1p   orcette_inductor l=2.0n
 xld1n  vreg  d1n   orcette_inductor l=2.0n

@@ -4,14 +4,16 @@
 .subckt orcette_stage1 inp inn dp dn sp sn vreg vss
 
 * Input coupling, 4 plates of 20 x 20 um a side
-xcinp1  inp  gp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 3.25 pF, over ten times Cgs so Lg stays near 16 nH
-xcinp2  inp  gp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcinp3  inp  gp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcinp4  inp  gp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcinn1  inn  gn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcinn2  inn  gn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcinn3  inn  gn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcinn4  inn  gn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The top plates face the gates, so that the bottom plates' substrate
+* capacitance loads the input side instead.
+xcinp1  gp  inp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 3.25 pF, over ten times Cgs so Lg stays near 16 nH
+xcinp2  gp  inp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinp3  gp  inp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinp4  gp  inp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinn1  gn  inn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinn2  gn  inn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinn3  gn  inn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcinn4  gn  inn  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Gate bias from the rail
 xrbp  vreg  gp  vss  sky130_fd_pr__res_high_po w=0.35 l=19.1   $ 20 kohm, corner with Cin and Cgs near 2.4 MHz

@@ -1,17 +1,11 @@
 # ----------------------------------------------------------------------------
 # arrays.py   common-centroid transistor arrays of the Orcette core
 # ----------------------------------------------------------------------------
-"""Run as `python3 layout/arrays.py` from the project's root. Writes
-build/layout/orcette_stage1_array.gds, orcette_stage2_array.gds and
-orcette_stage3_array.gds with their pins labelled."""
-
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
 
 # ----------------------------------------------------------------------------
@@ -31,8 +25,6 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
-PIN_TYPE = 16
-LABEL_TYPE = 5
 
 # Cuts as (layer, size, space)
 LICON_CUT = (LICON, 0.17, 0.17)
@@ -70,6 +62,7 @@ STRIP_LI = (-0.015, 2.015)
 RING_LOW = (-1.45, -1.05)
 RING_HIGH = (2.65, 3.05)
 SOURCE_STRAP = (-0.45, 2.45)
+SOURCE_PAD = 0.30
 SOURCE_RAIL = (-0.30, 2.30)
 SOURCE_LOW = (-1.20, 0.85)     # stage-1 met3 rails, s1p and s1n
 SOURCE_HIGH = (1.15, 3.20)
@@ -308,6 +301,17 @@ def source_fingers(cell, unit):
              unit.y + FINGER, ENCLOSE_VIA1_SIDE)
 
 
+# Met2 on the source fingers alone. A met2 strap across the row covered
+# every drain finger and put 35 to 42 fF between each drain and its
+# source, which made stage 3 a Colpitts oscillator in common mode.
+def source_pads(cell, unit, rail):
+    for centre in unit.sources():
+        pad = band(centre - SOURCE_PAD / 2, centre + SOURCE_PAD / 2, unit.y, SOURCE_STRAP)
+        box(cell, MET2, *pad)
+        x0, y0, x1, y1 = overlap(pad, rail)
+        cuts(cell, VIA2_CUT, x0 + 0.05, y0 + ENCLOSE_VIA2_M2, x1 - 0.05, y1 - ENCLOSE_VIA2_M2)
+
+
 def tab(cell, x, bus, edge):
     """Met3 from an inner bus out across the outer one to the cell's edge."""
     rect = (x - TAB / 2, min(edge, bus[1]), x + TAB / 2, max(edge, bus[3]))
@@ -380,10 +384,7 @@ def stage1_array(lib):
         gate_stub(cell, unit, buses[nets["gate"]])
         drain_fingers(cell, unit, buses[nets["drain"]])
         source_fingers(cell, unit)
-        strap = band(unit.strips[0] - FINGER_METAL / 2, unit.strips[-1] + FINGER_METAL / 2,
-                     y, SOURCE_STRAP)
-        box(cell, MET2, *strap)
-        via2(cell, *overlap(strap, rails[nets["source"]]))
+        source_pads(cell, unit, rails[nets["source"]])
 
     # Replica, diode-connected through its drains landing on the gate li
     rep = band(replica.strips[1] - FINGER_METAL / 2, replica.strips[-2] + FINGER_METAL / 2,
@@ -484,16 +485,12 @@ def stage2_array(lib):
 
 
 def shared_source(cell, devices, y, x0, x1):
-    """Every source finger of a shared row onto one met2 strap, doubled in
-    met3 from x0 to x1."""
-    strap = band(devices[0].strips[0] - FINGER_METAL / 2,
-                 devices[-1].strips[-1] + FINGER_METAL / 2, y, SOURCE_STRAP)
+    """Every source finger of a shared row up to one met3 rail from x0 to x1."""
     rail = band(x0, x1, y, SOURCE_RAIL)
-    box(cell, MET2, *strap)
     box(cell, MET3, *rail)
-    via2(cell, *overlap(strap, rail))
     for unit in devices:
         source_fingers(cell, unit)
+        source_pads(cell, unit, rail)
     return rail
 
 
@@ -609,34 +606,3 @@ def stage3_array(lib):
         "vss": vss,
     }
     return cell, pins
-
-
-# ----------------------------------------------------------------------------
-# Labelled GDS for checks
-# ----------------------------------------------------------------------------
-BUILDERS = (stage1_array, stage2_array, stage3_array)
-
-
-def label(cell, pins):
-    for net, shapes in pins.items():
-        for layer, datatype, rect in shapes:
-            box(cell, (layer, PIN_TYPE), *rect)
-            centre = ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
-            cell.add(gdstk.Label(net, (snap(centre[0]), snap(centre[1])),
-                                 layer=layer, texttype=LABEL_TYPE))
-
-
-def main():
-    out = ROOT / "build" / "layout"
-    out.mkdir(parents=True, exist_ok=True)
-    for builder in BUILDERS:
-        lib = gdstk.Library(unit=1e-6, precision=5e-9)
-        cell, pins = builder(lib)
-        label(cell, pins)
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        print(f"{cell.name}: {x1 - x0:.3f} x {y1 - y0:.3f} um at ({x0:.3f}, {y0:.3f})")
-        lib.write_gds(str(out / f"{cell.name}.gds"))
-
-
-if __name__ == "__main__":
-    main()

@@ -2,11 +2,9 @@
 # mims.py   MIM capacitor cells of the Orcette core
 # ----------------------------------------------------------------------------
 import math
-from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # ----------------------------------------------------------------------------
 # Layers and rules (um)
@@ -15,8 +13,6 @@ MET3          = (70, 20)
 VIA3          = (70, 44)
 MET4          = (71, 20)
 CAPM          = (89, 44)
-PIN_PURPOSE   = 16
-LABEL_PURPOSE = 5
 
 GRID       = 0.005
 CUT        = 0.20
@@ -161,7 +157,7 @@ def tank(lib, name, size, positive, negative):
 # Cells
 # ----------------------------------------------------------------------------
 def input_coupling(lib):
-    return banked(lib, "orcette_cin", 20, 2, 2, [("in1p", "gp"), ("in1n", "gn")])
+    return banked(lib, "orcette_cin", 20, 2, 2, [("gp", "in1p"), ("gn", "in1n")])
 
 
 def neutralization(lib):
@@ -169,23 +165,23 @@ def neutralization(lib):
 
 
 def tank1(lib):
-    return tank(lib, "orcette_tank1", 15.1, "d1p", "d1n")
+    return tank(lib, "orcette_tank1", 13.9, "d1p", "d1n")
 
 
 def tank2(lib):
-    return tank(lib, "orcette_tank2", 14.4, "d2p", "d2n")
+    return tank(lib, "orcette_tank2", 13.3, "d2p", "d2n")
 
 
 def tank3(lib):
-    return tank(lib, "orcette_tank3", 15.8, "outp", "outn")
+    return tank(lib, "orcette_tank3", 14.9, "outp", "outn")
 
 
 def tail2(lib):
-    return banked(lib, "orcette_tail2", 25.4, 2, 1, [("t2", "vss")])
+    return banked(lib, "orcette_tail2", 24.8, 2, 1, [("t2", "vss")])
 
 
 def tail3(lib):
-    return banked(lib, "orcette_tail3", 26.2, 3, 1, [("t3", "vss")])
+    return banked(lib, "orcette_tail3", 25.5, 3, 1, [("t3", "vss")])
 
 
 def bypass_vreg(lib):
@@ -195,29 +191,3 @@ def bypass_vreg(lib):
 def bypass_vdd(lib):
     return banked(lib, "orcette_bypass_vdd", 25, 6, 3, [("vdd", "vss")])
 
-
-CELLS = (input_coupling, neutralization, tank1, tank2, tank3,
-         tail2, tail3, bypass_vreg, bypass_vdd)
-
-
-# ----------------------------------------------------------------------------
-# Labelled GDS for each cell
-# ----------------------------------------------------------------------------
-def main():
-    folder = ROOT / "build" / "layout"
-    folder.mkdir(parents=True, exist_ok=True)
-    for draw in CELLS:
-        lib = gdstk.Library(unit=1e-6, precision=5e-9)
-        cell, pins = draw(lib)
-        for net, shapes in pins.items():
-            for layer, datatype, (x0, y0, x1, y1) in shapes:
-                cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=PIN_PURPOSE))
-                cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2),
-                                     layer=layer, texttype=LABEL_PURPOSE))
-        lib.write_gds(folder / f"{cell.name}.gds")
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        print(f"{cell.name:22s} {x1 - x0:8.3f} x {y1 - y0:8.3f} um at ({x0:g}, {y0:g})")
-
-
-if __name__ == "__main__":
-    main()

@@ -143,7 +143,7 @@ def place(lib, core):
         return put(name, block, AXIS - width_of(block, **how)[0] / 2, y, **how)
 
     # Stage column, bottom to top
-    cin = on_axis("cin", mims.input_coupling(lib), 0, reflect=True)
+    cin = on_axis("cin", mims.input_coupling(lib), 0)
     s1 = on_axis("s1", arrays.stage1_array(lib), cin.y1 + GATE_CHANNEL)
     s2 = on_axis("s2", arrays.stage2_array(lib), s1.y1 + DRAIN_CHANNEL)
     s3 = on_axis("s3", arrays.stage3_array(lib), s2.y1 + DRAIN_CHANNEL)
@@ -170,10 +170,11 @@ def place(lib, core):
 
     # Neutralization beside stage 1, tails and replica source to the right
     put("cneut", mims.neutralization(lib), s1.x1 + 3, s1.y0 + 2.7)
-    put("rtail1", resistors.orcette_rtail1(lib), RIGHT, 0)
+    put("rt1", resistors.tail_damping(lib, "t1"), RIGHT, 0)
     put("rrep", resistors.orcette_rrep(lib), RIGHT, 12)
     put("tail2", mims.tail2(lib), RIGHT, 90)
-    put("tail3", mims.tail3(lib), RIGHT, 126)
+    tail3 = put("tail3", mims.tail3(lib), RIGHT, 126)
+    put("rt3", resistors.tail_damping(lib, "t3"), tail3.x1 + 6, tail3.y0 + 14)
 
     # Bypass under the whole core
     block = mims.bypass_vreg(lib)
@@ -195,8 +196,13 @@ def wire_core(core, b):
 
     # Stage-1 gates, from the input MIMs and bias below, entering stage 1
     # from the bottom so that they stay clear of the drains
+    # The MIMs' gate strips are met4. Met3 keeps 1.34 um from their capm,
+    # which Magic asks of any met3 but the plate's own bottom.
     gp_bar = b["s1"].pin("gp")[1]
-    gp_block = w(3, gp_bar[0] + 2, b["cin"].pin("gp")[1][1], gp_bar[0] + 14, gp_bar[3])
+    strip = b["cin"].pin("gp")[1]
+    gp_block = w(3, gp_bar[0] + 2, strip[3] + 0.16, gp_bar[0] + 14, gp_bar[3])
+    w(4, gp_block[0], strip[1], gp_block[2], gp_block[1] + 1.6)
+    v(3, gp_block[0], gp_block[1], gp_block[2], gp_block[1] + 1.6)
     v(2, gp_block[0], gp_bar[1], gp_block[2], gp_bar[3])
     gp_bias = b["rbias"].pin("gp")[1]
     w(2, gp_bias[0], gp_bias[3] - 1.8, gp_block[0] + 3, gp_bias[3])
@@ -208,10 +214,10 @@ def wire_core(core, b):
     gn_bar = w(4, gn_bias[0], 50.0, 158.5, 52.0)
     w(4, gn_bias[0], gn_bias[1], gn_bias[2], gn_bar[3])
     left, right = (r for _, r in b["s1"].pins["gn"])
-    w(3, left[0], gn_bar[1] - 0.5, left[2], left[1])
-    w(3, right[0], b["cin"].pin("gn", 0)[1][1], right[2], right[1])
     for stub in (left, right):
+        w(3, stub[0], gn_bar[1] - 0.5, stub[2], stub[1])
         v(3, stub[0], gn_bar[1], stub[2], gn_bar[3])
+    w(4, right[0], b["cin"].pin("gn")[1][1], right[2], gn_bar[3])
 
     # Neutralization plates beside stage 1
     cn = b["cneut"]
@@ -303,6 +309,10 @@ def wire_core(core, b):
     w(4, t3[0], t3[1], 160.0, t3[3])
     w(4, 158.0, t3[1], 160.0, strip[3])
     w(4, 158.0, strip[1], strip[0], strip[3])
+    pin = b["rt3"].pin("t3")[1]
+    stack(core, (pin[0] + 0.2, pin[1] + 0.2, pin[0] + 3.4, pin[3] - 0.2), 1, 4)
+    w(4, pin[0] + 0.2, pin[1] + 0.2, pin[0] + 3.4, strip[3])
+    w(4, strip[2], strip[1], pin[0] + 3.4, strip[3])
 
     # Replica and stage-1 sources
     pin = b["s1"].pin("rep")[1]
@@ -316,7 +326,7 @@ def wire_core(core, b):
     stack(core, (175.5, strip[1] + 0.2, 177.5, strip[3] - 0.2), 1, 5)
     s1p = stack(core, b["s1"].pin("s1p", 0)[1], 3, 5)
     s1n = stack(core, b["s1"].pin("s1n", 1)[1], 3, 5)
-    strip = b["rtail1"].pin("t1")[1]
+    strip = b["rt1"].pin("t1")[1]
     t1 = stack(core, (strip[0] + 0.2, strip[1] + 0.2, strip[0] + 3.4, strip[3] - 0.2), 1, 5)
 
     # Rail
@@ -349,7 +359,7 @@ def wire_core(core, b):
     for name in ("tail2", "tail3"):
         strip = b[name].pin("vss")[1]
         w(3, strip[2], strip[1], spine[1], strip[3])
-    for name in ("rtail1", "rrep"):
+    for name in ("rt1", "rrep", "rt3"):
         strip = b[name].pin("vss", 2)[1]
         pad = stack(core, (strip[2] - 6, strip[1] + 0.3, strip[2] - 1, strip[3] - 0.3), 1, 3)
         w(3, pad[0], pad[1], spine[1], pad[3])
@@ -358,7 +368,7 @@ def wire_core(core, b):
 
     # Ports
     ports = {
-        "in1p": (4, b["cin"].pin("in1p")[1]), "in1n": (4, b["cin"].pin("in1n")[1]),
+        "in1p": (3, b["cin"].pin("in1p")[1]), "in1n": (3, b["cin"].pin("in1n")[1]),
         "s1p": (5, s1p), "s1n": (5, s1n), "t1": (5, t1),
         "d1p": (4, b["tank1"].pin("d1p", 1)[1]), "d1n": (4, b["tank1"].pin("d1n", 1)[1]),
         "d2p": (4, b["tank2"].pin("d2p", 1)[1]), "d2n": (4, b["tank2"].pin("d2n", 1)[1]),

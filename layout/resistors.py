@@ -3,11 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
-from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # ----------------------------------------------------------------------------
 # Layers
@@ -23,8 +21,6 @@ RPM      = (86, 20)
 LI1      = (67, 20)
 MCON     = (67, 44)
 MET1     = (68, 20)
-PIN      = 16
-LABEL    = 5
 
 # ----------------------------------------------------------------------------
 # Dimensions (um)
@@ -199,11 +195,11 @@ def orcette_rload3(lib):
                         top=["vdd", "vdd"], bottom=["outp", "outn"])
 
 
-def orcette_rtail1(lib):
+def tail_damping(lib, tail):
     # Magic reads the body 0.08 um short at each end, so its xhrpoly width
     # rule flags any body under 0.51 um long.
-    return resistor_row(lib, "orcette_rtail1", 5.73, 0.51,
-                        top=["t1"] * 4, bottom=["vss"] * 4)
+    return resistor_row(lib, f"orcette_r{tail}", 5.73, 0.51,
+                        top=[tail] * 4, bottom=["vss"] * 4)
 
 
 def orcette_rbias(lib):
@@ -214,27 +210,3 @@ def orcette_rbias(lib):
 def orcette_rrep(lib):
     return resistor_row(lib, "orcette_rrep", 5.73, 0.83,
                         top=["src"] * 3, bottom=["vss"] * 3)
-
-
-CELLS = (orcette_rload1, orcette_rload2, orcette_rload3,
-         orcette_rtail1, orcette_rbias, orcette_rrep)
-
-
-def main():
-    folder = ROOT / "build" / "layout"
-    folder.mkdir(parents=True, exist_ok=True)
-    for draw in CELLS:
-        lib = gdstk.Library(unit=1e-6, precision=5e-9)
-        cell, pins = draw(lib)
-        for net, shapes in pins.items():
-            for layer, datatype, (x0, y0, x1, y1) in shapes:
-                cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=PIN))
-                cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2),
-                                     layer=layer, texttype=LABEL))
-        lib.write_gds(folder / f"{cell.name}.gds")
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        print(f"{cell.name:16s} {x1 - x0:7.3f} x {y1 - y0:7.3f} um")
-
-
-if __name__ == "__main__":
-    main()

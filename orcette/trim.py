@@ -16,7 +16,7 @@ from . import mixedmode
 from .post import F0, PORTS, figure, only_plot
 from .rawfile import RawFileError
 
-TARGET_DB = 19.0
+TARGET_DB = 16.4
 TRIM_POINT = (27, 1.80)
 CROSSINGS = ((-40, 1.62), (-40, 1.98), (85, 1.62), (85, 1.98))
 UNTRIMMED = 8
@@ -100,6 +100,7 @@ def main():
         print(f"# {temp} C, {vdd:.2f} V: S21 {gain:.2f} dB at code "
               f"{code:04b}b, {untrimmed[(temp, vdd)]:.2f} dB at 1000b")
     figure("code", code)
+    figure("headroom_codes", min(code, 15 - code))
     figure("spread_db", spread_db(held.values(), TARGET_DB))
     figure("spread_untrimmed_db", spread_db(untrimmed.values(), TARGET_DB))
 

@@ -39,7 +39,7 @@ SUPPLY_SENSITIVITY = 0.05
 
 # Values set in simulation over the corners, with the first estimate beside
 # them in the printout. The estimates ignore Cgd, neutralization and wiring.
-INDUCTORS = {"lg": 16.5e-9, "ls": 0.2e-9, "lt1": 0.95e-9, "ld1": 2.0e-9,
+INDUCTORS = {"lg": 12.5e-9, "ls": 0.3e-9, "lt1": 0.95e-9, "ld1": 2.0e-9,
              "lt2": 1.6e-9, "ld2": 1.68e-9, "lt3": 1.0e-9, "ld3": 2.0e-9}
 
 # Kit constants (cap_mim_m3_1, res_high_po, nominal)
@@ -193,8 +193,8 @@ def size_chain(root):
                         f"{1e9 * lg_estimate:.1f} nH")
     out["notes"].append(f"neutralization {1e15 * mim(3.7):.1f} fF against "
                         f"Cgd {1e15 * stage1['cgd']:.1f} fF")
-    for name, l, plates in (("lt2", "ct2", 2 * mim(25.4)),
-                            ("lt3", "ct3", 3 * mim(26.2))):
+    for name, l, plates in (("lt2", "ct2", 2 * mim(24.8)),
+                            ("lt3", "ct3", 3 * mim(25.5))):
         need = 1 / (OMEGA ** 2 * INDUCTORS[name])
         out["notes"].append(f"{l}: {1e12 * plates:.2f} pF of MIM, {1e12 * need:.2f} "
                             f"pF resonates {name} alone")
@@ -224,11 +224,11 @@ def parallel(a, b):
 # Instance names match the pattern; the plate count is per side or per node
 MIMS = [(r"xcin[pn][1-4]", 20, 4, "input coupling, per side"),
         (r"xcn[pn]", 3.7, 1, "neutralization, per side"),
-        (r"xc1[ab]", 15.1, 2, "stage-1 tank, across d1"),
-        (r"xc2[ab]", 14.4, 2, "stage-2 tank, across d2"),
-        (r"xc3[ab]", 15.8, 2, "output tank, across the outputs"),
-        (r"xct2[12]", 25.4, 2, "stage-2 tail tank"),
-        (r"xct3[1-3]", 26.2, 3, "stage-3 tail tank"),
+        (r"xc1[ab]", 13.9, 2, "stage-1 tank, across d1"),
+        (r"xc2[ab]", 13.3, 2, "stage-2 tank, across d2"),
+        (r"xc3[ab]", 14.9, 2, "output tank, across the outputs"),
+        (r"xct2[12]", 24.8, 2, "stage-2 tail tank"),
+        (r"xct3[1-3]", 25.5, 3, "stage-3 tail tank"),
         (r"xcbr\d+", 25, 18, "rail bypass"),
         (r"xcbd\d+", 25, 18, "supply bypass")]
 RESISTORS = [(r"xrb[pn]", 0.35, 19.1, 1, "stage-1 gate bias"),
@@ -236,6 +236,7 @@ RESISTORS = [(r"xrb[pn]", 0.35, 19.1, 1, "stage-1 gate bias"),
              (r"xr2[pn]", 5.73, 0.76, 1, "stage-2 load, per side"),
              (r"xr3[pn]", 2.85, 2.25, 1, "output damping, per side"),
              (r"xrt1[a-d]", 5.73, 0.51, 4, "stage-1 tail damping"),
+             (r"xrt3[a-d]", 5.73, 0.51, 4, "stage-3 tail damping"),
              (r"xrrs[1-3]", 5.73, 0.83, 3, "replica source resistor")]
 
 

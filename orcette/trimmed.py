@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# trimmed.py   a bench deck run at the corner's trimmed code
+# ----------------------------------------------------------------------------
+"""Run as `python3 -m orcette.trimmed BENCH` in a signoff command bench. The
+trim code is searched at 27 C and 1.80 V as in orcette.trim, then
+bench/BENCH.sp runs at the corner with that code and its post prints the
+figures."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import post, trim
+from .rawfile import RawFileError
+
+ROOT = Path(__file__).resolve().parent.parent
+CODE_LINE = re.compile(r"^\.param code = \d+$", re.M)
+FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.e]+$")
+
+
+def inlined(path):
+    """The deck with its includes inlined, less the core's schematic, which
+    the netlist under test replaces."""
+    lines = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"^\.include\s+(\S+)", line)
+        if not found:
+            lines.append(line)
+            continue
+        target = (path.parent / found.group(1)).resolve()
+        if target.name != "orcette_core.sp":
+            lines.append(f"* {line}")
+            lines += inlined(target).splitlines()
+    return "\n".join(lines) + "\n"
+
+
+def deck(bench, code, folder):
+    body = inlined(ROOT / "bench" / f"{bench}.sp")
+    if len(CODE_LINE.findall(body)) != 1:
+        raise RawFileError(f"bench/{bench}.sp: no single '.param code' line")
+    title, rest = body.split("\n", 1)
+    rest = CODE_LINE.sub(f".param code = {code}", rest)
+    text = (f"{title}, code {code:04b}b\n"
+            f".include {os.environ['SIGNOFF_HEADER']}\n"
+            f".temp {os.environ['SIGNOFF_TEMP']}\n"
+            f".param vdd = {os.environ['SIGNOFF_VDD']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n" + rest)
+    path = folder / f"{bench}.sp"
+    path.write_text(text)
+    return path
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in post.BENCHES:
+        print("usage: python3 -m orcette.trimmed BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        gains = trim.s21_db(folder, *trim.TRIM_POINT, codes=range(16))
+        code = trim.nearest_code(gains, trim.TARGET_DB)
+        path = deck(bench, code, folder)
+        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                             capture_output=True, text=True)
+        (folder / f"{bench}.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or re.search(r"^error", run.stdout + run.stderr,
+                                            re.M | re.I):
+            raise RawFileError(f"{path}: ngspice failed, see {bench}.log")
+        post.figure("code", code)
+        for line in run.stdout.splitlines():
+            if FIGURE_LINE.match(line):
+                print(line)
+        post.BENCHES[bench](folder)
+    except (RawFileError, ValueError, KeyError, OSError) as e:
+        print(f"orcette.trimmed {bench}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
