@@ -149,3 +149,61 @@ res_high_po body 0.08 um shorter at each end, so it saw a resistor layer
 (``signoff run`` of the resistor piece, Magic DRC). The kit's KLayout deck
 passed the same layout. The bodies went to 0.51 um, which adds 0.6 % to the
 25 ohm of the four in parallel.
+
+15. Core detuned once extracted
+===============================
+
+The first run on the extracted core gave 14.0 dB of S21 and -4.6 dB of Sdd11
+at tt (``signoff sim`` sp, extracted core, code 1000b). The drawn core adds
+61 fF from each stage-1 gate to ground and 20 fF between the gates, and 80
+to 86 fF across each drain tank with another 50 to 78 fF from each drain to
+ground. Magic also counts the met4 sheet over every MIM plate as met4 to
+met3 wiring, about 5 % of each plate, which the capm shields in silicon.
+The input MIMs were turned so that their top plates face the gates, which
+moved the bottom plates' substrate capacitance to the input side (37 fF at
+each gate after). Lg went from 16.5 to 12.5 nH and Ls from 0.2 to 0.3 nH,
+and the tank plates went from 15.1, 14.4 and 15.8 um to 13.9, 13.3 and
+14.9 um, the tail plates from 25.4 and 26.2 um to 24.8 and 25.5 um. At tt
+this gave 17.4 dB, -11.4 dB and 3.11 dB of noise figure at code 1000b. The
+tanks are now tuned to Magic's count, so in silicon they would sit about
+2.5 % higher in frequency. That was not simulated.
+
+16. Common-mode oscillation of stage 3 at ss
+============================================
+
+After the retune in note 15 the common-mode mu fell to 0.93 near 4.5 GHz at
+ss, -40 C (sp deck on the extracted core). Each stage-3 drain coupled 42 fF
+to the stage-3 sources, through the met2 source strap that covered every
+drain finger and the finger metal beside it. With Ld3 and Lt3 this is a
+Colpitts oscillator in common mode. Removing those capacitors from the
+extracted netlist brought mu back to 1.005. The source straps became met2
+pads on the source fingers alone (42 to 33 fF), and four 100 ohm resistors
+now sit across Lt3 as across Lt1, for a common-mode mu of at least 1.09 at
+every corner. The stage-3 tail rejects less common mode: Scc21 rose from -28
+to -18 dB at tt and the lowest CMRR sample is 26.2 dB.
+
+17. S21 below 15 dB at ff with code 1000b
+=========================================
+
+At ff, -40 C, 1.98 V the extracted core gave 14.06 dB of S21 at code 1000b
+(``signoff sim`` sp, after notes 15 and 16). Every corner lost about 1.9 dB
+to the layout, of which the gate-to-drain and gate-to-gate wiring costs
+0.7 dB and the larger gate resistance of note 18 costs 0.4 dB. Raising the
+stage-2 load to about 150 ohm gave 0.6 dB more but took the common-mode mu
+at ss to 0.95, and a larger stage-1 load gave 0.4 dB. Neither was kept.
+The part is trimmed at test, so the sp, noise and tran benches now run at
+the code that the trim search chooses for the corner's process at 27 C and
+1.80 V, and the trim target went from 19.0 to 16.4 dB. That target is the
+one that leaves two codes at each end at every corner: at 27 C the codes
+span 14.82 to 19.29 dB at tt, 15.57 to 19.93 dB at ss and 12.28 to 17.02 dB
+at ff. The least S21 is now 15.54 dB (ss, -40 C, code 0010b).
+
+18. Gate resistance of the drawn stage 1
+========================================
+
+The drawn stage-1 fingers are contacted at the gate side only, to keep the
+gate wiring away from the drains. That gives 4.3 ohm a side against the
+0.68 ohm estimated for fingers contacted at both ends: 2.75 ohm in the
+fingers, 1.0 ohm in the 156 poly contacts and 0.5 ohm in the bars and buses.
+At tt the larger value costs 0.26 dB of noise figure and 0.4 dB of S21
+(sp and noise decks on the extracted core, code 1000b).

@@ -11,8 +11,12 @@ The plan was reviewed twice before the circuit was built, by reading and hand
 calculation. The first review gave findings R1 to R11. The second gave cases
 S1 to S4, each of which was then checked by the shortest simulation that
 would show it. B1 to B3 were found while the first cut was built and changed
-the plan. Figures are from ``signoff run signoff/orcette.toml`` on the
-schematic unless a row names another run.
+the plan. C1 to C3 come from the review of the first cut, before the core was
+drawn. Figures of rows R, S and B are from the ``signoff run
+signoff/orcette.toml`` of the first cut on the schematic, and figures of rows
+C from the ``signoff run`` of the drawn core, with the core extracted and the
+regulator, DAC and inductors from their schematics, unless a row names
+another run.
 
 1. Findings
 ===========
@@ -55,8 +59,9 @@ following table. Rows named in the last column are ``signoff`` rows of
      - serious
      - The loop and startup benches run 0000b, 1000b and 1111b and print the
        worst. The regulator was run alone at ff, 85 C, 1.62 V with a stand-in
-       load (tail VDS 0.20 V). The whole circuit has not been run there yet.
-     - loop and startup benches; crossing run pending
+       load (tail VDS 0.20 V). The sp and noise benches of the whole circuit
+       ran there with the extracted core in ``make crossings``.
+     - loop and startup benches; ``doc/crossings.rst``
    * - R4
      - Inductor DC drops pull the stages off the replica density, and a bare
        tail ties its rejection to its drop.
@@ -163,12 +168,40 @@ following table. Rows named in the last column are ``signoff`` rows of
      - The tables are run beside the kit's ``spinit``, and every figure comes
        from signoff, which loads it.
      - make tables; make sizing
+   * - C1
+     - The trim DAC's mirror-gate amplifier is a feedback amplifier whose
+       stability was not shown.
+     - serious
+     - The sense input's gate got its own pin, joined to sense at the top
+       level, and the loop bench breaks the loop there with Tian's probe at
+       codes 0000b, 1000b and 1111b. Phase margin 69.7 to 71.9 deg, gain
+       margin 12.4 to 13.3 dB over the four corners.
+     - rows dac_phase_margin, dac_gain_margin
+   * - C2
+     - At ff the trim search chose code 1110b of 1111b against a 19.0 dB
+       target on the schematic, and extraction lowered the gain of every
+       corner by about 1.9 dB, so ff ran out of codes.
+     - serious
+     - The tanks were retuned to the extracted capacitance and the target
+       went to 16.4 dB, with the sp, noise and tran benches at the corner's
+       trimmed code (design notes 15 and 17). The codes chosen are 0101b at
+       tt, 0010b at both ss corners and 1101b at ff.
+     - row trim_headroom (at least two codes at each end)
+   * - C3
+     - The gate resistance estimate was an ideal resistor inside
+       ``orcette_stage1``, which cannot pass LVS once the core is drawn.
+     - moderate
+     - The estimate moved to the top level in series with Lg, in the same
+       loop, and was recomputed from the drawn array at 4.3 ohm a side
+       (design note 18).
+     - LVS of ``signoff/orcette_core.toml``; rows nf, s11
 
 2. Operating points
 ===================
 
 The operating point of the sp bench at tt, 27 C, 1.80 V, code 1000b was read
-once from a ``signoff`` run folder. The other benches share its supply,
+once from a ``signoff`` run folder of the first cut, on the schematic. It has
+not been read again on the extracted core. The other benches share its supply,
 reference and trim sources, and their signal sources and loads carry no DC.
 Every device below is in saturation.
 

@@ -24,7 +24,7 @@ from orcette.rawfile import find_vector, read_raw  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "orcette" / "spec"
 CORNER = "tt_27C_1v80"
-NOTE = "signoff run, tt_27C_1v80, schematic; drawn by doc/plots.py"
+NOTE = "signoff run, tt_27C_1v80, extracted core; drawn by doc/plots.py"
 
 
 def db(x):

@@ -20,9 +20,11 @@ UNTRIMMED = 8
 
 
 def signoff_sim(bench, corner, *extra):
+    """signoff sim also exits non-zero when a row misses, which is recorded
+    here, so a run counts as failed only when a figure is missing later."""
     run = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, *extra],
                          cwd=ROOT, capture_output=True, text=True)
-    if run.returncode != 0:
+    if "not measured" in run.stdout or "exited with" in run.stdout:
         raise RuntimeError(f"signoff sim {bench} at {corner} failed:\n{run.stdout}{run.stderr}")
     return run.stdout
 
@@ -72,6 +74,8 @@ def main():
         for c in codes:
             cells = [corner, f"{c:04b}b"]
             for row in ROWS:
+                if (row, c) not in found:
+                    raise RuntimeError(f"{row} at {corner}, code {c}: not measured")
                 value, netlist = found[row, c]
                 cells.append(f"{value:.2f}" if row != "lna_stability" else f"{value:.4f}")
                 if not met(row, value, limits):

@@ -4,7 +4,7 @@
 """Run as `python3 -m orcette.trimmed BENCH` in a signoff command bench. The
 trim code is searched at 27 C and 1.80 V as in orcette.trim, then
 bench/BENCH.sp runs at the corner with that code and its post prints the
-figures."""
+figures. A code given with `signoff sim --at code=N` skips the search."""
 
 import os
 import re
@@ -59,8 +59,11 @@ def main(argv):
     bench = argv[1]
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        gains = trim.s21_db(folder, *trim.TRIM_POINT, codes=range(16))
-        code = trim.nearest_code(gains, trim.TARGET_DB)
+        if "SIGNOFF_CODE" in os.environ:
+            code = round(float(os.environ["SIGNOFF_CODE"]))
+        else:
+            gains = trim.s21_db(folder, *trim.TRIM_POINT, codes=range(16))
+            code = trim.nearest_code(gains, trim.TARGET_DB)
         path = deck(bench, code, folder)
         run = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                              capture_output=True, text=True)

@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------------
+# test_trimmed.py   bench decks rebuilt at a trimmed code
+# ----------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from orcette import trimmed
+from orcette.rawfile import RawFileError
+
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_HEADER", "/run/header.spice"), ("SIGNOFF_TEMP", "-40"),
+                        ("SIGNOFF_VDD", "1.98"), ("SIGNOFF_NETLIST", "/run/cells.spice")):
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+@pytest.mark.parametrize("bench", ["sp", "noise", "tran"])
+def test_deck_holds_the_code_once_and_no_core_schematic(corner, bench):
+    text = trimmed.deck(bench, 13, corner).read_text()
+    assert text.splitlines()[0].endswith("code 1101b")
+    assert re.findall(r"^\.param code = (\d+)$", text, re.M) == ["13"]
+    assert not re.search(r"^\.include\s+\S*orcette_core\.sp", text, re.M)
+    assert ".subckt orcette_core " not in text
+    assert ".subckt orcette " in text
+    assert ".include /run/cells.spice" in text
+    assert ".temp -40" in text and ".param vdd = 1.98" in text
+
+
+def test_inlined_includes_nested_files(tmp_path):
+    (tmp_path / "inner.sp").write_text("r1 a b 1k\n.include orcette_core.sp\n")
+    (tmp_path / "orcette_core.sp").write_text(".subckt orcette_core a\n.ends\n")
+    (tmp_path / "outer.sp").write_text("* title\n.include inner.sp\n.end\n")
+    text = trimmed.inlined(tmp_path / "outer.sp")
+    assert "r1 a b 1k" in text
+    assert ".subckt orcette_core" not in text
+    assert not re.search(r"^\.include", text, re.M)
+
+
+def test_deck_without_a_code_line_fails(corner, monkeypatch, tmp_path):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "sp.sp").write_text("* no code here\n.end\n")
+    monkeypatch.setattr(trimmed, "ROOT", tmp_path)
+    with pytest.raises(RawFileError):
+        trimmed.deck("sp", 5, corner)

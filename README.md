@@ -14,8 +14,8 @@ are wired straight to the previous drains. A trim DAC pushes its current into
 a diode-connected copy of one stage-1 unit device, and the regulator holds
 VREG at that replica's gate, so stages 1 and 2 run at the replica's current
 density at every corner. Each tail has an inductor for common-mode
-rejection. The stage-1 tail is damped by resistors, and the tails of stages
-2 and 3 are resonated by MIM capacitors.
+rejection. The tails of stages 1 and 3 are damped by resistors, and those of
+stages 2 and 3 are resonated by MIM capacitors.
 
 ```
                 VREG ─────────┬───────────────┬──────────────── VDD
@@ -26,7 +26,7 @@ rejection. The stage-1 tail is damped by resistors, and the tails of stages
                     │   (Cn to the other side)│        │            (100 ohm
                     Ls                        t2       t3            mixer)
                     │                         │        │
-              t1 ── Lt1 ‖ Rt1           Lt2 ‖ Ct2   Lt3 ‖ Ct3
+              t1 ── Lt1 ‖ Rt1           Lt2 ‖ Ct2   Lt3 ‖ Ct3 ‖ Rt3
                     │                         │        │
                    VSS                       VSS      VSS
 
@@ -38,35 +38,44 @@ sides, and the tank capacitors at d1, d2 and the outputs sit across the pair.
 
 ## Results
 
-The figures below come from one `signoff run signoff/orcette.toml` on the
-schematic with estimated wire loads. The core is not drawn yet, so no figure
-is extracted. Corners are tt at 27 C and 1.80 V; ss at -40 C and 1.62 V and
-ss at 85 C and 1.62 V, both with high resistors and capacitors; ff at -40 C
-and 1.98 V with low resistors and capacitors. Every bench runs at code 1000b
-except loop, startup and trim.
+The core (stages, replica, tanks, poly resistors and every MIM) is drawn in
+gdstk and passes DRC in KLayout and Magic and LVS in
+`signoff run signoff/orcette_core.toml`, on 85957 um2. The figures below come
+from one `signoff run signoff/orcette.toml` of commit d4001ce's circuit, in
+which the core is the netlist that Magic extracts from that layout and the
+regulator, trim DAC and inductors are their schematics. Corners are tt at
+27 C and 1.80 V; ss at -40 C and 1.62 V and ss at 85 C and 1.62 V, both with
+high resistors and capacitors; ff at -40 C and 1.98 V with low resistors and
+capacitors. The sp, noise and tran benches run at the code that the trim
+search chooses for the corner at 27 C and 1.80 V: 0101b at tt, 0010b at ss
+and 1101b at ff. The CMRR bench runs at code 1000b.
 
 | Figure | Specification | tt | Worst corner | Unit |
 |---|---|---|---|---|
-| Differential S21 at 2.44 GHz | at least 15 | 19.3 | 16.3 (ff) | dB |
-| Noise figure at 2.44 GHz, ports at 290 K | at most 4.5 typical, 5 every corner | 2.87 | 3.25 (ss, 85 C) | dB |
-| Largest Sdd11, 2.40 to 2.48 GHz | at most -8 | -14.3 | -9.7 (ff) | dB |
-| CMRR at 2.44 GHz, 30 mismatch samples | at least 20 | 39.5 (least sample) | 36.5 (ff) | dB |
-| Gain spread, code held from 27 C | at most 3 | 1.97 | 2.50 (ff) | dB |
-| Power | at most 22 at typical | 14.9 | | mW |
-| Transient gain, -40 dBm tone | at least 15 | 19.2 | 16.1 (ff) | dB |
-| Smallest mu, differential and common mode | at least 1 | 1.0026 | 1.0021 (ss, 85 C) | |
-| Regulator phase margin | at least 45 | 104.7 | 103.4 (ss, 85 C) | deg |
+| Differential S21 at 2.44 GHz | at least 15 | 16.52 | 15.54 (ss, -40 C) | dB |
+| Noise figure at 2.44 GHz, ports at 290 K | at most 4.5 typical, 5 every corner | 3.22 | 3.72 (ss, 85 C) | dB |
+| Largest Sdd11, 2.40 to 2.48 GHz | at most -8 | -11.2 | -9.2 (ff) | dB |
+| CMRR at 2.44 GHz, 30 mismatch samples | at least 20 | | 26.2 (least sample) | dB |
+| Gain spread, code held from 27 C | at most 3 | 1.84 | 2.27 (ff) | dB |
+| Power | at most 22 at typical | 14.0 | | mW |
+| Transient gain, -40 dBm tone | at least 15 | 16.42 | 15.42 (ss, -40 C) | dB |
+| Smallest mu, differential and common mode | at least 1 | 1.0018 | 1.0013 (ss, 85 C) | |
+| Regulator phase margin | at least 45 | 104.5 | 102.9 (ss, 85 C) | deg |
 | Regulator gain margin | at least 10 | 33.1 | 32.4 (ff) | dB |
-| Rail start-up after the supply reaches 90 % | at most 10 | 0.23 | 0.26 (ff) | us |
-| Noise figure, stretch | at most 3.5 at typical | 2.87 | | dB |
-| Largest Sdd11, stretch | at most -10 | -14.3 | -9.7 (ff), missed | dB |
-| Gain spread at code 1000b, stretch | at most 3 | 1.82 | 6.0 (ff), missed | dB |
+| Trim DAC loop phase margin | at least 45 | 69.7 | 69.7 (tt) | deg |
+| Trim DAC loop gain margin | at least 10 | 12.5 | 12.4 (ss, 85 C) | dB |
+| Rail start-up after the supply reaches 90 % | at most 10 | 0.24 | 0.26 (ff) | us |
+| Noise figure, stretch | at most 3.5 at typical | 3.22 | | dB |
+| Largest Sdd11, stretch | at most -10 | -11.2 | -9.2 (ff), missed | dB |
+| Gain spread at code 1000b, stretch | at most 3 | 3.24 | 5.28 (ff), missed | dB |
 
 The model rows (model agreement and the input compression point) are not
-built yet, and stand in `signoff/pending` with the undrawn core and the
-three planted faults. The datasheet, `doc/datasheet.rst`, gives every
-figure and the operating point. `doc/design_review.rst` holds the review of
-the plan, and `doc/design_notes.rst` the failures met while it was built.
+built yet, and stand in `signoff/pending` with the two planted circuit
+faults. The layout's planted fault, a replica drawn one finger short, is
+caught by LVS. The datasheet, `doc/datasheet.rst`, gives every figure.
+`doc/design_review.rst` holds the reviews, `doc/design_notes.rst` the
+failures met while the design was built, and `doc/crossings.rst` the runs at
+the corner crossings.
 
 ## Set-up and use
 
@@ -77,8 +86,9 @@ ngspice 45, Python 3.11 and the SKY130 kit under `$PDK_ROOT` are also
 required.
 
 On a fresh machine the first command below installs the Python packages,
-builds the gm/ID tables and runs the whole sign-off. The second installs the
-packages and runs the tests.
+builds the gm/ID tables, draws the core and runs the whole sign-off, first
+of the drawn core (DRC, LVS, extraction) and then of the whole circuit. The
+second installs the packages and runs the tests.
 
 ```
 make signoff
@@ -86,16 +96,21 @@ make test
 ```
 
 `make sizing` prints every device, inductor, MIM and poly resistor from the
-gm/ID tables and fails where `circuit/` differs from it. `python3
-doc/plots.py` redraws the datasheet plots from the last sign-off run. CI
-runs `.ci/run`, which calls both commands above.
+gm/ID tables and fails where `circuit/` differs from it. `make layout`
+writes `build/layout/orcette_core.gds`. `make crossings` runs the sp and
+noise benches at eight corner crossings, outside CI, and rewrites
+`doc/crossings.rst`. `python3 doc/plots.py` redraws the datasheet plots from
+the last sign-off run and the layout. CI runs `.ci/run`, which calls both
+commands above.
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a file |
 | bench/ | ngspice testbenches |
-| orcette/ | raw-file reader, mixed-mode S-parameters, noise figure, bench posts, trim search |
+| layout/ | gdstk drawing of the core: arrays, MIMs, poly resistors, floorplan and wiring |
+| crossings/ | configuration of the corner crossings |
+| orcette/ | raw-file reader, mixed-mode S-parameters, noise figure, bench posts, trim search, crossings |
 | sizing/ | gm/ID sweep deck and the sizing scripts |
-| signoff/ | configuration, the locked limits copy, pending list |
-| tests/ | pytest tests and their decks |
+| signoff/ | configurations of the whole circuit and of the drawn core, the locked limits copy, pending list |
+| tests/ | pytest tests, their decks, and the planted faults |
 | doc/ | datasheet, design review, design notes, plots |
