@@ -15,13 +15,13 @@ xrep  rep  vss                            orcette_replica
 * is split into two plates of opposite sense to keep the pair balanced.
 xr1p   vreg  d1p  vss  sky130_fd_pr__res_high_po w=2.85 l=1.12         $ 270 ohm a side, about 130 ohm with Ld1 and the stage-2 input
 xr1n   vreg  d1n  vss  sky130_fd_pr__res_high_po w=2.85 l=1.12
-xc1a   d1p   d1n  sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9             $ 0.93 pF across, Ld1 resonant at 2.44 GHz with the device load
+xc1a   d1p   d1n  sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9             $ 0.79 pF across, Ld1 resonant at 2.44 GHz with the device and extracted wiring
 xc1b   d1n   d1p  sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
 
 * Stage-2 load
 xr2p   vreg  d2p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.76         $ 116 ohm a side, loaded Q near 3, stage-2 gain near -1 dB
 xr2n   vreg  d2n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.76
-xc2a   d2p   d2n  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3             $ 0.85 pF across, tunes Ld2 with the stage-3 gates
+xc2a   d2p   d2n  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3             $ 0.72 pF across, tunes Ld2 with the stage-3 gates and extracted wiring
 xc2b   d2n   d2p  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 
 * Output load
@@ -29,7 +29,7 @@ xc2b   d2n   d2p  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 * tank and mixer load leave only Ld3, and keep mu above one near 4 GHz.
 xr3p   vdd   outp vss  sky130_fd_pr__res_high_po w=2.85 l=2.25         $ 400 ohm a side
 xr3n   vdd   outn vss  sky130_fd_pr__res_high_po w=2.85 l=2.25
-xc3a   outp  outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9             $ 1.0 pF across, tunes Ld3 with the stage-3 drains
+xc3a   outp  outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9             $ 0.91 pF across, tunes Ld3 with the stage-3 drains and extracted wiring
 xc3b   outn  outp sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
 
 * Stage-1 tail damping
@@ -51,9 +51,9 @@ xrt3c  t3    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrt3d  t3    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * Tail tanks
-xct21   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8           $ 2.6 pF, Lt2 resonant at 2.44 GHz with the pair's sources
+xct21   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8           $ 2.5 pF, Lt2 resonant at 2.44 GHz with the sources and extracted wiring
 xct22   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
-xct31   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5           $ 4.2 pF, Lt3 resonant at 2.44 GHz with the pair's sources
+xct31   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5           $ 3.9 pF, Lt3 resonant at 2.44 GHz with the sources and extracted wiring
 xct32   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 xct33   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 

@@ -6,7 +6,7 @@
 * Input coupling, 4 plates of 20 x 20 um a side
 * The top plates face the gates, so that the bottom plates' substrate
 * capacitance loads the input side instead.
-xcinp1  gp  inp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 3.25 pF, over ten times Cgs so Lg stays near 16 nH
+xcinp1  gp  inp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 3.25 pF, over ten times Cgs so Lg stays small
 xcinp2  gp  inp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcinp3  gp  inp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcinp4  gp  inp  sky130_fd_pr__cap_mim_m3_1 w=20 l=20

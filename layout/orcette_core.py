@@ -211,7 +211,9 @@ def wire_core(core, b):
 
     gn_bias = b["rbias"].pin("gn")[1]
     stack(core, (gn_bias[0], gn_bias[1], gn_bias[2], gn_bias[3] - 2.1), 1, 4)
-    gn_bar = w(4, gn_bias[0], 50.0, 158.5, 52.0)
+    cn = b["cneut"]
+    gn_y = b["cin"].y1 + 4.2
+    gn_bar = w(4, gn_bias[0], gn_y, cn.pin("gn")[1][2] - 1.1, gn_y + 2)
     w(4, gn_bias[0], gn_bias[1], gn_bias[2], gn_bar[3])
     left, right = (r for _, r in b["s1"].pins["gn"])
     for stub in (left, right):
@@ -220,11 +222,10 @@ def wire_core(core, b):
     w(4, right[0], b["cin"].pin("gn")[1][1], right[2], gn_bar[3])
 
     # Neutralization plates beside stage 1
-    cn = b["cneut"]
     w(2, gp_bar[2], gp_bar[1], cn.pin("gp")[1][0] + 4.2, gp_bar[3])
     rect = w(3, cn.pin("gp")[1][0] + 0.7, gp_bar[1], cn.pin("gp")[1][0] + 4.2, cn.pin("gp")[1][3])
     v(2, rect[0], gp_bar[1], rect[2], gp_bar[3])
-    rect = w(3, 155.5, gn_bar[1], 158.5, cn.pin("gn")[1][3])
+    rect = w(3, cn.pin("gn")[1][0] + 0.6, gn_bar[1], gn_bar[2], cn.pin("gn")[1][3])
     v(3, rect[0], gn_bar[1], rect[2], gn_bar[3])
 
     # Stage-1 drains, stage-2 gates, tank 1, load 1
@@ -242,7 +243,8 @@ def wire_core(core, b):
     w(1, pin[0], pin[1], pin[2], d1p_bar[3])
     v(1, pin[0], d1p_bar[1], pin[2], d1p_bar[3])
 
-    d1n_bar = w(3, b["tank1"].pin("d1n")[1][0] + 0.1, 77.84, cn.pin("d1n")[1][2], 79.84)
+    d1n_y = b["s1"].y1 + 5
+    d1n_bar = w(3, b["tank1"].pin("d1n")[1][0] + 0.1, d1n_y, cn.pin("d1n")[1][2], d1n_y + 2)
     for _, stub in b["s1"].pins["d1n"]:
         w(3, stub[0], stub[3], stub[2], d1n_bar[1])
     for _, stub in b["s2"].pins["d1n"]:
@@ -267,7 +269,8 @@ def wire_core(core, b):
     w(1, pin[0], pin[1], pin[2], d2p_bar[3])
     v(1, pin[0], d2p_bar[1], pin[2], d2p_bar[3])
 
-    d2n_bar = w(3, b["tank2"].pin("d2n")[1][0] + 0.1, 106.0, load.pin("d2n")[1][2], 108.0)
+    d2n_y = b["s2"].y1 + 4.2
+    d2n_bar = w(3, b["tank2"].pin("d2n")[1][0] + 0.1, d2n_y, load.pin("d2n")[1][2], d2n_y + 2)
     for _, stub in b["s2"].pins["d2n"]:
         w(3, stub[0], stub[3], stub[2], d2n_bar[1])
     for _, stub in b["s3"].pins["d2n"]:
@@ -300,15 +303,17 @@ def wire_core(core, b):
     t2 = b["s2"].pin("t2", 1)[1]
     v(3, *t2)
     strip = b["tail2"].pin("t2")[1]
-    w(4, t2[0], t2[1], 150.0, t2[3])
-    w(4, 148.0, t2[1], 150.0, strip[3])
-    w(4, 148.0, strip[1], strip[0], strip[3])
+    x = b["s3"].x1 + 1
+    w(4, t2[0], t2[1], x + 2, t2[3])
+    w(4, x, t2[1], x + 2, strip[3])
+    w(4, x, strip[1], strip[0], strip[3])
     t3 = b["s3"].pin("t3", 2)[1]
     v(3, *t3)
     strip = b["tail3"].pin("t3")[1]
-    w(4, t3[0], t3[1], 160.0, t3[3])
-    w(4, 158.0, t3[1], 160.0, strip[3])
-    w(4, 158.0, strip[1], strip[0], strip[3])
+    x = strip[0] - 7.6
+    w(4, t3[0], t3[1], x + 2, t3[3])
+    w(4, x, t3[1], x + 2, strip[3])
+    w(4, x, strip[1], strip[0], strip[3])
     pin = b["rt3"].pin("t3")[1]
     stack(core, (pin[0] + 0.2, pin[1] + 0.2, pin[0] + 3.4, pin[3] - 0.2), 1, 4)
     w(4, pin[0] + 0.2, pin[1] + 0.2, pin[0] + 3.4, strip[3])
@@ -317,22 +322,24 @@ def wire_core(core, b):
     # Replica and stage-1 sources
     pin = b["s1"].pin("rep")[1]
     stack(core, (pin[0], d1p_bar[1] - 0.24, pin[2], d1p_bar[3] - 0.24), 3, 5)
-    rep = w(5, pin[0], d1p_bar[1] - 0.24, 200.0, d1p_bar[3] - 0.24)
+    rep = w(5, pin[0], d1p_bar[1] - 0.24, RIGHT + 35, d1p_bar[3] - 0.24)
     pin = b["s1"].pin("src")[1]
     stack(core, (pin[0], pin[1] + 1.16, pin[2], pin[1] + 3.16), 3, 5)
-    w(5, pin[0], pin[1] + 1.16, 177.5, pin[1] + 3.16)
+    x = b["rrep"].x0 + 10.5
+    w(5, pin[0], pin[1] + 1.16, x + 2, pin[1] + 3.16)
     strip = b["rrep"].pin("src")[1]
-    w(5, 175.5, strip[1] + 0.2, 177.5, pin[1] + 3.16)
-    stack(core, (175.5, strip[1] + 0.2, 177.5, strip[3] - 0.2), 1, 5)
+    w(5, x, strip[1] + 0.2, x + 2, pin[1] + 3.16)
+    stack(core, (x, strip[1] + 0.2, x + 2, strip[3] - 0.2), 1, 5)
     s1p = stack(core, b["s1"].pin("s1p", 0)[1], 3, 5)
     s1n = stack(core, b["s1"].pin("s1n", 1)[1], 3, 5)
     strip = b["rt1"].pin("t1")[1]
     t1 = stack(core, (strip[0] + 0.2, strip[1] + 0.2, strip[0] + 3.4, strip[3] - 0.2), 1, 5)
 
     # Rail
-    vreg_x = (40.0, 44.0)
+    vreg_x = (b["rload1"].x0 + 4.1, b["rload1"].x0 + 8.1)
+    vreg_y = (b["s2"].y0 + 1.16, b["s2"].y0 + 3.66)
     strip = b["bypass_vreg"].pin("vreg")[1]
-    w(5, vreg_x[0], strip[1], vreg_x[1], 88.5)
+    w(5, vreg_x[0], strip[1], vreg_x[1], vreg_y[1])
     v(4, vreg_x[0], strip[1], vreg_x[1], strip[3])
     pin = b["rbias"].pin("vreg")[1]
     stack(core, pin, 1, 5)
@@ -340,20 +347,21 @@ def wire_core(core, b):
     pin = b["rload1"].pin("vreg")[1]
     stack(core, pin, 1, 5)
     pin = b["rload2"].pin("vreg")[1]
-    w(1, pin[0], 86.0, pin[2], pin[3])
-    stack(core, (pin[0], 86.0, pin[2], 88.5), 1, 5)
-    w(5, vreg_x[0], 86.0, pin[2], 88.5)
+    w(1, pin[0], vreg_y[0], pin[2], pin[3])
+    stack(core, (pin[0], vreg_y[0], pin[2], vreg_y[1]), 1, 5)
+    w(5, vreg_x[0], vreg_y[0], pin[2], vreg_y[1])
 
     # Supply
     pin = b["rload3"].pin("vdd")[1]
     vdd = stack(core, (pin[0] + 3.145, pin[1], pin[2], pin[3]), 1, 5)
     strip = b["bypass_vdd"].pin("vdd")[1]
-    w(5, vdd[0], vdd[1], 310.0, vdd[3])
-    w(5, 306.0, strip[1], 310.0, vdd[3])
-    v(4, 306.0, strip[1], 310.0, strip[3])
+    x = strip[2] - 8.8
+    w(5, vdd[0], vdd[1], x + 4, vdd[3])
+    w(5, x, strip[1], x + 4, vdd[3])
+    v(4, x, strip[1], x + 4, strip[3])
 
     # Ground: bypass plates, tail plates and the resistors that carry current
-    spine = (320.0, 323.0)
+    spine = (b["bypass_vdd"].x1 + 4.6, b["bypass_vdd"].x1 + 7.6)
     low = b["bypass_vreg"].pin("vss")[1]
     w(3, low[2], low[1], spine[1], low[3])
     for name in ("tail2", "tail3"):
@@ -375,7 +383,7 @@ def wire_core(core, b):
         "t2": (4, b["tail2"].pin("t2")[1]),
         "outp": (4, tank3.pin("outp", 1)[1]), "outn": (4, tank3.pin("outn", 1)[1]),
         "t3": (4, b["tail3"].pin("t3")[1]),
-        "vreg": (5, (vreg_x[0], 30.0, vreg_x[1], 34.0)),
+        "vreg": (5, (vreg_x[0], b["rbias"].y0 + 6, vreg_x[1], b["rbias"].y0 + 10)),
         "rep": (5, (rep[2] - 4, rep[1], rep[2], rep[3])),
         "vdd": (5, vdd),
         "vss": (3, (low[0], low[1], spine[1], low[3])),

@@ -190,7 +190,8 @@ def size_chain(root):
     out["notes"].append(f"stage-1 gate to drain gain {gain1:.2f} into "
                         f"{rd1:.0f} ohm, gate capacitance {1e15 * cgate:.0f} fF")
     out["notes"].append(f"Lg estimate 1 / (w^2 Cgate Cin / (Cgate + Cin)) = "
-                        f"{1e9 * lg_estimate:.1f} nH")
+                        f"{1e9 * lg_estimate:.1f} nH; {1e9 * INDUCTORS['lg']:.1f} nH "
+                        f"once tuned against the extracted core's gate wiring")
     out["notes"].append(f"neutralization {1e15 * mim(3.7):.1f} fF against "
                         f"Cgd {1e15 * stage1['cgd']:.1f} fF")
     for name, l, plates in (("lt2", "ct2", 2 * mim(24.8)),
