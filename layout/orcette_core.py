@@ -126,7 +126,7 @@ OUT_CHANNEL = 10.0      # stage 3 to the output tank
 RIGHT = 165.0           # left edge of the tail and replica column
 
 
-def width_of(block, rotation=0, reflect=False):
+def size_of(block, rotation=0, reflect=False):
     ref = gdstk.Reference(block[0], rotation=rotation * math.pi / 2, x_reflection=reflect)
     (x0, y0), (x1, y1) = ref.bounding_box()
     return x1 - x0, y1 - y0
@@ -140,7 +140,7 @@ def place(lib, core):
         return blocks[name]
 
     def on_axis(name, block, y, **how):
-        return put(name, block, AXIS - width_of(block, **how)[0] / 2, y, **how)
+        return put(name, block, AXIS - size_of(block, **how)[0] / 2, y, **how)
 
     # Stage column, bottom to top
     cin = on_axis("cin", mims.input_coupling(lib), 0)
@@ -153,19 +153,19 @@ def place(lib, core):
     # Tanks turned a quarter, so that their strips stand beside the drain
     # channels, with the loads and the gate bias between them and stage 1
     block = mims.tank1(lib)
-    tank1 = put("tank1", block, 2, (s1.y1 + s2.y0 - width_of(block, rotation=1)[1]) / 2,
+    tank1 = put("tank1", block, 2, (s1.y1 + s2.y0 - size_of(block, rotation=1)[1]) / 2,
                 rotation=1)
     block = mims.tank2(lib)
-    put("tank2", block, tank1.x1 + 3, (s2.y1 + s3.y0 - width_of(block, rotation=1)[1]) / 2,
+    put("tank2", block, tank1.x1 + 3, (s2.y1 + s3.y0 - size_of(block, rotation=1)[1]) / 2,
         rotation=1)
     block = resistors.orcette_rload1(lib)
-    put("rload1", block, tank1.x1 + 12, s1.y1 - 2.5 - width_of(block, reflect=True)[1],
+    put("rload1", block, tank1.x1 + 12, s1.y1 - 2.5 - size_of(block, reflect=True)[1],
         reflect=True)
     block = resistors.orcette_rbias(lib)
-    put("rbias", block, cin.x0 - 8 - width_of(block)[0],
-        s1.y0 - 5.3 - width_of(block, reflect=True)[1], reflect=True)
+    put("rbias", block, cin.x0 - 8 - size_of(block)[0],
+        s1.y0 - 5.3 - size_of(block, reflect=True)[1], reflect=True)
     block = resistors.orcette_rload2(lib)
-    put("rload2", block, s2.x1 + 3, s2.y1 - 3.5 - width_of(block, reflect=True)[1],
+    put("rload2", block, s2.x1 + 3, s2.y1 - 3.5 - size_of(block, reflect=True)[1],
         reflect=True)
 
     # Neutralization beside stage 1, tails and replica source to the right
@@ -178,9 +178,9 @@ def place(lib, core):
 
     # Bypass under the whole core
     block = mims.bypass_vreg(lib)
-    depth = width_of(block)[1] + 4.3
+    depth = size_of(block)[1] + 4.3
     put("bypass_vreg", block, 0, -depth)
-    put("bypass_vdd", mims.bypass_vdd(lib), width_of(block)[0] + 5, -depth)
+    put("bypass_vdd", mims.bypass_vdd(lib), size_of(block)[0] + 5, -depth)
     return blocks
 
 
@@ -195,9 +195,9 @@ def wire_core(core, b):
         vias(core, k, rect)
 
     # Stage-1 gates, from the input MIMs and bias below, entering stage 1
-    # from the bottom so that they stay clear of the drains
-    # The MIMs' gate strips are met4. Met3 keeps 1.34 um from their capm,
-    # which Magic asks of any met3 but the plate's own bottom.
+    # from the bottom so that they stay clear of the drains. The MIMs' gate
+    # strips are met4, and met3 keeps 1.34 um from their capm, which Magic
+    # asks of any met3 but the plate's own bottom.
     gp_bar = b["s1"].pin("gp")[1]
     strip = b["cin"].pin("gp")[1]
     gp_block = w(3, gp_bar[0] + 2, strip[3] + 0.16, gp_bar[0] + 14, gp_bar[3])
