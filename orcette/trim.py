@@ -6,6 +6,7 @@ is chosen at 27 C and 1.80 V from S21 at 2.44 GHz, then held at the four
 crossings of 1.62 and 1.98 V with -40 and 85 C."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -29,9 +30,7 @@ DECK = """\
 .param vdd = {vdd}
 .param code = 8
 .include {netlist}
-.include {root}/bench/supplies.sp
-.include {root}/bench/ports.sp
-btemp tprobe 0 v = temper
+{benches}btemp tprobe 0 v = temper
 .control
 set num_threads=1
 op
@@ -53,8 +52,8 @@ def s21_db(folder, temp, vdd, codes):
     deck = folder / f"{stem}.sp"
     deck.write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, temp=temp, vdd=vdd, stem=stem,
-        codes=" ".join(str(c) for c in codes)))
+        benches=inlined(ROOT / "bench" / "supplies.sp") + inlined(ROOT / "bench" / "ports.sp"),
+        temp=temp, vdd=vdd, stem=stem, codes=" ".join(str(c) for c in codes)))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                          capture_output=True, text=True)
     (folder / f"{stem}.log").write_text(run.stdout + run.stderr)
@@ -71,6 +70,22 @@ def s21_db(folder, temp, vdd, codes):
         k = mixedmode.frequency_index(mm.f, F0)
         gains[code] = float(20 * np.log10(abs(mm.dd[k, 1, 0])))
     return gains
+
+
+def inlined(path):
+    """A bench file with its includes inlined, less the core's schematic,
+    which the netlist under test replaces."""
+    lines = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"^\.include\s+(\S+)", line)
+        if not found:
+            lines.append(line)
+            continue
+        target = (path.parent / found.group(1)).resolve()
+        if target.name != "orcette_core.sp":
+            lines.append(f"* {line}")
+            lines += inlined(target).splitlines()
+    return "\n".join(lines) + "\n"
 
 
 def nearest_code(gains, target):

@@ -20,24 +20,8 @@ CODE_LINE = re.compile(r"^\.param code = \d+$", re.M)
 FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.e]+$")
 
 
-def inlined(path):
-    """The deck with its includes inlined, less the core's schematic, which
-    the netlist under test replaces."""
-    lines = []
-    for line in path.read_text().splitlines():
-        found = re.match(r"^\.include\s+(\S+)", line)
-        if not found:
-            lines.append(line)
-            continue
-        target = (path.parent / found.group(1)).resolve()
-        if target.name != "orcette_core.sp":
-            lines.append(f"* {line}")
-            lines += inlined(target).splitlines()
-    return "\n".join(lines) + "\n"
-
-
 def deck(bench, code, folder):
-    body = inlined(ROOT / "bench" / f"{bench}.sp")
+    body = trim.inlined(ROOT / "bench" / f"{bench}.sp")
     if len(CODE_LINE.findall(body)) != 1:
         raise RawFileError(f"bench/{bench}.sp: no single '.param code' line")
     title, rest = body.split("\n", 1)

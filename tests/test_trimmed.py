@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from orcette import trimmed
+from orcette import trim, trimmed
 from orcette.rawfile import RawFileError
 
 
@@ -34,7 +34,7 @@ def test_inlined_includes_nested_files(tmp_path):
     (tmp_path / "inner.sp").write_text("r1 a b 1k\n.include orcette_core.sp\n")
     (tmp_path / "orcette_core.sp").write_text(".subckt orcette_core a\n.ends\n")
     (tmp_path / "outer.sp").write_text("* title\n.include inner.sp\n.end\n")
-    text = trimmed.inlined(tmp_path / "outer.sp")
+    text = trim.inlined(tmp_path / "outer.sp")
     assert "r1 a b 1k" in text
     assert ".subckt orcette_core" not in text
     assert not re.search(r"^\.include", text, re.M)
