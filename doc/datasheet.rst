@@ -12,7 +12,9 @@ signoff/orcette.toml`` of the circuit at commit d4001ce, unless its table
 says otherwise. In that run the core is the netlist that Magic extracts from
 ``build/layout/orcette_core.gds``, and the regulator, the trim DAC and the
 inductors are simulated from their schematics. No figure is from a model,
-because the model is not built yet.
+because the model is not built yet. The CI run of commit ab25891, whose
+layout differs only in wiring coordinates, gave the same figures to the
+precision shown.
 
 1. Description
 ==============

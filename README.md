@@ -48,7 +48,9 @@ regulator, trim DAC and inductors are their schematics. Corners are tt at
 high resistors and capacitors; ff at -40 C and 1.98 V with low resistors and
 capacitors. The sp, noise and tran benches run at the code that the trim
 search chooses for the corner at 27 C and 1.80 V: 0101b at tt, 0010b at ss
-and 1101b at ff. The CMRR bench runs at code 1000b.
+and 1101b at ff. The CMRR bench runs at code 1000b. The CI run of commit
+ab25891, whose circuit and layout differ only in wiring coordinates, gave
+the same figures to the precision shown.
 
 | Figure | Specification | tt | Worst corner | Unit |
 |---|---|---|---|---|
