@@ -120,43 +120,33 @@ def tran(folder):
         if n.startswith("drop_")))
 
 
-def loop(folder):
-    margins = {}
-    gains = {}
+def loop_margins_by_code(folder, stem, name):
+    """Phase margin, gain margin, crossover and DC loop gain (dB) of the
+    return ratio in STEM_CODE.raw for each code, printed as read."""
+    found = {}
     for code in CODES:
-        plot = only_plot(folder / f"loop_{code}.raw")
+        plot = only_plot(folder / f"{stem}_{code}.raw")
         f = np.real(find_vector(plot, "frequency"))
         t = find_vector(plot, "tloop")
         pm, gm, fc = loop_margins(f, t, plot.path)
-        margins[code] = (pm, gm, fc)
-        gains[code] = 20 * np.log10(abs(t[0]))
-        print(f"# code {code}b: phase margin {pm:.1f} deg, gain margin "
-              f"{gm:.1f} dB, crossover {fc / 1e6:.1f} MHz, DC loop gain "
-              f"{gains[code]:.1f} dB")
-    pm, _ = worst({c: m[0] for c, m in margins.items()}, "smallest")
-    gm, _ = worst({c: m[1] for c, m in margins.items()}, "smallest")
-    fc, _ = worst({c: m[2] for c, m in margins.items()}, "largest")
-    dc, _ = worst(gains, "smallest")
-    figure("phase_margin_deg", pm)
-    figure("gain_margin_db", gm)
-    figure("crossover_mhz", fc / 1e6)
-    figure("dc_gain_db", dc)
+        found[code] = (pm, gm, fc, 20 * np.log10(abs(t[0])))
+        print(f"# {name}, code {code}b: phase margin {pm:.1f} deg, gain margin "
+              f"{gm:.1f} dB, crossover {fc / 1e6:.2f} MHz, DC loop gain "
+              f"{found[code][3]:.1f} dB")
+    return found
+
+
+def loop(folder):
+    rail = loop_margins_by_code(folder, "loop", "rail loop")
+    figure("phase_margin_deg", worst({c: m[0] for c, m in rail.items()}, "smallest")[0])
+    figure("gain_margin_db", worst({c: m[1] for c, m in rail.items()}, "smallest")[0])
+    figure("crossover_mhz", worst({c: m[2] for c, m in rail.items()}, "largest")[0] / 1e6)
+    figure("dc_gain_db", worst({c: m[3] for c, m in rail.items()}, "smallest")[0])
 
     # Trim DAC mirror-gate loop
-    dac = {}
-    for code in CODES:
-        plot = only_plot(folder / f"dac_loop_{code}.raw")
-        f = np.real(find_vector(plot, "frequency"))
-        t = find_vector(plot, "tloop")
-        dac[code] = loop_margins(f, t, plot.path)
-        print(f"# DAC loop, code {code}b: phase margin {dac[code][0]:.1f} deg, "
-              f"gain margin {dac[code][1]:.1f} dB, crossover "
-              f"{dac[code][2] / 1e6:.2f} MHz, DC loop gain "
-              f"{20 * np.log10(abs(t[0])):.1f} dB")
-    pm, _ = worst({c: m[0] for c, m in dac.items()}, "smallest")
-    gm, _ = worst({c: m[1] for c, m in dac.items()}, "smallest")
-    figure("dac_phase_margin_deg", pm)
-    figure("dac_gain_margin_db", gm)
+    dac = loop_margins_by_code(folder, "dac_loop", "DAC loop")
+    figure("dac_phase_margin_deg", worst({c: m[0] for c, m in dac.items()}, "smallest")[0])
+    figure("dac_gain_margin_db", worst({c: m[1] for c, m in dac.items()}, "smallest")[0])
 
 
 def startup(folder):

@@ -54,12 +54,8 @@ def s21_db(folder, temp, vdd, codes):
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         benches=inlined(ROOT / "bench" / "supplies.sp") + inlined(ROOT / "bench" / "ports.sp"),
         temp=temp, vdd=vdd, stem=stem, codes=" ".join(str(c) for c in codes)))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                         capture_output=True, text=True)
-    (folder / f"{stem}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in (run.stdout + run.stderr).lower():
-        raise RawFileError(f"{deck}: ngspice failed, see {stem}.log")
-    seen = [line.split("=")[1] for line in run.stdout.splitlines()
+    stdout = ngspice(deck)
+    seen = [line.split("=")[1] for line in stdout.splitlines()
             if line.startswith("v(tprobe) =")]
     if len(seen) != 1 or abs(float(seen[0]) - temp) > 1e-6:
         raise RawFileError(f"{deck}: the run is not at {temp} C")
@@ -70,6 +66,17 @@ def s21_db(folder, temp, vdd, codes):
         k = mixedmode.frequency_index(mm.f, F0)
         gains[code] = float(20 * np.log10(abs(mm.dd[k, 1, 0])))
     return gains
+
+
+def ngspice(deck):
+    """Runs a deck in its folder, keeps its output beside it as .log and
+    returns the standard output; any error voids the run."""
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                         capture_output=True, text=True)
+    deck.with_suffix(".log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "error" in (run.stdout + run.stderr).lower():
+        raise RawFileError(f"{deck}: ngspice failed, see {deck.with_suffix('.log').name}")
+    return run.stdout
 
 
 def inlined(path):

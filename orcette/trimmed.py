@@ -8,7 +8,6 @@ figures. A code given with `signoff sim --at code=N` skips the search."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -48,15 +47,9 @@ def main(argv):
         else:
             gains = trim.s21_db(folder, *trim.TRIM_POINT, codes=range(16))
             code = trim.nearest_code(gains, trim.TARGET_DB)
-        path = deck(bench, code, folder)
-        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                             capture_output=True, text=True)
-        (folder / f"{bench}.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"^error", run.stdout + run.stderr,
-                                            re.M | re.I):
-            raise RawFileError(f"{path}: ngspice failed, see {bench}.log")
+        stdout = trim.ngspice(deck(bench, code, folder))
         post.figure("code", code)
-        for line in run.stdout.splitlines():
+        for line in stdout.splitlines():
             if FIGURE_LINE.match(line):
                 print(line)
         post.BENCHES[bench](folder)
