@@ -187,6 +187,34 @@ def place(lib, core):
 # ----------------------------------------------------------------------------
 # Wiring
 # ----------------------------------------------------------------------------
+def interstage(core, b, p, n, lower, upper, tank, load, n_y, p_end, n_end):
+    """Drains of one stage to the gates of the next, the turned tank on the
+    left and the load between. The p side is the lower stage's met2 drain
+    bar, run out to the tank and tied up to the next gate bar by two met2
+    straps; the n side is a met3 bar at n_y that meets every stub. Returns
+    both bars."""
+    p_bar = b[lower].pin(p)[1]
+    strip = b[tank].pin(p)[1]
+    wire(core, 2, strip[0] + 0.2, p_bar[1], p_end, p_bar[3])
+    vias(core, 2, (strip[0] + 0.2, p_bar[1], strip[2] - 0.2, p_bar[3]))
+    gate = b[upper].pin(p)[1]
+    for x in (max(p_bar[0], gate[0]) + 1, min(p_bar[2], gate[2]) - 4):
+        wire(core, 2, x, p_bar[3], x + 3, gate[1])
+    pin = b[load].pin(p)[1]
+    wire(core, 1, pin[0], pin[1], pin[2], p_bar[3])
+    vias(core, 1, (pin[0], p_bar[1], pin[2], p_bar[3]))
+
+    n_bar = wire(core, 3, b[tank].pin(n)[1][0] + 0.1, n_y, n_end, n_y + 2)
+    for _, stub in b[lower].pins[n]:
+        wire(core, 3, stub[0], stub[3], stub[2], n_bar[1])
+    for _, stub in b[upper].pins[n]:
+        wire(core, 3, stub[0], n_bar[3], stub[2], stub[1])
+    pin = b[load].pin(n)[1]
+    wire(core, 1, pin[0], pin[1], pin[2], n_bar[3])
+    stack(core, (pin[0], n_bar[1], pin[2], n_bar[3]), 1, 3)
+    return p_bar, n_bar
+
+
 def wire_core(core, b):
     def w(level, *rect):
         return wire(core, level, *rect)
@@ -228,56 +256,20 @@ def wire_core(core, b):
     rect = w(3, cn.pin("gn")[1][0] + 0.6, gn_bar[1], gn_bar[2], cn.pin("gn")[1][3])
     v(3, rect[0], gn_bar[1], rect[2], gn_bar[3])
 
-    # Stage-1 drains, stage-2 gates, tank 1, load 1
-    d1p_bar = b["s1"].pin("d1p")[1]
-    w(2, b["tank1"].pin("d1p")[1][0] + 0.2, d1p_bar[1], cn.pin("d1p")[1][2], d1p_bar[3])
-    strip = b["tank1"].pin("d1p")[1]
-    v(2, strip[0] + 0.2, d1p_bar[1], strip[2] - 0.2, d1p_bar[3])
-    s2_gate = b["s2"].pin("d1p")[1]
-    for x in (s2_gate[0] + 1, s2_gate[2] - 4):
-        w(2, x, d1p_bar[3], x + 3, s2_gate[1])
+    # Stage-1 drains, stage-2 gates, tank 1, load 1, neutralization tops
+    d1p_bar, d1n_bar = interstage(core, b, "d1p", "d1n", "s1", "s2", "tank1", "rload1",
+                                  b["s1"].y1 + 5, cn.pin("d1p")[1][2], cn.pin("d1n")[1][2])
     pin = cn.pin("d1p")[1]
     w(4, pin[0], pin[1], pin[2], d1p_bar[3])
     stack(core, (pin[0], d1p_bar[1], pin[2], d1p_bar[3]), 2, 4)
-    pin = b["rload1"].pin("d1p")[1]
-    w(1, pin[0], pin[1], pin[2], d1p_bar[3])
-    v(1, pin[0], d1p_bar[1], pin[2], d1p_bar[3])
-
-    d1n_y = b["s1"].y1 + 5
-    d1n_bar = w(3, b["tank1"].pin("d1n")[1][0] + 0.1, d1n_y, cn.pin("d1n")[1][2], d1n_y + 2)
-    for _, stub in b["s1"].pins["d1n"]:
-        w(3, stub[0], stub[3], stub[2], d1n_bar[1])
-    for _, stub in b["s2"].pins["d1n"]:
-        w(3, stub[0], d1n_bar[3], stub[2], stub[1])
     pin = cn.pin("d1n")[1]
     w(4, pin[0], pin[1], pin[2], d1n_bar[3])
     v(3, pin[0], d1n_bar[1], pin[2], d1n_bar[3])
-    pin = b["rload1"].pin("d1n")[1]
-    w(1, pin[0], pin[1], pin[2], d1n_bar[3])
-    stack(core, (pin[0], d1n_bar[1], pin[2], d1n_bar[3]), 1, 3)
 
     # Stage-2 drains, stage-3 gates, tank 2, load 2
-    d2p_bar = b["s2"].pin("d2p")[1]
     load = b["rload2"]
-    w(2, b["tank2"].pin("d2p")[1][0] + 0.2, d2p_bar[1], load.pin("d2p")[1][2], d2p_bar[3])
-    strip = b["tank2"].pin("d2p")[1]
-    v(2, strip[0] + 0.2, d2p_bar[1], strip[2] - 0.2, d2p_bar[3])
-    s3_gate = b["s3"].pin("d2p")[1]
-    for x in (d2p_bar[0] + 1, d2p_bar[2] - 4):
-        w(2, x, d2p_bar[3], x + 3, s3_gate[1])
-    pin = load.pin("d2p")[1]
-    w(1, pin[0], pin[1], pin[2], d2p_bar[3])
-    v(1, pin[0], d2p_bar[1], pin[2], d2p_bar[3])
-
-    d2n_y = b["s2"].y1 + 4.2
-    d2n_bar = w(3, b["tank2"].pin("d2n")[1][0] + 0.1, d2n_y, load.pin("d2n")[1][2], d2n_y + 2)
-    for _, stub in b["s2"].pins["d2n"]:
-        w(3, stub[0], stub[3], stub[2], d2n_bar[1])
-    for _, stub in b["s3"].pins["d2n"]:
-        w(3, stub[0], d2n_bar[3], stub[2], stub[1])
-    pin = load.pin("d2n")[1]
-    w(1, pin[0], pin[1], pin[2], d2n_bar[3])
-    stack(core, (pin[0], d2n_bar[1], pin[2], d2n_bar[3]), 1, 3)
+    interstage(core, b, "d2p", "d2n", "s2", "s3", "tank2", "rload2",
+               b["s2"].y1 + 4.2, load.pin("d2p")[1][2], load.pin("d2n")[1][2])
 
     # Stage-3 drains, output tank and dampers
     tank3, load = b["tank3"], b["rload3"]
