@@ -207,3 +207,14 @@ gate wiring away from the drains. That gives 4.3 ohm a side against the
 fingers, 1.0 ohm in the 156 poly contacts and 0.5 ohm in the bars and buses.
 At tt the larger value costs 0.26 dB of noise figure and 0.4 dB of S21
 (sp and noise decks on the extracted core, code 1000b).
+
+19. Input MIMs shorted to the gates
+===================================
+
+When the input MIMs were turned to put their top plates on the gates, the
+block was still reflected in the floorplan, so its gate strips landed where
+the input strips had been and the gate wiring met the input plates. LVS of
+``orcette_core`` failed with 13 MIM groups against 14 and the input port
+carrying a gate (``signoff extract``). The reflection was dropped, and the
+gate channel now joins the met4 gate strips through a met3 block held
+1.34 um clear of the capm.
