@@ -35,6 +35,15 @@ def deck(bench, code, folder):
     return path
 
 
+def chosen_code(folder):
+    """The code given with `signoff sim --at code=N`, or else the one that
+    the trim search at 27 C and 1.80 V chooses."""
+    if "SIGNOFF_CODE" in os.environ:
+        return round(float(os.environ["SIGNOFF_CODE"]))
+    gains = trim.s21_db(folder, *trim.TRIM_POINT, codes=range(16))
+    return trim.nearest_code(gains, trim.TARGET_DB)
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in post.BENCHES:
         print("usage: python3 -m orcette.trimmed BENCH", file=sys.stderr)
@@ -42,11 +51,7 @@ def main(argv):
     bench = argv[1]
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        if "SIGNOFF_CODE" in os.environ:
-            code = round(float(os.environ["SIGNOFF_CODE"]))
-        else:
-            gains = trim.s21_db(folder, *trim.TRIM_POINT, codes=range(16))
-            code = trim.nearest_code(gains, trim.TARGET_DB)
+        code = chosen_code(folder)
         stdout = trim.ngspice(deck(bench, code, folder))
         post.figure("code", code)
         for line in stdout.splitlines():

@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------------
+# sections.py   the LNA cut into cascaded sections
+# ----------------------------------------------------------------------------
+"""The whole circuit (the top level and the netlist of its core) is cut at
+the interstage nets into four sections: the input network, then stages 1,
+2 and 3, each with its loads, tanks and inductors. A section owns its nets,
+its outputs among them, and every element that touches one of them; an
+element that also touches the previous section may touch only that
+section's outputs, which are this section's inputs. Elements on the rails
+and the bias alone belong to no section, since each section's run holds
+the rails at the whole circuit's operating point."""
+
+from typing import NamedTuple
+
+from .rawfile import RawFileError
+
+
+class Section(NamedTuple):
+    name: str
+    inputs: tuple[str, str]
+    outputs: tuple[str, str]
+    nets: tuple[str, ...]
+
+
+SECTIONS = (
+    Section("input",  ("inp", "inn"),   ("in1p", "in1n"),
+            ("inp", "inn", "lgp", "lgn", "in1p", "in1n")),
+    Section("stage1", ("in1p", "in1n"), ("d1p", "d1n"),
+            ("xs1_gp", "xs1_gn", "s1p", "s1n", "t1", "d1p", "d1n")),
+    Section("stage2", ("d1p", "d1n"),   ("d2p", "d2n"),
+            ("t2", "d2p", "d2n")),
+    Section("stage3", ("d2p", "d2n"),   ("outp", "outn"),
+            ("t3", "outp", "outn")),
+)
+
+# Rails and bias, held or unused in the section runs
+RAILS = ("vss", "vdd", "vreg", "rep")
+BIAS = RAILS + ("iref", "trim3", "trim2", "trim1", "trim0", "ibias",
+                "sense_dac")
+
+# The replica's source node is internal to the core. It couples under
+# 2 fF to the signal nets and is taken as ground in the sections.
+INTERNAL_BIAS = {"xrep_src": "vss"}
+
+
+class Element(NamedTuple):
+    line: str
+    name: str
+    nets: tuple[str, ...]
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def subcircuit(text, name, where):
+    """Ports and element lines of `.subckt name` in a netlist, with
+    continuation lines joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = None
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and \
+                words[1] == name:
+            found = k
+            break
+    if found is None:
+        raise RawFileError(f"{where}: no subcircuit {name}")
+    ports = tuple(w for w in lines[found].split()[2:] if "=" not in w)
+    body = []
+    for line in lines[found + 1:]:
+        words = line.split()
+        if words and words[0].lower() == ".ends":
+            return ports, [element(b, where) for b in body]
+        if words and words[0][0] not in "*$.":
+            body.append(line.split("$")[0].rstrip())
+        elif words and words[0].lower().startswith(".subckt"):
+            raise RawFileError(f"{where}: subcircuit {name} has no .ends")
+    raise RawFileError(f"{where}: subcircuit {name} has no .ends")
+
+
+def element(line, where):
+    """An element line's name and nets: two for R, C, L and V, and for a
+    subcircuit instance every word before the subcircuit's name."""
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind in "rclv" and len(words) >= 4:
+        return Element(line, words[0], tuple(words[1:3]))
+    if kind == "x":
+        names = [w for w in words[1:] if "=" not in w]
+        if len(names) >= 2:
+            return Element(line, words[0], tuple(names[:-1]))
+    raise RawFileError(f"{where}: cannot read the element line '{line}'")
+
+
+# ----------------------------------------------------------------------------
+# Partition
+# ----------------------------------------------------------------------------
+
+def owner(nets, where):
+    """The index of the section that an element on nets belongs to, or None
+    for an element on the rails and bias alone."""
+    signal = [n for n in nets if n not in BIAS and n not in INTERNAL_BIAS]
+    owners = set()
+    for net in signal:
+        found = [k for k, s in enumerate(SECTIONS) if net in s.nets]
+        if not found:
+            raise RawFileError(f"{where}: net {net} is in no section and is "
+                               f"not a rail or bias net")
+        owners.add(found[0])
+    if not owners:
+        return None
+    k = max(owners)
+    allowed = set(SECTIONS[k].nets) | set(SECTIONS[k].inputs)
+    if not set(signal) <= allowed:
+        raise RawFileError(f"{where}: nets {', '.join(signal)} span sections "
+                           f"that the cascade cannot hold")
+    return k
+
+
+def partition(elements, where):
+    """The elements of each section, by index, and those of no section."""
+    parts = {k: [] for k in range(len(SECTIONS))}
+    rest = []
+    for e in elements:
+        k = owner(e.nets, f"{where}: {e.name}")
+        (rest if k is None else parts[k]).append(e)
+    return parts, rest
+
+
+def renamed(e):
+    """An element line with the core's internal bias nets on their rails."""
+    words = e.line.split()
+    count = 1 + len(e.nets)
+    words[1:count] = [INTERNAL_BIAS.get(n, n) for n in e.nets]
+    return " ".join(words)
+
+
+def section_netlist(netlist_text, top_text, index, core="orcette_core",
+                    top="orcette"):
+    """One section as the subcircuit orcette_NAME, whose ports are its
+    inputs, its outputs and the rails: the core's own elements in it, as a
+    subcircuit of the core ports that they use, and the top level's."""
+    core_ports, core_elements = subcircuit(netlist_text, core, "netlist")
+    _, top_elements = subcircuit(top_text, top, "top level")
+    section = SECTIONS[index]
+    parts, _ = partition(core_elements, f"core {core}")
+    inside = [renamed(e) for e in parts[index]]
+    used = set().union(*(e.nets for e in parts[index]))
+    ports = [p for p in core_ports if p in used]
+
+    instances = [e for e in top_elements if e.line.split()[-1] == core]
+    if len(instances) != 1:
+        raise RawFileError(f"top level: {len(instances)} instances of {core}, "
+                           f"one expected")
+    wiring = dict(zip(core_ports, instances[0].nets))
+    if len(wiring) != len(core_ports) or len(instances[0].nets) != len(core_ports):
+        raise RawFileError(f"top level: {core} has {len(core_ports)} ports, "
+                           f"its instance {len(instances[0].nets)} nets")
+    rest = [e for e in top_elements if e is not instances[0]]
+    top_parts, _ = partition(rest, f"top level {top}")
+
+    name = f"{core}_{section.name}"
+    lines = [f".subckt {name} {' '.join(ports)}", *inside, f".ends {name}",
+             f".subckt {top}_model_{section.name} {' '.join(section.inputs)} "
+             f"{' '.join(section.outputs)} {' '.join(RAILS)}",
+             f"xcore {' '.join(wiring[p] for p in ports)} {name}",
+             *(e.line for e in top_parts[index]),
+             f".ends {top}_model_{section.name}"]
+    return "\n".join(lines) + "\n"
