@@ -7,7 +7,7 @@ LIB      := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 TABLES   := build/tables
 CORNERS  := tt_27C_1v80:tt:27 ss_n40C_1v62:ss:-40 ss_85C_1v62:ss:85 ff_n40C_1v98:ff:-40
 
-.PHONY: all deps tables sizing layout test signoff crossings clean
+.PHONY: all deps tables sizing layout test signoff crossings touchstone clean
 
 all: signoff
 
@@ -49,6 +49,10 @@ signoff: deps tables layout
 # Corner crossings outside CI, recorded in doc/crossings.rst
 crossings: deps layout
 	python3 -m orcette.crossings
+
+# Four-port S-parameters of each corner, outside CI, in build/touchstone
+touchstone: deps layout
+	python3 -m orcette.touchstone
 
 clean:
 	rm -rf build spec

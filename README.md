@@ -116,3 +116,38 @@ commands above.
 | signoff/ | configurations of the whole circuit and of the drawn core, the locked limits copy, pending list |
 | tests/ | pytest tests, their decks, and the planted faults |
 | doc/ | datasheet, design review, design notes, plots |
+
+## S-parameter files
+
+`make touchstone` runs the sp bench with `signoff sim` at each of the four
+corners and writes the wide sweep, 0.1 to 19.95 GHz in 231 points, to
+`build/touchstone/orcette_CORNER.s4p`. Each run searches its own trim code
+first, so each file holds the four-port at the code chosen for its corner.
+The core is the netlist that Magic extracts from the layout, and the
+regulator, the trim DAC and the inductors are their schematics. The comment
+lines at the top of each file give the corner, the trim code, the commit, the
+source of each cell and the port order. The four runs take a little over two
+minutes. The files are built from the design and are not committed.
+
+The ports are single-ended and referred to 50 ohm, as listed below. Ports 3
+and 4 include the bench's 1 uF DC blocks.
+
+| Port | Pin |
+|---|---|
+| 1 | inp |
+| 2 | inn |
+| 3 | outp |
+| 4 | outn |
+
+With scikit-rf (2.3 was used here), `se2gmm` pairs ports 1 and 2 as the
+differential input and ports 3 and 4 as the differential output, so the
+differential two-port, referred to 100 ohm, is its first two ports:
+
+```python
+import skrf
+
+net = skrf.Network("build/touchstone/orcette_tt_27C_1v80.s4p")
+net.se2gmm(p=2)
+sdd = net.subnetwork([0, 1])
+print(sdd["2.3-2.6ghz"].s_db[:, 1, 0])    # Sdd21 in dB
+```
