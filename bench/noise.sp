@@ -1,4 +1,4 @@
-* orcette noise: noise figure at 2.44 GHz, source resistors at 290 K
+* orcette noise: noise figure from 2.04 to 2.84 GHz, source resistors at 290 K
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
@@ -35,16 +35,16 @@ xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
 .options sparse
 .control
 set num_threads=1
-noise v(outp,outn) vsrcp lin 3 2.43g 2.45g
+noise v(outp,outn) vsrcp lin 41 2.04g 2.84g
 setplot noise1
 write noise.raw
-ac lin 3 2.43g 2.45g
+ac lin 41 2.04g 2.84g
 let vout = v(outp) - v(outn)
 let vd1  = v(xdut.d1p) - v(xdut.d1n)
 write ac_p.raw vout vd1
 alter vsrcp acmag = 0
 alter vsrcn acmag = 1
-ac lin 3 2.43g 2.45g
+ac lin 41 2.04g 2.84g
 let vout = v(outp) - v(outn)
 let vd1  = v(xdut.d1p) - v(xdut.d1n)
 write ac_n.raw vout vd1

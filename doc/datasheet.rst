@@ -202,9 +202,10 @@ Bench       Analysis                                             Figures
 sp          trim search, then four 50 ohm ports, 2.40 to         code, sdd21_db, sdd11_db,
             2.48 GHz and 0.1 to 20 GHz, outputs through DC       mu_min
             blocks
-noise       trim search, then .noise at 2.44 GHz, noiseless      code, nf_db, stage1_gain_db
-            source resistors and load, 4 k 290 K R added
-            from the AC transfer
+noise       trim search, then .noise from 2.04 to 2.84 GHz in    code, nf_db, stage1_gain_db
+            20 MHz steps, noiseless source resistors and load,
+            4 k 290 K R added from the AC transfer, figures at
+            2.44 GHz
 cmrr        four ports at 2.44 GHz, 30 mismatch samples          cmrr_db, cmrr_mixer_db
 tran        trim search, then a -40 dBm tone for 30 ns into the  code, gain_db, power_mw, stage
             floating 100 ohm load, with a 20 mV common-mode      ratios, stage-3 current, drops

@@ -67,18 +67,12 @@ def cmrr(folder):
 
 
 def noise_bench(folder):
-    spectrum = find_plot(read_raw(folder / "noise.raw"),
-                         "Noise Spectral Density Curves")
-    k = at_frequency(spectrum, F0)
-    n_dut = noise.output_noise_psd(spectrum)[k]
-    transfers, drains = [], []
+    f, nf = noise_figure_sweep(folder)
+    figure("nf_db", float(nf[mixedmode.frequency_index(f, F0)]))
+    drains = []
     for side in ("p", "n"):
         ac = only_plot(folder / f"ac_{side}.raw")
-        k = at_frequency(ac, F0)
-        transfers.append(find_vector(ac, "vout")[k])
-        drains.append(find_vector(ac, "vd1")[k])
-    figure("nf_db", float(noise.noise_figure_db(n_dut, [50.0, 50.0],
-                                                transfers)))
+        drains.append(find_vector(ac, "vd1")[at_frequency(ac, F0)])
     # 2 Vd1 / Vs for a differential EMF Vs split +-Vs/2 over the two sides
     figure("stage1_gain_db", 20 * np.log10(abs(drains[0] - drains[1])))
 
@@ -170,6 +164,25 @@ def startup(folder):
 # ----------------------------------------------------------------------------
 # Measures
 # ----------------------------------------------------------------------------
+
+def noise_figure_sweep(folder):
+    """Frequency (Hz) and noise figure (dB) over the sweep of the noise
+    bench's run in folder, with both source resistors at 50 ohm."""
+    spectrum = find_plot(read_raw(folder / "noise.raw"),
+                         "Noise Spectral Density Curves")
+    f = np.real(find_vector(spectrum, "frequency"))
+    transfers = []
+    for side in ("p", "n"):
+        ac = only_plot(folder / f"ac_{side}.raw")
+        f_ac = np.real(find_vector(ac, "frequency"))
+        if f_ac.shape != f.shape or not np.allclose(
+                f_ac, f, rtol=mixedmode.SAME_FREQUENCY, atol=0):
+            raise RawFileError(f"{ac.path}: the AC sweep is not the noise "
+                               f"sweep of {spectrum.path}")
+        transfers.append(find_vector(ac, "vout"))
+    return f, noise.noise_figure_db(noise.output_noise_psd(spectrum),
+                                    [50.0, 50.0], transfers)
+
 
 def tone_amplitude(t, v, start, stop):
     """Amplitude of the F0 component of v over [start, stop], by a sum
