@@ -48,7 +48,7 @@ end
 
 def s21_db(folder, temp, vdd, codes):
     """S21 at F0 in dB for each code, at one temperature and supply."""
-    stem = f"trim_{temp}C_{vdd:.2f}".replace("-", "n").replace(".", "v")
+    stem = run_stem(temp, vdd)
     deck = folder / f"{stem}.sp"
     deck.write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
@@ -59,13 +59,19 @@ def s21_db(folder, temp, vdd, codes):
             if line.startswith("v(tprobe) =")]
     if len(seen) != 1 or abs(float(seen[0]) - temp) > 1e-6:
         raise RawFileError(f"{deck}: the run is not at {temp} C")
-    gains = {}
-    for code in codes:
-        net = mixedmode.network_from_plot(only_plot(folder / f"{stem}_{code}.raw"))
-        mm = mixedmode.mixed_mode(net, **PORTS)
-        k = mixedmode.frequency_index(mm.f, F0)
-        gains[code] = float(20 * np.log10(abs(mm.dd[k, 1, 0])))
-    return gains
+    return {code: sdd21_db(folder / f"{stem}_{code}.raw") for code in codes}
+
+
+def run_stem(temp, vdd):
+    """The name of the deck at one temperature and supply, trim_27C_1v80
+    at 27 C and 1.80 V; its raw files add _CODE."""
+    return f"trim_{temp}C_{vdd:.2f}".replace("-", "n").replace(".", "v")
+
+
+def sdd21_db(raw):
+    """Sdd21 at F0 in dB of the sp run in raw."""
+    mm = mixedmode.mixed_mode(mixedmode.network_from_plot(only_plot(raw)), **PORTS)
+    return float(20 * np.log10(abs(mm.dd[mixedmode.frequency_index(mm.f, F0), 1, 0])))
 
 
 def ngspice(deck):
