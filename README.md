@@ -102,8 +102,8 @@ gm/ID tables and fails where `circuit/` differs from it. `make layout`
 writes `build/layout/orcette_core.gds`. `make crossings` runs the sp and
 noise benches at eight corner crossings, outside CI, and rewrites
 `doc/crossings.rst`. `python3 doc/plots.py` redraws the datasheet plots from
-the last sign-off run and the layout. CI runs `.ci/run`, which calls both
-commands above.
+the last sign-off run and the layout, and `--help` lists its options. CI
+runs `.ci/run`, which calls both commands above.
 
 | Folder | Contents |
 |---|---|
