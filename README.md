@@ -41,23 +41,23 @@ sides, and the tank capacitors at d1, d2 and the outputs sit across the pair.
 The core (stages, replica, tanks, poly resistors and every MIM) is drawn in
 gdstk and passes DRC in KLayout and Magic and LVS in
 `signoff run signoff/orcette_core.toml`, on 85957 um2. The figures below come
-from one `signoff run signoff/orcette.toml` of commit d4001ce's circuit, in
-which the core is the netlist that Magic extracts from that layout and the
-regulator, trim DAC and inductors are their schematics. Corners are tt at
-27 C and 1.80 V; ss at -40 C and 1.62 V and ss at 85 C and 1.62 V, both with
-high resistors and capacitors; ff at -40 C and 1.98 V with low resistors and
-capacitors. The sp, noise and tran benches run at the code that the trim
-search chooses for the corner at 27 C and 1.80 V: 0101b at tt, 0010b at ss
-and 1101b at ff. The CMRR bench runs at code 1000b. The CI run of commit
-ab25891, whose circuit and layout differ only in wiring coordinates, gave
-the same figures to the precision shown.
+from one `signoff run signoff/orcette.toml` of commit 703daa5, which ended
+SIGNOFF PASS. In it the core is the netlist that Magic extracts from that
+layout, and the regulator, trim DAC and inductors are their schematics.
+Corners are tt at 27 C and 1.80 V; ss at -40 C and 1.62 V and ss at 85 C
+and 1.62 V, both with high resistors and capacitors; ff at -40 C and 1.98 V
+with low resistors and capacitors. The sp, noise, tran and model benches run
+at the code that the trim search chooses for the corner at 27 C and 1.80 V:
+0101b at tt, 0010b at ss and 1101b at ff. The CMRR bench runs at code 1000b.
+The model rows come from the cascade model of the four sections of the same
+netlist, the others from the whole circuit.
 
 | Figure | Specification | tt | Worst corner | Unit |
 |---|---|---|---|---|
 | Differential S21 at 2.44 GHz | at least 15 | 16.52 | 15.54 (ss, -40 C) | dB |
-| Noise figure at 2.44 GHz, ports at 290 K | at most 4.5 typical, 5 every corner | 3.22 | 3.72 (ss, 85 C) | dB |
+| Noise figure at 2.44 GHz, ports at 290 K | at most 4.5 typical, 5 every corner | 3.21 | 3.72 (ss, 85 C) | dB |
 | Largest Sdd11, 2.40 to 2.48 GHz | at most -8 | -11.2 | -9.2 (ff) | dB |
-| CMRR at 2.44 GHz, 30 mismatch samples | at least 20 | | 26.2 (least sample) | dB |
+| CMRR at 2.44 GHz, 30 mismatch samples | at least 20 | 31.6 | 26.2 (ff, least sample) | dB |
 | Gain spread, code held from 27 C | at most 3 | 1.84 | 2.27 (ff) | dB |
 | Power | at most 22 at typical | 14.0 | | mW |
 | Transient gain, -40 dBm tone | at least 15 | 16.42 | 15.42 (ss, -40 C) | dB |
@@ -67,17 +67,20 @@ the same figures to the precision shown.
 | Trim DAC loop phase margin | at least 45 | 69.7 | 69.7 (tt) | deg |
 | Trim DAC loop gain margin | at least 10 | 12.5 | 12.4 (ss, 85 C) | dB |
 | Rail start-up after the supply reaches 90 % | at most 10 | 0.24 | 0.26 (ff) | us |
-| Noise figure, stretch | at most 3.5 at typical | 3.22 | | dB |
+| Model S21 against the whole circuit's | within 1 | 0.0007 | 0.0008 (ff) | dB |
+| Model S21 | at least 15 | 16.52 | 15.54 (ss, -40 C) | dB |
+| Input 1 dB compression point, model, stretch | at least -25 | -15.25 | -15.96 (ss, 85 C) | dBm |
+| Noise figure, stretch | at most 3.5 at typical | 3.21 | | dB |
 | Largest Sdd11, stretch | at most -10 | -11.2 | -9.2 (ff), missed | dB |
 | Gain spread at code 1000b, stretch | at most 3 | 3.24 | 5.28 (ff), missed | dB |
 
-The model rows (model agreement and the input compression point) are not
-built yet, and stand in `signoff/pending` with the two planted circuit
-faults. The layout's planted fault, a replica drawn one finger short, is
-caught by LVS. The datasheet, `doc/datasheet.rst`, gives every figure.
-`doc/design_review.rst` holds the reviews, `doc/design_notes.rst` the
-failures met while the design was built, and `doc/crossings.rst` the runs at
-the corner crossings.
+Three planted faults are caught: a replica drawn one finger short (LVS of
+the core), the stage-1 neutralization plates wired to their own side
+(lna_stability) and a gate resistance entered ten times too large
+(model_gain). `signoff/pending` is empty. The datasheet,
+`doc/datasheet.rst`, gives every figure. `doc/design_review.rst` holds the
+reviews, `doc/design_notes.rst` the failures met while the design was
+built, and `doc/crossings.rst` the runs at the corner crossings.
 
 ## Set-up and use
 
@@ -111,7 +114,7 @@ runs `.ci/run`, which calls both commands above.
 | bench/ | ngspice testbenches |
 | layout/ | gdstk drawing of the core: arrays, MIMs, poly resistors, floorplan and wiring |
 | crossings/ | configuration of the corner crossings |
-| orcette/ | raw-file reader, mixed-mode S-parameters, noise figure, bench posts, trim search, crossings |
+| orcette/ | raw-file reader, mixed-mode S-parameters, noise figure, bench posts, trim search, cascade model and its sections, crossings, Touchstone export |
 | sizing/ | gm/ID sweep deck and the sizing scripts |
 | signoff/ | configurations of the whole circuit and of the drawn core, the locked limits copy, pending list |
 | tests/ | pytest tests, their decks, and the planted faults |
