@@ -37,7 +37,6 @@ PERIODS = 8             # tone periods measured at the end of each
 COARSE_DBM = (-40.0, -25.0, -20.0, -15.0, -10.0, -5.0, 0.0, 5.0, 10.0)
 SMALL_SIGNAL_DB = 0.5   # largest compression allowed between the first two
 Z_DIFF = 100.0          # ohm, differential reference of every two-port
-Z_SIDE = Z_DIFF / 2
 
 # ----------------------------------------------------------------------------
 # Two-port equations
