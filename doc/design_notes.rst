@@ -218,3 +218,18 @@ the input strips had been and the gate wiring met the input plates. LVS of
 carrying a gate (``signoff extract``). The reflection was dropped, and the
 gate channel now joins the met4 gate strips through a met3 block held
 1.34 um clear of the capm.
+
+20. Compression point of stage 3 read 10 dB high
+================================================
+
+The first model swept each stage alone between its cascade source and load
+impedances and gave an input P1dB of -15.25 dBm at tt (sign-off run of
+703daa5). A transient power sweep of the whole circuit (``make p1db``) gave
+-25.19 dBm at tt, code 0101b. The stages alone were driven by a pure
+differential tone; in the whole circuit, stage 2's second harmonic and its
+shift of DC reach stage 3's gates in common mode, move its tails and
+compress it about 10 dB sooner. The model now sweeps each stage while the
+section ahead of it drives it, takes the stage's gain as its output over
+its own input, and refers each level to the LNA input. The model bench
+then gave -26.06 dBm at tt (``signoff sim`` of the model bench at
+tt_27C_1v80, working tree on a12806c).

@@ -7,10 +7,15 @@ The LNA is four sections in cascade (orcette.sections): the input network
 and stages 1 to 3. Each is simulated alone at the corner and at the
 corner's trimmed code, with its rails and input bias held at the whole
 circuit's operating point. Its differential two-port S at 2.44 GHz comes
-from an S-parameter run between 50 ohm ports. Its noise factor F and its
-input compression point come from a second run in which it is driven from
-the output impedance of the sections ahead of it and loaded by the input
-impedance of those after it, as it is in the whole circuit. Then
+from an S-parameter run between 50 ohm ports. Its noise factor F comes
+from a second run in which it is driven from the output impedance of the
+sections ahead of it and loaded by the input impedance of those after it,
+as it is in the whole circuit. Its compression comes from a power sweep in
+which the section ahead of it drives it, so that the common-mode even-order
+products of that section reach its inputs as they do in the whole circuit;
+the stage's gain is its own output over its own input, and each level is
+referred to the LNA input power that gives that input swing in small
+signal. Then
 
   S      = S_input ** S_stage1 ** S_stage2 ** S_stage3      (two-ports)
   F      = F_0 + sum_k (F_k - 1) / G_a,k                      (Friis)
@@ -34,7 +39,7 @@ from .rawfile import RawFileError, find_plot, find_vector, read_raw
 ROOT = Path(__file__).resolve().parent.parent
 TRAN_STOP = 8e-9        # s, each power of a compression sweep
 PERIODS = 8             # tone periods measured at the end of each
-COARSE_DBM = (-40.0, -25.0, -20.0, -15.0, -10.0, -5.0, 0.0, 5.0, 10.0)
+COARSE_DBM = (-45.0, -35.0, -30.0, -25.0, -20.0, -15.0, -10.0, -5.0, 0.0)   # dBm at the LNA input
 SMALL_SIGNAL_DB = 0.5   # largest compression allowed between the first two
 Z_DIFF = 100.0          # ohm, differential reference of every two-port
 
@@ -185,7 +190,7 @@ write {name}_sp.raw
 # The source and load reactances are one L or C each, exact at 2.44 GHz.
 # The 1 mH inductors carry the input bias past a series source C and are
 # open at 2.44 GHz.
-CASCADE_DECK = HEAD + """\
+TERMINATIONS = """\
 .param emf = 1m
 vsp    sp    0  dc {bias_p:.6f} ac 1 sin({bias_p:.6f} {{emf/2}} 2.44g)
 vsn    sn    0  dc {bias_n:.6f} ac 0 sin({bias_n:.6f} {{-emf/2}} 2.44g)
@@ -201,6 +206,9 @@ rlp    yp    zp  {load_r:.6g}  noisy=0
 rln    yn    zn  {load_r:.6g}  noisy=0
 {load_p}
 {load_n}
+"""
+
+NOISE_DECK = HEAD + TERMINATIONS + """\
 xsec   ip in op on 0 vdd vreg rep  orcette_model_{name}
 * KLU does not support .noise
 .options sparse
@@ -217,19 +225,29 @@ alter vsn acmag = 1
 ac lin 3 2.43g 2.45g
 let vout = v(op) - v(on)
 write {name}_ac_n.raw vout
-{sweep}.endc
+.endc
 .end
 """
 
-SWEEP = """\
+# The section ahead drives the section swept, so that its even-order
+# products reach the swept section's inputs in common mode, as in the
+# whole circuit. Without them stage 3 read 10 dB too strong.
+SWEEP_DECK = HEAD + TERMINATIONS + """\
+xdrv   ip in mp mn 0 vdd vreg rep  orcette_model_{driver}
+xsec   mp mn op on 0 vdd vreg rep  orcette_model_{name}
+.control
+set num_threads=1
 foreach level {levels}
   alterparam emf = $level
   reset
   tran 4p {stop} 0 4p
   let vout = v(op) - v(on)
+  let vmid = v(mp) - v(mn)
   let vsrc = v(sp) - v(sn)
-  write {name}_tran_{{$level}}.raw vout vsrc
+  write {name}_tran_{{$level}}.raw vout vmid vsrc
 end
+.endc
+.end
 """
 
 
@@ -319,68 +337,105 @@ def side_impedance(z_diff, what):
     return z
 
 
-def section_in_cascade(corner, index, volts, zs, zl, levels_dbm):
-    """Runs one section driven from zs and loaded by zl on each side (ohm)
-    at available input powers levels_dbm, and returns the source
-    resistance of each side and the EMF of each level."""
+def terminations(zs, zl, bias):
+    """The deck fields of a source zs and a load zl on each side (ohm) and
+    the input bias (V) of each side."""
+    return dict(bias_p=bias[0], bias_n=bias[1], source_r=max(zs.real, 1e-3),
+                source_p=reactance("sp", "xp", "ip", zs.imag),
+                source_n=reactance("sn", "xn", "in", zs.imag),
+                load_r=max(zl.real, 1e-3),
+                load_p=reactance("lp", "zp", "0", zl.imag),
+                load_n=reactance("ln", "zn", "0", zl.imag))
+
+
+def noise_factor_in_cascade(corner, index, volts, source_z, load_z):
+    """A section's noise factor, driven from source_z and loaded by load_z
+    (differential, ohm) as in the cascade."""
     section = sections.SECTIONS[index]
-    source_r = max(zs.real, 1e-3)
-    levels = [emf_for(p, 2 * source_r) for p in levels_dbm]
-    corner.run(f"{section.name}_cascade", CASCADE_DECK.format(
-        name=section.name, what="noise and compression in the cascade",
-        header=corner.header, netlist=corner.netlist, temp=corner.temp,
-        vdd=corner.vdd, section=section_text(corner, index),
-        vreg=volts["vreg"], rep=volts["rep"], bias_p=volts[section.inputs[0]],
-        bias_n=volts[section.inputs[1]], source_r=source_r,
-        source_p=reactance("sp", "xp", "ip", zs.imag),
-        source_n=reactance("sn", "xn", "in", zs.imag),
-        load_r=max(zl.real, 1e-3),
-        load_p=reactance("lp", "zp", "0", zl.imag),
-        load_n=reactance("ln", "zn", "0", zl.imag),
-        sweep=SWEEP.format(name=section.name, stop=f"{TRAN_STOP:.6g}",
-                           levels=" ".join(f"{e:.6g}" for e in levels))
-        if levels else ""))
-    return source_r, levels
+    zs = side_impedance(source_z, f"{section.name} source")
+    zl = side_impedance(load_z, f"{section.name} load")
+    fields = terminations(zs, zl, [volts[n] for n in section.inputs])
+    corner.run(f"{section.name}_noise", NOISE_DECK.format(
+        name=section.name, what="noise in the cascade", header=corner.header,
+        netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd,
+        section=section_text(corner, index), vreg=volts["vreg"],
+        rep=volts["rep"], **fields))
+    return noise_factor(corner.folder, section.name, fields["source_r"])
 
 
-def compression_point(corner, index, volts, source_z, load_z):
-    """A section's noise factor and its input 1 dB compression point (dBm
-    of available power), from a coarse sweep and then two powers inside the
-    step that crosses 1 dB. A section whose gain stays within 1 dB up to
-    the top of the sweep is given the top as its point, which makes the
-    cascade's point a lower bound."""
+def sweep(corner, index, volts, zs, zl, emfs):
+    """Transients of a section driven by the section ahead of it, which is
+    driven from zs, with a load zl on each side (ohm), at the EMFs emfs
+    (V peak, differential)."""
+    section, driver = sections.SECTIONS[index], sections.SECTIONS[index - 1]
+    corner.run(f"{section.name}_sweep", SWEEP_DECK.format(
+        name=section.name, driver=driver.name,
+        what=f"power sweep behind {driver.name}", header=corner.header,
+        netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd,
+        section=section_text(corner, index - 1) + section_text(corner, index),
+        vreg=volts["vreg"], rep=volts["rep"], stop=f"{TRAN_STOP:.6g}",
+        levels=" ".join(f"{e:.6g}" for e in emfs),
+        **terminations(zs, zl, [volts[n] for n in driver.inputs])))
+
+
+def compression_point(corner, index, volts, source_z, load_z, ahead_db):
+    """A stage's input 1 dB compression point, referred to the LNA's input
+    as available power (dBm). The stage is driven by the section ahead of
+    it, which is driven from source_z through an available gain ahead_db
+    from the LNA's input, and loaded by load_z. The stage's compression is
+    that of its own output over its input; the level is the LNA input power
+    that would give its input swing in small signal. A coarse sweep is
+    followed by two powers inside the step that crosses 1 dB. A stage that
+    stays within 1 dB up to the top is given the top as its point, which
+    makes the cascade's point a lower bound."""
     name = sections.SECTIONS[index].name
-    zs = side_impedance(source_z, f"{name} source")
+    driver = sections.SECTIONS[index - 1].name
+    zs = side_impedance(source_z, f"{driver} source")
     zl = side_impedance(load_z, f"{name} load")
-    source_r, levels = section_in_cascade(corner, index, volts, zs, zl,
-                                          COARSE_DBM)
-    factor = noise_factor(corner.folder, name, source_r)
+    source_r = max(zs.real, 1e-3)
+
+    def levels_and_ratios(powers):
+        emfs = [emf_for(p + ahead_db, 2 * source_r) for p in powers]
+        sweep(corner, index, volts, zs, zl, emfs)
+        return [tone_amplitudes(corner.folder, name, e) for e in emfs]
+
     powers = list(COARSE_DBM)
-    gains = [tone_gain(corner.folder, name, e) for e in levels]
-    c = 20 * np.log10(np.array(gains) / gains[0])
-    below = np.nonzero(c <= -1)[0]
+    tones = levels_and_ratios(powers)
+    below = np.nonzero(compression_db(powers, tones, index) <= -1)[0]
     if len(below) == 0:
-        print(f"# {name}: gain within 1 dB of small signal up to "
-              f"{powers[-1]:g} dBm, taken as its input P1dB")
-        return powers[-1], factor
+        top = input_levels(powers, tones, index)[-1]
+        print(f"# {name}: within 1 dB of small signal up to {top:.2f} dBm at "
+              f"the input, taken as its point")
+        return top
     if below[0] < 2:
         raise ValueError(f"{name}: the gain falls 1 dB by {powers[below[0]]:g}"
                          f" dBm, too early for the sweep")
     low, high = powers[below[0] - 1], powers[below[0]]
     finer = [low + (high - low) / 3, low + 2 * (high - low) / 3]
-    _, more = section_in_cascade(corner, index, volts, zs, zl, finer)
     powers += finer
-    gains += [tone_gain(corner.folder, name, e) for e in more]
-    return one_db_point(powers, gains), factor
+    tones += levels_and_ratios(finer)
+    return one_db_point(input_levels(powers, tones, index),
+                        stage_gains(tones, index))
 
 
-def noise_only(corner, index, volts, source_z, load_z):
-    """The noise factor of a linear section."""
-    name = sections.SECTIONS[index].name
-    source_r, _ = section_in_cascade(
-        corner, index, volts, side_impedance(source_z, f"{name} source"),
-        side_impedance(load_z, f"{name} load"), [])
-    return noise_factor(corner.folder, name, source_r)
+def stage_gains(tones, index):
+    """A stage's own gain at each level: output over input swing, with the
+    EMF as the input of stage 1, whose driver is the linear input network."""
+    return [out / (emf if index == 1 else mid) for out, mid, emf in tones]
+
+
+def input_levels(powers, tones, index):
+    """The LNA input power (dBm) that gives each level's input swing of the
+    stage in small signal, so the driver's own compression is taken out."""
+    if index == 1:
+        return list(powers)
+    mid = np.array([t[1] / t[2] for t in tones])
+    return list(np.asarray(powers) + 20 * np.log10(mid / mid[0]))
+
+
+def compression_db(powers, tones, index):
+    gains = np.array(stage_gains(tones, index))
+    return 20 * np.log10(gains / gains[0])
 
 
 # ----------------------------------------------------------------------------
@@ -403,17 +458,16 @@ def noise_factor(folder, name, source_r):
     return float(10 ** (nf_db / 10))
 
 
-def tone_gain(folder, name, level):
-    """|Vout| / |EMF| of the F0 tone over the last PERIODS periods of one
-    transient."""
+def tone_amplitudes(folder, name, level):
+    """The F0 tone of the output, the stage's input and the EMF over the
+    last PERIODS periods of one transient."""
     plot = only_plot(folder / f"{name}_tran_{level:.6g}.raw")
     t = np.real(find_vector(plot, "time"))
     start = t[-1] - PERIODS / F0
     if start < t[-1] / 2:
         raise RawFileError(f"{plot.path}: the run ends at {t[-1]:g} s")
-    out = tone_amplitude(t, np.real(find_vector(plot, "vout")), start, t[-1])
-    emf = tone_amplitude(t, np.real(find_vector(plot, "vsrc")), start, t[-1])
-    return out / emf
+    return tuple(tone_amplitude(t, np.real(find_vector(plot, v)), start, t[-1])
+                 for v in ("vout", "vmid", "vsrc"))
 
 
 def one_db_point(levels_dbm, gains):
@@ -455,26 +509,40 @@ def main():
     parts = [two_port(section_s(corner, k, volts)) for k in range(len(names))]
     lna = cascade(parts).s[0]
 
+    def ahead(k):
+        """Output impedance and available gain (dB) of the sections ahead
+        of section k, from the 100 ohm source."""
+        if k == 0:
+            return complex(Z_DIFF), 0.0
+        s = cascade(parts[:k]).s[0]
+        return (impedance(output_reflection(s, 0)),
+                10 * np.log10(available_gain(s, 0)))
+
+    def behind(k):
+        """Input impedance of the sections after section k, into 100 ohm."""
+        if k == len(parts) - 1:
+            return complex(Z_DIFF)
+        return impedance(input_reflection(cascade(parts[k + 1:]).s[0], 0))
+
     # Each section as the cascade drives and loads it
     factors, gains, points = [], [], []
-    last = len(parts) - 1
     for k, name in enumerate(names):
-        gamma_s = output_reflection(cascade(parts[:k]).s[0], 0) if k else 0
-        gamma_l = input_reflection(cascade(parts[k + 1:]).s[0], 0) if k < last else 0
-        source_z, load_z = impedance(gamma_s), impedance(gamma_l)
-        gains.append(available_gain(parts[k].s[0], gamma_s))
+        source_z, ahead_db = ahead(k)
+        gains.append(available_gain(parts[k].s[0], reflection(source_z)))
+        factors.append(noise_factor_in_cascade(corner, k, volts, source_z,
+                                               behind(k)))
         if k == 0:
-            factors.append(noise_only(corner, k, volts, source_z, load_z))
             points.append(None)
+            referred = "linear"
         else:
-            point_dbm, factor = compression_point(corner, k, volts, source_z,
-                                                  load_z)
-            factors.append(factor)
-            points.append(1e-3 * 10 ** (point_dbm / 10))
-        own = "linear" if points[-1] is None else f"{dbm(points[-1]):.2f} dBm"
-        print(f"# {name}: source {source_z:.1f} ohm, load {load_z:.1f} ohm, "
-              f"Ga {10 * np.log10(gains[-1]):.2f} dB, NF "
-              f"{10 * np.log10(factors[-1]):.2f} dB, input P1dB {own}")
+            driver_z, driver_ahead_db = ahead(k - 1)
+            at_input = compression_point(corner, k, volts, driver_z, behind(k),
+                                         driver_ahead_db)
+            points.append(1e-3 * 10 ** ((at_input + ahead_db) / 10))
+            referred = f"{at_input:.2f} dBm at the LNA input"
+        print(f"# {name}: source {source_z:.1f} ohm, load {behind(k):.1f} ohm,"
+              f" Ga {10 * np.log10(gains[-1]):.2f} dB, NF "
+              f"{10 * np.log10(factors[-1]):.2f} dB, input P1dB {referred}")
 
     # Cascade
     s21_db = 20 * np.log10(abs(lna[1, 0]))

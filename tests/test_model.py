@@ -137,10 +137,10 @@ def test_emf_of_an_available_power():
 
 def test_a_missing_or_garbled_run_fails(tmp_path):
     with pytest.raises(RawFileError):
-        model.tone_gain(tmp_path, "stage1", 0.01)
+        model.tone_amplitudes(tmp_path, "stage1", 0.01)
     (tmp_path / "stage1_tran_0.01.raw").write_text("Title: x\nNo. Variables: 2\n")
     with pytest.raises(RawFileError):
-        model.tone_gain(tmp_path, "stage1", 0.01)
+        model.tone_amplitudes(tmp_path, "stage1", 0.01)
     (tmp_path / "stage2_noise.raw").write_bytes(b"\x00garbled")
     with pytest.raises(RawFileError):
         model.noise_factor(tmp_path, "stage2", 50.0)
