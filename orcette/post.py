@@ -19,6 +19,8 @@ BAND = (2.40e9, 2.48e9)
 PORTS = dict(inp=1, inn=2, outp=3, outn=4)
 MIXER_OHM = 100.0
 CODES = ("0000", "1000", "1111")
+STEP_PERIODS = 20
+DRIFT_PERIODS = 100
 
 
 def figure(name, value):
@@ -112,6 +114,44 @@ def tran(folder):
     figure("inductor_drop_mv", 1e3 * max(
         abs(float(np.real(v[0]))) for n, v in zip(drops.names, drops.vectors)
         if n.startswith("drop_")))
+
+
+def p1db(folder):
+    """Gain at each held power step of p1db.raw over the step's last
+    STEP_PERIODS tone periods, and the input 1 dB compression point. The
+    available power of a step is read from its held source EMF."""
+    plot = only_plot(folder / "p1db.raw")
+    t = np.real(find_vector(plot, "time"))
+    vout = np.real(find_vector(plot, "v(outp)") - find_vector(plot, "v(outn)"))
+    vsrc = np.real(find_vector(plot, "v(srcp)") - find_vector(plot, "v(srcn)"))
+    window = STEP_PERIODS / F0
+    earlier = DRIFT_PERIODS / F0
+    steps = held_steps(t, np.real(find_vector(plot, "v(env)")), window + earlier)
+    if len(steps) < 2:
+        raise RawFileError(f"{plot.path}: {len(steps)} held power steps, "
+                           f"a sweep needs two at least")
+
+    def gain_db(stop):
+        emf = tone_amplitude(t, vsrc, stop - window, stop)
+        return 20 * np.log10(2 * tone_amplitude(t, vout, stop - window, stop) / emf)
+
+    powers, gains, drifts = [], [], []
+    for _, stop, emf in steps:
+        powers.append(10 * np.log10(emf ** 2 / (8 * MIXER_OHM) / 1e-3))
+        gains.append(gain_db(stop))
+        drifts.append(gains[-1] - gain_db(stop - earlier))
+
+    small_signal = gains[int(np.argmin(powers))]
+    for p, g, d in sorted(zip(powers, gains, drifts)):
+        print(f"# {p:6.2f} dBm in: gain {g:6.3f} dB, compression "
+              f"{small_signal - g:6.3f} dB, change over the last "
+              f"{1e9 * earlier:.0f} ns {d:+.4f} dB")
+    ip1db = input_p1db(powers, gains)
+    figure("small_signal_gain_db", small_signal)
+    figure("ip1db_dbm", ip1db)
+    figure("op1db_dbm", ip1db + small_signal - 1)
+    below = [abs(d) for p, d in zip(powers, drifts) if p <= ip1db + 2]
+    figure("drift_db", max(below))
 
 
 def loop_margins_by_code(folder, stem, name):
@@ -214,6 +254,56 @@ def mean_over(t, v, start, stop):
     return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
 
 
+def held_steps(t, level, shortest):
+    """Start and stop times and value of each stretch over which level
+    holds one nonzero value for at least shortest seconds."""
+    flat = np.abs(np.diff(level)) <= 1e-9 * np.max(np.abs(level))
+    steps = []
+    k = 0
+    while k < len(flat):
+        if not flat[k]:
+            k += 1
+            continue
+        end = k
+        while end < len(flat) and flat[end]:
+            end += 1
+        if level[k] != 0 and t[end] - t[k] >= shortest:
+            steps.append((float(t[k]), float(t[end]), float(level[k])))
+        k = end
+    return steps
+
+
+def input_p1db(powers_dbm, gains_db):
+    """Input power (dBm) at which the gain has fallen 1 dB below the gain
+    at the lowest power, interpolated linearly in dB between the two steps
+    around it. Where the gain falls through that line more than once, the
+    lowest such power is taken."""
+    try:
+        p = np.asarray(powers_dbm, dtype=float)
+        g = np.asarray(gains_db, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"powers {powers_dbm!r} and gains {gains_db!r} are "
+                         f"not lists of numbers") from None
+    if p.ndim != 1 or p.shape != g.shape or len(p) < 2:
+        raise ValueError(f"{p.size} powers and {g.size} gains: two lists of "
+                         f"equal length, two values at least, are needed")
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(g))):
+        raise ValueError("a power or a gain is not a finite number")
+    order = np.argsort(p)
+    p, g = p[order], g[order]
+    if np.any(np.diff(p) == 0):
+        raise ValueError("two gains are given at one power")
+
+    compression = g[0] - g
+    past = np.flatnonzero(compression >= 1)
+    if len(past) == 0:
+        raise ValueError(f"the gain falls at most {np.max(compression):.2f} dB "
+                         f"up to {p[-1]:.1f} dBm, never 1 dB")
+    k = past[0]
+    share = (1 - compression[k - 1]) / (compression[k] - compression[k - 1])
+    return float(p[k - 1] + share * (p[k] - p[k - 1]))
+
+
 def loop_margins(f, t, where):
     """Phase margin (deg), gain margin (dB) and crossover (Hz) of the loop
     gain t over f; t[0] must be the low-frequency gain, above one."""
@@ -266,7 +356,7 @@ def settling(t, vdd, vreg, vrep, where):
 # ----------------------------------------------------------------------------
 
 BENCHES = dict(sp=sp, cmrr=cmrr, noise=noise_bench, tran=tran, loop=loop,
-               startup=startup)
+               startup=startup, p1db=p1db)
 
 
 def main(argv):
