@@ -18,11 +18,13 @@
 * The power steps up within one run, and each step is measured over
 * its last 20 periods. A stronger tone draws more rectified current
 * from the rail, which the regulator and the 20 kohm stage-1 gate bias
-* take up with time constants of 40 to 130 ns. Started afresh from the
-* operating point, each power would need about 450 ns to settle within
-* 0.02 dB, while 170 ns after a step of 1 dB from a settled power leave
-* about 0.03 dB. Each step ramps over 5 ns to avoid a charge on the
-* input MIMs that depends on the phase at which the tone changes.
+* take up with time constants from 30 to over 100 ns. Started afresh
+* from the operating point, each power would need about 450 ns to
+* settle within 0.02 dB. After a 1 dB step from a settled power, 170 ns
+* leave about 0.05 dB and 280 ns about 0.02 dB, so the steps around the
+* expected compression point are held longest. Each step ramps over
+* 5 ns to avoid a charge on the input MIMs that depends on the phase at
+* which the tone changes.
 *
 *      ramp end  EMF              step end  EMF
 venv  env  0  pwl(
@@ -32,15 +34,15 @@ venv  env  0  pwl(
 +      175n  {emf(-36)}             260n  {emf(-36)}
 +      265n  {emf(-33)}             370n  {emf(-33)}
 +      375n  {emf(-30)}             520n  {emf(-30)}
-+      525n  {emf(-28)}             690n  {emf(-28)}
-+      695n  {emf(-27)}             860n  {emf(-27)}
-+      865n  {emf(-26)}            1030n  {emf(-26)}
-+     1035n  {emf(-25)}            1200n  {emf(-25)}
-+     1205n  {emf(-24)}            1370n  {emf(-24)}
-+     1375n  {emf(-23)}            1540n  {emf(-23)}
-+     1545n  {emf(-22)}            1710n  {emf(-22)}
-+     1715n  {emf(-21)}            1880n  {emf(-21)}
-+     1885n  {emf(-19)}            2030n  {emf(-19)} )
++      525n  {emf(-28)}             720n  {emf(-28)}
++      725n  {emf(-27)}            1000n  {emf(-27)}
++     1005n  {emf(-26)}            1280n  {emf(-26)}
++     1285n  {emf(-25)}            1560n  {emf(-25)}
++     1565n  {emf(-24)}            1840n  {emf(-24)}
++     1845n  {emf(-23)}            2120n  {emf(-23)}
++     2125n  {emf(-22)}            2320n  {emf(-22)}
++     2325n  {emf(-21)}            2470n  {emf(-21)}
++     2475n  {emf(-19)}            2590n  {emf(-19)} )
 bsrcp  srcp  0     v = v(env)/2*sin(2*pi*fin*time)
 bsrcn  srcn  0     v = -v(env)/2*sin(2*pi*fin*time)
 rsrcp  srcp  inp   50
@@ -62,7 +64,7 @@ xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
 .control
 set num_threads=1
 save v(outp) v(outn) v(srcp) v(srcn) v(env)
-tran 2p 2030n 0 10p
+tran 2p 2590n 0 10p
 write p1db.raw v(outp) v(outn) v(srcp) v(srcn) v(env)
 .endc
 .end
