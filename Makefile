@@ -7,7 +7,7 @@ LIB      := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 TABLES   := build/tables
 CORNERS  := tt_27C_1v80:tt:27 ss_n40C_1v62:ss:-40 ss_85C_1v62:ss:85 ff_n40C_1v98:ff:-40
 
-.PHONY: all deps tables sizing layout test signoff crossings touchstone clean
+.PHONY: all deps tables sizing layout test signoff crossings touchstone p1db clean
 
 all: signoff
 
@@ -53,6 +53,10 @@ crossings: deps layout
 # Four-port S-parameters of each corner, outside CI, in build/touchstone
 touchstone: deps layout
 	python3 -m orcette.touchstone
+
+# Whole-circuit input compression point outside CI, in build/p1db
+p1db: deps layout
+	python3 -m orcette.p1db
 
 clean:
 	rm -rf build spec

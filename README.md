@@ -104,7 +104,10 @@ make test
 gm/ID tables and fails where `circuit/` differs from it. `make layout`
 writes `build/layout/orcette_core.gds`. `make crossings` runs the sp and
 noise benches at eight corner crossings, outside CI, and rewrites
-`doc/crossings.rst`. `python3 doc/plots.py` redraws the datasheet plots from
+`doc/crossings.rst`. `make p1db` steps a 2.44 GHz tone from -45 to
+-19 dBm through the whole circuit, with the extracted core, at the typical
+corner and at ss_85C_1v62, outside CI, and writes the input 1 dB compression
+points to `build/p1db/`. `python3 doc/plots.py` redraws the datasheet plots from
 the last sign-off run and the layout, and `--help` lists its options. CI
 runs `.ci/run`, which calls both commands above.
 
@@ -114,7 +117,8 @@ runs `.ci/run`, which calls both commands above.
 | bench/ | ngspice testbenches |
 | layout/ | gdstk drawing of the core: arrays, MIMs, poly resistors, floorplan and wiring |
 | crossings/ | configuration of the corner crossings |
-| orcette/ | raw-file reader, mixed-mode S-parameters, noise figure, bench posts, trim search, cascade model and its sections, crossings, Touchstone export |
+| p1db/ | configuration of the whole-circuit power sweep |
+| orcette/ | raw-file reader, mixed-mode S-parameters, noise figure, bench posts, trim search, cascade model and its sections, crossings, Touchstone export, whole-circuit power sweep |
 | sizing/ | gm/ID sweep deck and the sizing scripts |
 | signoff/ | configurations of the whole circuit and of the drawn core, the locked limits copy, pending list |
 | tests/ | pytest tests, their decks, and the planted faults |
