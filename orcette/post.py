@@ -150,8 +150,13 @@ def p1db(folder):
     figure("small_signal_gain_db", small_signal)
     figure("ip1db_dbm", ip1db)
     figure("op1db_dbm", ip1db + small_signal - 1)
-    below = [abs(d) for p, d in zip(powers, drifts) if p <= ip1db + 2]
-    figure("drift_db", max(below))
+
+    # Drift of the steps that set the result: the lowest power and the
+    # two steps around the 1 dB point
+    ordered = sorted(zip(powers, drifts))
+    above = next(k for k, (p, _) in enumerate(ordered) if p >= ip1db)
+    used = {0, max(above - 1, 0), above}
+    figure("drift_db", max(abs(ordered[k][1]) for k in used))
 
 
 def loop_margins_by_code(folder, stem, name):
