@@ -21,7 +21,7 @@
 * take up with time constants from 30 to over 100 ns. Started afresh
 * from the operating point, each power would need about 450 ns to
 * settle within 0.02 dB. After a 1 dB step from a settled power, 170 ns
-* leave about 0.05 dB and 280 ns about 0.02 dB, so the steps around the
+* leave about 0.05 dB and 240 ns about 0.02 dB, so the steps around the
 * expected compression point are held longest. Each step ramps over
 * 5 ns to avoid a charge on the input MIMs that depends on the phase at
 * which the tone changes.
@@ -34,15 +34,15 @@ venv  env  0  pwl(
 +      175n  {emf(-36)}             260n  {emf(-36)}
 +      265n  {emf(-33)}             370n  {emf(-33)}
 +      375n  {emf(-30)}             520n  {emf(-30)}
-+      525n  {emf(-28)}             720n  {emf(-28)}
-+      725n  {emf(-27)}            1000n  {emf(-27)}
-+     1005n  {emf(-26)}            1280n  {emf(-26)}
-+     1285n  {emf(-25)}            1560n  {emf(-25)}
-+     1565n  {emf(-24)}            1840n  {emf(-24)}
-+     1845n  {emf(-23)}            2120n  {emf(-23)}
-+     2125n  {emf(-22)}            2320n  {emf(-22)}
-+     2325n  {emf(-21)}            2470n  {emf(-21)}
-+     2475n  {emf(-19)}            2590n  {emf(-19)} )
++      525n  {emf(-28)}             690n  {emf(-28)}
++      695n  {emf(-27)}             930n  {emf(-27)}
++      935n  {emf(-26)}            1170n  {emf(-26)}
++     1175n  {emf(-25)}            1410n  {emf(-25)}
++     1415n  {emf(-24)}            1650n  {emf(-24)}
++     1655n  {emf(-23)}            1890n  {emf(-23)}
++     1895n  {emf(-22)}            2040n  {emf(-22)}
++     2045n  {emf(-21)}            2160n  {emf(-21)}
++     2165n  {emf(-19)}            2280n  {emf(-19)} )
 bsrcp  srcp  0     v = v(env)/2*sin(2*pi*fin*time)
 bsrcn  srcn  0     v = -v(env)/2*sin(2*pi*fin*time)
 rsrcp  srcp  inp   50
@@ -64,7 +64,7 @@ xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
 .control
 set num_threads=1
 save v(outp) v(outn) v(srcp) v(srcn) v(env)
-tran 2p 2590n 0 10p
+tran 2p 2280n 0 10p
 write p1db.raw v(outp) v(outn) v(srcp) v(srcn) v(env)
 .endc
 .end
