@@ -1,8 +1,11 @@
 # ----------------------------------------------------------------------------
-# p1db.py   whole-circuit input compression point at two corners
+# p1db.py   whole-circuit input compression point at three corners
 # ----------------------------------------------------------------------------
 """Run as `python3 -m orcette.p1db [CORNER ...]` from the project root (make
-p1db). Writes build/p1db/CORNER.txt for each corner and build/p1db/summary.txt."""
+p1db). Writes build/p1db/CORNER.txt for each corner and build/p1db/summary.txt.
+The corners are typical, the corner with the lowest point from the model
+(ff_n40C_1v98) and the one with the lowest point from the first model
+(ss_85C_1v62)."""
 
 import re
 import subprocess
@@ -15,7 +18,7 @@ from .worst import worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "p1db/orcette_p1db.toml"
-CORNERS = ("tt_27C_1v80", "ss_85C_1v62")
+CORNERS = ("tt_27C_1v80", "ff_n40C_1v98", "ss_85C_1v62")
 OUT = ROOT / "build" / "p1db"
 FIGURES = ("code", "small_signal_gain_db", "ip1db_dbm", "op1db_dbm", "drift_db")
 # Two ngspice runs at once at most

@@ -106,7 +106,7 @@ writes `build/layout/orcette_core.gds`. `make crossings` runs the sp and
 noise benches at eight corner crossings, outside CI, and rewrites
 `doc/crossings.rst`. `make p1db` steps a 2.44 GHz tone from -45 to
 -19 dBm through the whole circuit, with the extracted core, at the typical
-corner and at ss_85C_1v62, outside CI, and writes the input 1 dB compression
+corner, at ff_n40C_1v98 and at ss_85C_1v62, outside CI, and writes the input 1 dB compression
 points to `build/p1db/`. `python3 doc/plots.py` redraws the datasheet plots from
 the last sign-off run and the layout, and `--help` lists its options. CI
 runs `.ci/run`, which calls both commands above.
