@@ -13,13 +13,14 @@ It gives 16.5 dB of gain at a noise figure of 3.2 dB and draws 14.0 mW at
 typical.
 
 Unless a table says otherwise, every figure in this datasheet comes from one
-``signoff run signoff/orcette.toml`` of commit 703daa5, called the sign-off
-run below. In that run the core is the netlist that Magic extracts from
+``signoff run signoff/orcette.toml`` of commit 5db9d1c, which ended SIGNOFF
+PASS, called the sign-off run below. In that run the core is the netlist that Magic extracts from
 ``build/layout/orcette_core.gds``, and the regulator, the trim DAC and the
 inductors are simulated from their schematics. The figures of the circuit
 are marked "extracted" for that reason. The figures of the cascade model
 are marked "model". The circuit is the one of commit d4001ce, whose sign-off
-run gave the same figures to the precision shown.
+run gave the same figures of the circuit to the precision shown. The
+commits after 5db9d1c change the documents and the power-sweep script only.
 
 1. Design
 =========
@@ -137,15 +138,17 @@ Trim DAC loop phase margin                      >= 45      69.7     69.7     71.
 Trim DAC loop gain margin                       >= 10      12.4     12.5     13.2     dB    extracted
 Start-up after VDD reaches 90 %                 <= 10      0.23     0.24     0.26     us    extracted
 Model S21 at 2.44 GHz                           >= 15      15.54    16.52    16.58    dB    model
-Model S21 error against the whole circuit       <= 1                0.0007   0.0008   dB    model
+Model S21 error against the whole circuit       <= 1       0.0007   0.0007   0.0008   dB    model
 Model noise figure at 2.44 GHz                             2.63     3.21     3.72     dB    model
-Input 1 dB compression point at 2.44 GHz        >= -25     -15.96   -15.25   -11.30   dBm   model
+Input 1 dB compression point at 2.44 GHz        >= -25     -26.89   -26.06   -24.46   dBm   model
+(stretch)
 ==============================================  =========  =======  =======  =======  ====  =========
 
 The stretch rows gate
 nothing: the noise figure meets its 3.5 dB stretch at typical, the -10 dB
-S11 stretch is missed at ff, -40 C (-9.22 dB), and the 3 dB spread at code
-1000b is missed at every corner.
+S11 stretch is missed at ff, -40 C (-9.22 dB), the 3 dB spread at code
+1000b is missed at every corner, and the -25 dBm compression point is
+missed at tt and at ff, -40 C (section 5).
 
 The figures at each corner are given in the following table.
 
@@ -167,7 +170,7 @@ Smallest mu                    1.0018    1.0014        1.0013       1.0027
 Least CMRR, 30 samples (dB)    31.65     32.83         34.57        26.17
 Model S21 (dB)                 16.52     15.54         16.58        15.56
 Model noise figure (dB)        3.21      2.86          3.72         2.63
-Input P1dB, model (dBm)        -15.25    -11.30        -15.96       -14.40
+Input P1dB, model (dBm)        -26.06    -24.75        -24.46       -26.89
 =============================  ========  ============  ===========  ============
 
 At ff, 1.98 V the stage-3 drains sit at 1.987 V, above the 1.95 V to which the
@@ -192,30 +195,57 @@ drawn core can hold no ideal element.
 ====================
 
 The input 1 dB compression point comes from the model (section 6). Each
-stage's own point is found from a transient power sweep of that stage
-alone, driven from the output impedance of the stages ahead of it and
-loaded by the input impedance of those after it. The stage points are
-listed below as available power at the stage's input and, in parentheses,
-referred to the LNA's input through the available gain ahead of it.
+stage's compression is found from a transient power sweep at 2.44 GHz in
+which the section ahead of it drives it, from the output impedance of the
+sections ahead of that one, and the input impedance of the sections after
+it loads it. The stage's gain is its own output swing over its own input
+swing, and each power is referred to the LNA input power that gives that
+input swing in small signal, so the driver's compression is taken out of
+the stage's. The stage points are listed below as LNA input power.
 
 ==================  =================  =================  =================  ==========
 Corner              Stage 1 (dBm)      Stage 2 (dBm)      Stage 3 (dBm)      LNA (dBm)
 ==================  =================  =================  =================  ==========
-tt 27 C 1.80 V      -14.16 (-12.49)    -0.60 (-11.52)     >= 10.0 (-1.97)    -15.25
-ss -40 C 1.62 V     -10.27 (-8.60)     3.07 (-7.16)       >= 10.0 (-0.21)    -11.30
-ss 85 C 1.62 V      -14.30 (-12.63)    -1.68 (-12.82)     9.02 (-3.06)       -15.96
-ff -40 C 1.98 V     -13.76 (-12.09)    1.06 (-9.95)       >= 10.0 (-1.70)    -14.40
+tt 27 C 1.80 V      -12.50             -11.64             -25.70             -26.06
+ss -40 C 1.62 V     -8.62              -8.49              -24.54             -24.75
+ss 85 C 1.62 V      -12.62             -12.99             -23.82             -24.46
+ff -40 C 1.98 V     -12.14             -10.44             -26.63             -26.89
 ==================  =================  =================  =================  ==========
 
-Stages 1 and 2 set the point together. Stages 2 and 3 expand by up to
-1.4 dB before they compress, because their tails are inductors to ground at
-DC and their mean current rises with the swing. Where stage 3 stays within
-1 dB of its small-signal gain up to the top of its sweep (10 dBm), that top
-is taken as its point, so the LNA's figure is a lower bound there. The
-cascade adds the stage points as 1 / P = sum of G_ahead / P_k, which
-assumes that the stages compress alike and in phase.
+Stage 3 sets the point at every corner. Its input swing is the largest of
+the chain, and the common-mode second harmonic and DC shift of stage 2
+reach its gates and move its tails with the swing. The cascade adds the
+stage points as 1 / P = sum of G_ahead / P_k, which assumes that the stages
+compress alike and in phase. The point misses the -25 dBm stretch row at tt
+and ff, -40 C; the stretch row gates nothing. "Orcette architecture",
+section 4 (Budgets), budgets -27 dBm for this figure, and every corner
+meets that budget. Finding R9 of "Orcette design review" estimates about
+-28 dBm for a tanh pair at stage 3's bias.
 
-P1DB_CHECK
+The model's point is checked against a transient of the whole circuit,
+with the extracted core, outside CI (``make p1db`` at commit cf70155, the
+circuit of the sign-off run). A 2.44 GHz tone steps from -45 to -19 dBm
+from the 100 ohm source into the 100 ohm mixer load, and each step's gain is
+read over its last 20 periods after the rail and the gate bias have settled
+(drift at most 0.011 dB over the last 41 ns of the steps around the point).
+The check is run at tt, at ff, -40 C, where the model's point is lowest, and
+at ss, 85 C, as listed below.
+
+==================  ======  ==============  ===========  ===========  ==========
+Corner              Code    Gain (dB)       Transient    Model        Model -
+                                            (dBm)        (dBm)        transient
+==================  ======  ==============  ===========  ===========  ==========
+tt 27 C 1.80 V      0101b   16.50           -25.07       -26.06       -0.99 dB
+ff -40 C 1.98 V     1101b   15.57           -26.21       -26.89       -0.68 dB
+ss 85 C 1.62 V      0010b   16.50           -24.66       -24.46       +0.20 dB
+==================  ======  ==============  ===========  ===========  ==========
+
+The model lies within 1 dB of the transient at the three corners, and below
+it at the two lowest. The cascade formula assumes that the stages
+compress alike and in phase; the rest of the difference was not traced
+further. The first model swept each stage alone, driven by a pure
+differential tone, and read -15.25 dBm at tt, 10 dB above the transient
+("Orcette design notes", note 20).
 
 6. Cascade model
 ================
@@ -233,7 +263,9 @@ operating point:
   at 2.44 GHz, and scikit-rf cascades the four;
 - a run driven from the output impedance of the sections ahead and loaded
   by the input impedance of those after gives its noise factor, with the
-  source resistors held at 290 K, and its power sweep;
+  source resistors held at 290 K;
+- a transient power sweep of the stage behind the section ahead of it
+  gives its compression (section 5);
 - the noise figure is cascaded by Friis's formula with available gains.
 
 The same bench simulates the whole circuit's S21. The model's S21 agrees
@@ -326,7 +358,8 @@ trim        command: S21 at 2.44 GHz at 27 C over 16 codes,      code, headroom_
             then at the four crossings                           spread_db,
                                                                  spread_untrimmed_db
 model       command: trim search, whole-circuit S21, then each   s21_db, nf_db, ip1db_dbm,
-            section's S-parameters, noise and power sweep        s21_error_db
+            section's S-parameters and noise, and each stage's   s21_error_db
+            power sweep behind the section ahead
 ==========  ===================================================  ==============================
 
 The drawn core is judged by ``signoff run signoff/orcette_core.toml`` at tt

@@ -232,4 +232,7 @@ compress it about 10 dB sooner. The model now sweeps each stage while the
 section ahead of it drives it, takes the stage's gain as its output over
 its own input, and refers each level to the LNA input. The model bench
 then gave -26.06 dBm at tt (``signoff sim`` of the model bench at
-tt_27C_1v80, working tree on a12806c).
+tt_27C_1v80, working tree on a12806c). The sign-off run of 5db9d1c gives
+-24.46 to -26.89 dBm over the corners, and ``make p1db`` at cf70155
+gives -25.07 dBm at tt, -26.21 dBm at ff, -40 C and -24.66 dBm at
+ss, 85 C.

@@ -41,7 +41,7 @@ sides, and the tank capacitors at d1, d2 and the outputs sit across the pair.
 The core (stages, replica, tanks, poly resistors and every MIM) is drawn in
 gdstk and passes DRC in KLayout and Magic and LVS in
 `signoff run signoff/orcette_core.toml`, on 85957 um2. The figures below come
-from one `signoff run signoff/orcette.toml` of commit 703daa5, which ended
+from one `signoff run signoff/orcette.toml` of commit 5db9d1c, which ended
 SIGNOFF PASS. In it the core is the netlist that Magic extracts from that
 layout, and the regulator, trim DAC and inductors are their schematics.
 Corners are tt at 27 C and 1.80 V; ss at -40 C and 1.62 V and ss at 85 C
@@ -69,10 +69,17 @@ netlist, the others from the whole circuit.
 | Rail start-up after the supply reaches 90 % | at most 10 | 0.24 | 0.26 (ff) | us |
 | Model S21 against the whole circuit's | within 1 | 0.0007 | 0.0008 (ff) | dB |
 | Model S21 | at least 15 | 16.52 | 15.54 (ss, -40 C) | dB |
-| Input 1 dB compression point, model, stretch | at least -25 | -15.25 | -15.96 (ss, 85 C) | dBm |
+| Input 1 dB compression point, model, stretch | at least -25 | -26.06, missed | -26.89 (ff), missed | dBm |
 | Noise figure, stretch | at most 3.5 at typical | 3.21 | | dB |
 | Largest Sdd11, stretch | at most -10 | -11.2 | -9.2 (ff), missed | dB |
 | Gain spread at code 1000b, stretch | at most 3 | 3.24 | 5.28 (ff), missed | dB |
+
+The compression point comes from the model. A transient power sweep of the
+whole circuit with the extracted core (`make p1db` at commit cf70155,
+outside CI) gives -25.07 dBm at tt, -26.21 dBm at ff and -24.66 dBm at
+ss, 85 C, within 1 dB of the model. The model's point meets the -27 dBm
+budget of "Orcette architecture", section 4, at every corner, and misses
+the -25 dBm stretch row at tt and ff.
 
 Three planted faults are caught: a replica drawn one finger short (LVS of
 the core), the stage-1 neutralization plates wired to their own side
