@@ -33,7 +33,7 @@ import numpy as np
 import skrf
 
 from . import mixedmode, noise, sections, trim, trimmed
-from .post import F0, PORTS, figure, only_plot, tone_amplitude
+from .post import F0, PORTS, figure, input_p1db, only_plot, tone_amplitude
 from .rawfile import RawFileError, find_plot, find_vector, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -472,7 +472,8 @@ def tone_amplitudes(folder, name, level):
 
 def one_db_point(levels_dbm, gains):
     """The level where the gain has fallen 1 dB below its value at the
-    lowest level, interpolated in dB between the two levels around it."""
+    lowest level, interpolated in dB between the two levels around it as
+    for the whole-circuit sweep (post.input_p1db)."""
     order = np.argsort(levels_dbm)
     p = np.asarray(levels_dbm, dtype=float)[order]
     c = 20 * np.log10(np.asarray(gains, dtype=float)[order] / gains[order[0]])
@@ -481,12 +482,9 @@ def one_db_point(levels_dbm, gains):
     if c[1] < -SMALL_SIGNAL_DB:
         raise ValueError(f"the sweep starts in compression: {c[1]:.2f} dB at "
                          f"{p[1]:g} dBm against {p[0]:g} dBm")
-    below = np.nonzero(c <= -1)[0]
-    if len(below) == 0:
+    if np.all(c > -1):
         raise ValueError(f"the gain never falls by 1 dB up to {p[-1]:g} dBm")
-    k = below[0]
-    return float(p[k - 1] + (-1 - c[k - 1]) * (p[k] - p[k - 1])
-                 / (c[k] - c[k - 1]))
+    return input_p1db(p, c)
 
 
 def emf_for(dbm_level, source_r_diff):
