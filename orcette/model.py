@@ -526,19 +526,20 @@ def main():
     factors, gains, points = [], [], []
     for k, name in enumerate(names):
         source_z, ahead_db = ahead(k)
+        load_z = behind(k)
         gains.append(available_gain(parts[k].s[0], reflection(source_z)))
         factors.append(noise_factor_in_cascade(corner, k, volts, source_z,
-                                               behind(k)))
+                                               load_z))
         if k == 0:
             points.append(None)
             referred = "linear"
         else:
             driver_z, driver_ahead_db = ahead(k - 1)
-            at_input = compression_point(corner, k, volts, driver_z, behind(k),
+            at_input = compression_point(corner, k, volts, driver_z, load_z,
                                          driver_ahead_db)
             points.append(1e-3 * 10 ** ((at_input + ahead_db) / 10))
             referred = f"{at_input:.2f} dBm at the LNA input"
-        print(f"# {name}: source {source_z:.1f} ohm, load {behind(k):.1f} ohm,"
+        print(f"# {name}: source {source_z:.1f} ohm, load {load_z:.1f} ohm,"
               f" Ga {10 * np.log10(gains[-1]):.2f} dB, NF "
               f"{10 * np.log10(factors[-1]):.2f} dB, input P1dB {referred}")
 
