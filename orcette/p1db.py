@@ -14,6 +14,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .touchstone import cell_sources
 from .worst import worst
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,8 +33,8 @@ def figures_of(line):
 
 
 def run_corner(corner):
-    """Runs the p1db bench at one corner and returns its figures, its
-    comment lines, the core it simulated and its run time."""
+    """Runs the p1db bench at one corner, with the extracted core, and
+    returns its figures, its comment lines and its run time."""
     out = OUT / corner / "signoff"
     begun = time.monotonic()
     run = subprocess.run(["signoff", "sim", CONFIG, "p1db", "--corner", corner,
@@ -58,13 +59,10 @@ def run_corner(corner):
     folder = folders[0]
     if not (folder / "p1db.raw").is_file():
         raise RuntimeError(f"p1db at {corner}: no p1db.raw in {folder}")
-    cells = (folder / "cells.spice").read_text()
-    core = "extracted" if "* orcette_core, extracted by Magic" in cells else "schematic"
-    if core != "extracted":
-        raise RuntimeError(f"p1db at {corner}: the core simulated is its schematic")
+    cell_sources(folder)   # fails unless the core is the extracted netlist
     comments = [line for line in (folder / "command.log").read_text().splitlines()
                 if line.startswith("#") or re.match(r"^[a-z][a-z0-9_]* = ", line)]
-    return found, comments, core, seconds
+    return found, comments, seconds
 
 
 def main(argv):
@@ -75,17 +73,17 @@ def main(argv):
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
-    for corner, (found, comments, core, seconds) in results.items():
+    for corner, (found, comments, seconds) in results.items():
         (OUT / f"{corner}.txt").write_text(
-            f"# p1db at {corner}, commit {commit}, {core} core, "
+            f"# p1db at {corner}, commit {commit}, extracted core, "
             f"{seconds / 60:.1f} min\n" + "\n".join(comments) + "\n")
 
     header = ["Corner", "Code", "Gain (dB)", "IP1dB (dBm)", "OP1dB (dBm)",
               "Drift (dB)", "Core", "Run (min)"]
     rows = [[corner, f"{int(found['code']):04b}b", f"{found['small_signal_gain_db']:.2f}",
              f"{found['ip1db_dbm']:.2f}", f"{found['op1db_dbm']:.2f}",
-             f"{found['drift_db']:.3f}", core, f"{seconds / 60:.1f}"]
-            for corner, (found, _, core, seconds) in results.items()]
+             f"{found['drift_db']:.3f}", "extracted", f"{seconds / 60:.1f}"]
+            for corner, (found, _, seconds) in results.items()]
     widths = [max(len(r[i]) for r in rows + [header]) for i in range(len(header))]
     table = ["  ".join(c.ljust(w) for c, w in zip(r, widths)).rstrip()
              for r in [header] + rows]
