@@ -12,7 +12,7 @@ erail  vreg  0     rep  0  1
 * Device under test
 *----------------------------------------------------------------
 .include ../circuit/orcette_inductor.sp
-xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd 0  orcette_core
+xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd 0 vdd3 0  orcette_core
 rinp   in1p  0  50
 rinn   in1n  0  50
 
@@ -30,8 +30,8 @@ vd2n   vreg  ld2n  0
 xld2p  ld2p  d2p   orcette_inductor l=1.68n
 xld2n  ld2n  d2n   orcette_inductor l=1.68n
 xlt3   t3    0     orcette_inductor l=1.0n
-xld3p  vdd   outp  orcette_inductor l=2.0n
-xld3n  vdd   outn  orcette_inductor l=2.0n
+xld3p  vdd3  outp  orcette_inductor l=2.0n
+xld3n  vdd3  outn  orcette_inductor l=2.0n
 
 *----------------------------------------------------------------
 * Measures

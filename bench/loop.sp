@@ -17,30 +17,32 @@ rsrcn  inn   0     50
 rmix   outp  outn  100
 
 *----------------------------------------------------------------
-* Device under test
+* Package and device under test
 *----------------------------------------------------------------
 * The top level of orcette, repeated here with Tian's probes between the
 * rail and the regulator's sense pin, and between the DAC's sense node and
 * its amplifier input. Keep it equal to circuit/orcette.sp.
+.include package.sp
 .include ../circuit/orcette_core.sp
-xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd 0  orcette_core
-xreg   vdd 0 rep vreg sense ibias                                          orcette_regulator
-xdac   vdd 0 iref trim3 trim2 trim1 trim0 rep ibias sense_dac dac_in      orcette_trim_dac
+xpkg   inp inn vdd 0  pin_inp pin_inn pin_vdd pin_vss pin_vss3  orcette_package
+xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep pin_vdd pin_vss vdd3 pin_vss3  orcette_core
+xreg   pin_vdd pin_vss rep vreg sense ibias                                          orcette_regulator
+xdac   pin_vdd pin_vss iref trim3 trim2 trim1 trim0 rep ibias sense_dac dac_in      orcette_trim_dac
 rgp    lgp   in1p  4.3
 rgn    lgn   in1n  4.3
-xlgp   inp   lgp   orcette_inductor l=12.5n
-xlgn   inn   lgn   orcette_inductor l=12.5n
+xlgp   pin_inp  lgp   orcette_inductor l=12.5n
+xlgn   pin_inn  lgn   orcette_inductor l=12.5n
 xlsp   s1p   t1    orcette_inductor l=0.3n
 xlsn   s1n   t1    orcette_inductor l=0.3n
-xlt1   t1    0     orcette_inductor l=0.95n
+xlt1   t1    pin_vss   orcette_inductor l=0.95n
 xld1p  vreg  d1p   orcette_inductor l=2.0n
 xld1n  vreg  d1n   orcette_inductor l=2.0n
-xlt2   t2    0     orcette_inductor l=1.6n
+xlt2   t2    pin_vss   orcette_inductor l=1.6n
 xld2p  vreg  d2p   orcette_inductor l=1.68n
 xld2n  vreg  d2n   orcette_inductor l=1.68n
-xlt3   t3    0     orcette_inductor l=1.0n
-xld3p  vdd   outp  orcette_inductor l=2.0n
-xld3n  vdd   outn  orcette_inductor l=2.0n
+xlt3   t3    pin_vss3  orcette_inductor l=1.0n
+xld3p  vdd3  outp  orcette_inductor l=2.0n
+xld3n  vdd3  outn  orcette_inductor l=2.0n
 
 *----------------------------------------------------------------
 * Loop probes

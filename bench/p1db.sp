@@ -52,9 +52,11 @@ rmix   outp  outn  100
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
+.include package.sp
 .include ../circuit/orcette.sp
 .include ../circuit/orcette_core.sp
-xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
+xpkg  inp inn vdd 0  pin_inp pin_inn pin_vdd pin_vss pin_vss3  orcette_package
+xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim3 trim2 trim1 trim0  orcette
 
 *----------------------------------------------------------------
 * Analysis

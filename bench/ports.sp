@@ -1,8 +1,9 @@
 *----------------------------------------------------------------
 * ports.sp   four 50 ohm ports around the LNA
 *----------------------------------------------------------------
-* The outputs sit near VDD, so their ports see them through DC blocks.
-* The inputs carry no DC behind the on-chip MIMs.
+* The input ports sit on the board, ahead of the bonds and pads. The
+* outputs stay on the die, at the mixer, near VDD, so their ports see them
+* through DC blocks. The inputs carry no DC behind the on-chip MIMs.
 vp1   inp   0  dc 0 ac 1 portnum 1 z0 50
 vp2   inn   0  dc 0 ac 0 portnum 2 z0 50
 vp3   p3    0  dc 0 ac 0 portnum 3 z0 50
@@ -10,7 +11,9 @@ vp4   p4    0  dc 0 ac 0 portnum 4 z0 50
 cblk3 p3    outp  1u
 cblk4 p4    outn  1u
 
-* Device under test
+* Package and device under test
+.include package.sp
 .include ../circuit/orcette.sp
 .include ../circuit/orcette_core.sp
-xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
+xpkg  inp inn vdd 0  pin_inp pin_inn pin_vdd pin_vss pin_vss3  orcette_package
+xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim3 trim2 trim1 trim0  orcette

@@ -28,9 +28,11 @@ rmix   outp  outn  100
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
+.include package.sp
 .include ../circuit/orcette.sp
 .include ../circuit/orcette_core.sp
-xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
+xpkg  inp inn vdd 0  pin_inp pin_inn pin_vdd pin_vss pin_vss3  orcette_package
+xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim3 trim2 trim1 trim0  orcette
 
 *----------------------------------------------------------------
 * Analysis
@@ -42,12 +44,12 @@ xdut  inp inn outp outn vdd 0 iref trim3 trim2 trim1 trim0  orcette
 set num_threads=1
 op
 let drop_ls  = v(xdut.s1p) - v(xdut.t1)
-let drop_lt1 = v(xdut.t1)
+let drop_lt1 = v(xdut.t1) - v(pin_vss)
 let drop_ld1 = v(xdut.vreg) - v(xdut.d1p)
-let drop_lt2 = v(xdut.t2)
+let drop_lt2 = v(xdut.t2) - v(pin_vss)
 let drop_ld2 = v(xdut.vreg) - v(xdut.d2p)
-let drop_lt3 = v(xdut.t3)
-let drop_ld3 = v(vdd) - v(outp)
+let drop_lt3 = v(xdut.t3) - v(pin_vss3)
+let drop_ld3 = v(xdut.vdd3) - v(outp)
 settype notype drop_ls drop_lt1 drop_ld1 drop_lt2 drop_ld2 drop_lt3 drop_ld3
 write drops.raw drop_ls drop_lt1 drop_ld1 drop_lt2 drop_ld2 drop_lt3 drop_ld3
 save v(outp) v(outn) v(srcp) v(srcn) v(vdd) i(vdd) v(xdut.t3)

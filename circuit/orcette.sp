@@ -1,10 +1,10 @@
 *----------------------------------------------------------------
 * orcette.sp   Orcette LNA top level
 *----------------------------------------------------------------
-.subckt orcette inp inn outp outn vdd vss iref trim3 trim2 trim1 trim0
+.subckt orcette inp inn outp outn vdd vss vss3 iref trim3 trim2 trim1 trim0
 
 * Core
-xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss  orcette_core
+xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss vdd3 vss3  orcette_core
 
 * Bias
 xreg   vdd vss rep vreg vreg ibias                                         orcette_regulator
@@ -30,7 +30,7 @@ xld1n  vreg  d1n   orcette_inductor l=2.0n
 xlt2   t2    vss   orcette_inductor l=1.6n
 xld2p  vreg  d2p   orcette_inductor l=1.68n
 xld2n  vreg  d2n   orcette_inductor l=1.68n
-xlt3   t3    vss   orcette_inductor l=1.0n
-xld3p  vdd   outp  orcette_inductor l=2.0n
-xld3n  vdd   outn  orcette_inductor l=2.0n
+xlt3   t3    vss3  orcette_inductor l=1.0n
+xld3p  vdd3  outp  orcette_inductor l=2.0n
+xld3n  vdd3  outn  orcette_inductor l=2.0n
 .ends orcette

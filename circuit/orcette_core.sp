@@ -1,7 +1,7 @@
 *----------------------------------------------------------------
 * orcette_core.sp   drawn core: stages, replica, tanks, bypass
 *----------------------------------------------------------------
-.subckt orcette_core in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss
+.subckt orcette_core in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss vdd3 vss3
 
 * Stages
 xs1   in1p in1n d1p d1n s1p s1n vreg vss  orcette_stage1
@@ -25,10 +25,18 @@ xc2a   d2p   d2n  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3             $ 0.72 pF
 xc2b   d2n   d2p  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 
 * Output load
-* The resistors to VDD damp the output in common mode, where the floating
+* The resistors to vdd3 damp the output in common mode, where the floating
 * tank and mixer load leave only Ld3, and keep mu above one near 4 GHz.
-xr3p   vdd   outp vss  sky130_fd_pr__res_high_po w=2.85 l=2.25         $ 400 ohm a side
-xr3n   vdd   outn vss  sky130_fd_pr__res_high_po w=2.85 l=2.25
+xr3p   vdd3  outp vss  sky130_fd_pr__res_high_po w=2.85 l=2.25         $ 400 ohm a side
+xr3n   vdd3  outn vss  sky130_fd_pr__res_high_po w=2.85 l=2.25
+* Stage-3 supply drop
+* Ld3 returns to vdd3, which sits below VDD by the stage-3 current times
+* these resistors, so the stage-3 drains stay under the 1.95 V rating at
+* 1.98 V with the tone at compression.
+xrd3a  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0          $ 60 ohm for the four, 0.18 V at 3 mA
+xrd3b  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0
+xrd3c  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0
+xrd3d  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0
 xc3a   outp  outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9             $ 0.91 pF across, tunes Ld3 with the stage-3 drains and extracted wiring
 xc3b   outn  outp sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
 
@@ -45,17 +53,19 @@ xrt1d  t1    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
 * The drain fingers of stage 3 couple 33 fF to its sources, which with Ld3
 * and Lt3 makes a Colpitts oscillator in common mode near 4.5 GHz at the
 * slow corners. Four resistors across Lt3 damp it, with no DC drop.
-xrt3a  t3    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51         $ 25 ohm for the four
-xrt3b  t3    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrt3c  t3    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
-xrt3d  t3    vss  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+* The whole stage-3 tail group returns to vss3, its own ground pin, so
+* that its common-mode current does not flow in the bonds of stage 1.
+xrt3a  t3    vss3 vss  sky130_fd_pr__res_high_po w=5.73 l=0.51         $ 25 ohm for the four
+xrt3b  t3    vss3 vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrt3c  t3    vss3 vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrt3d  t3    vss3 vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * Tail tanks
 xct21   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8           $ 2.5 pF, Lt2 resonant at 2.44 GHz with the sources and extracted wiring
 xct22   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
-xct31   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5           $ 3.9 pF, Lt3 resonant at 2.44 GHz with the sources and extracted wiring
-xct32   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-xct33   t3    vss   sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xct31   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5           $ 3.9 pF, Lt3 resonant at 2.44 GHz with the sources and extracted wiring
+xct32   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xct33   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * Rail bypass, unit plates of 25 x 25 um
 xcbr1   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 22.8 pF, at least 20 pF at the low MIM corner
@@ -78,7 +88,7 @@ xcbr17  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbr18  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Supply bypass, unit plates of 25 x 25 um
-xcbd1   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 22.8 pF
+xcbd1   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 15.2 pF
 xcbd2   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbd3   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbd4   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -90,10 +100,13 @@ xcbd9   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbd10  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbd11  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbd12  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd13  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd14  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd15  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd16  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd17  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd18  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* Stage-3 supply bypass, to the stage-1 ground
+* Returned to vss3 instead, the plates close the stage-3 tail loop on
+* the die and it oscillates in common mode near 4.3 GHz.
+xcbd13  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 7.6 pF, CM ground of Ld3 for the mixer's floating load
+xcbd14  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd15  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd16  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd17  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd18  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends orcette_core

@@ -17,6 +17,8 @@ from .rawfile import RawFileError
 ROOT = Path(__file__).resolve().parent.parent
 CODE_LINE = re.compile(r"^\.param code = \d+$", re.M)
 FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.e]+$")
+# Bench parameters that a row may set with `at`, as SIGNOFF_NAME
+PARAMETERS = ("lbond",)
 
 
 def deck(bench, code, folder):
@@ -25,6 +27,16 @@ def deck(bench, code, folder):
         raise RawFileError(f"bench/{bench}.sp: no single '.param code' line")
     title, rest = body.split("\n", 1)
     rest = CODE_LINE.sub(f".param code = {code}", rest)
+
+    # The bench's own .param line comes after the header and would win
+    for name in PARAMETERS:
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            continue
+        line = re.compile(rf"^\.param {name} = \S+$", re.M)
+        if len(line.findall(rest)) != 1:
+            raise RawFileError(f"bench/{bench}.sp: no single '.param {name}' line")
+        rest = line.sub(f".param {name} = {value}", rest)
     text = (f"{title}, code {code:04b}b\n"
             f".include {os.environ['SIGNOFF_HEADER']}\n"
             f".temp {os.environ['SIGNOFF_TEMP']}\n"

@@ -231,13 +231,15 @@ MIMS = [(r"xcin[pn][1-4]", 20, 4, "input coupling, per side"),
         (r"xct2[12]", 24.8, 2, "stage-2 tail tank"),
         (r"xct3[1-3]", 25.5, 3, "stage-3 tail tank"),
         (r"xcbr\d+", 25, 18, "rail bypass"),
-        (r"xcbd\d+", 25, 18, "supply bypass")]
+        (r"xcbd([1-9]|1[0-2])", 25, 12, "supply bypass"),
+        (r"xcbd1[3-8]", 25, 6, "stage-3 supply bypass")]
 RESISTORS = [(r"xrb[pn]", 0.35, 19.1, 1, "stage-1 gate bias"),
              (r"xr1[pn]", 2.85, 1.12, 1, "stage-1 load, per side"),
              (r"xr2[pn]", 5.73, 0.76, 1, "stage-2 load, per side"),
              (r"xr3[pn]", 2.85, 2.25, 1, "output damping, per side"),
              (r"xrt1[a-d]", 5.73, 0.51, 4, "stage-1 tail damping"),
              (r"xrt3[a-d]", 5.73, 0.51, 4, "stage-3 tail damping"),
+             (r"xrd3[a-d]", 5.73, 3.0, 4, "stage-3 supply drop"),
              (r"xrrs[1-3]", 5.73, 0.83, 3, "replica source resistor")]
 
 
@@ -318,7 +320,7 @@ def main(argv):
 
     print("\nMIM capacitors, cap_mim_m3_1 at 2 fF/um2")
     for pattern, w, plates, what in MIMS:
-        name = pattern.split("[")[0].split("\\")[0]
+        name = pattern.split("[")[0].split("\\")[0].split("(")[0]
         print(f"  {name:8s} {plates:2d} x {w:5.1f} um  {1e12 * plates * mim(w):6.3f} pF"
               f"  {what}")
     print("\nPoly resistors, res_high_po")

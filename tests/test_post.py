@@ -162,7 +162,9 @@ def test_loop_bench_repeats_the_top_level():
     top_lines = instances(top.split(".subckt orcette ")[1].split(".ends")[0])
     bench_lines = instances(bench)
     for name, fields in top_lines.items():
-        fields = ["0" if f == "vss" else f for f in fields]
+        die = {"vss": "pin_vss", "vss3": "pin_vss3", "vdd": "pin_vdd",
+               "inp": "pin_inp", "inn": "pin_inn"}
+        fields = [die.get(f, f) for f in fields]
         if name == "xreg":
             fields[4] = "sense"
         if name == "xdac":

@@ -46,3 +46,15 @@ def test_deck_without_a_code_line_fails(corner, monkeypatch, tmp_path):
     monkeypatch.setattr(trimmed, "ROOT", tmp_path)
     with pytest.raises(RawFileError):
         trimmed.deck("sp", 5, corner)
+
+
+def test_deck_takes_the_bond_inductance_of_the_run(corner, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_LBOND", "2n")
+    text = trimmed.deck("sp", 5, corner).read_text()
+    assert re.findall(r"^\.param lbond = (\S+)$", text, re.M) == ["2n"]
+
+
+def test_deck_keeps_the_nominal_bond_inductance(corner, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_LBOND", raising=False)
+    text = trimmed.deck("sp", 5, corner).read_text()
+    assert re.findall(r"^\.param lbond = (\S+)$", text, re.M) == ["1n"]
