@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 """Run as `python3 -m orcette.model` in a signoff command bench.
 
-The LNA is four sections in cascade (orcette.sections): the input network
-and stages 1 to 3. Each is simulated alone at the corner and at the
+The LNA is five sections in cascade (orcette.sections): the package's
+input bonds and pads, the input network (Lg and the gate resistance) and
+stages 1 to 3. Each is simulated alone at the corner and at the
 corner's trimmed code, with its rails and input bias held at the whole
 circuit's operating point. Its differential two-port S at 2.44 GHz comes
 from an S-parameter run between 50 ohm ports. Its noise factor F comes
@@ -168,6 +169,7 @@ HEAD = """\
 vvdd   vdd   0  {vdd}
 vvreg  vreg  0  {vreg:.6f}
 vrep   rep   0  {rep:.6f}
+vvdd3  vdd3  0  {vdd3:.6f}
 """
 
 PORTS_DECK = HEAD + """\
@@ -177,7 +179,7 @@ vp3    p3    0  dc 0 ac 0 portnum 3 z0 50
 vp4    p4    0  dc 0 ac 0 portnum 4 z0 50
 cblk3  p3    op  1u
 cblk4  p4    on  1u
-xsec   ip in op on 0 vdd vreg rep  orcette_model_{name}
+xsec   ip in op on 0 vdd vreg rep vdd3 0  orcette_model_{name}
 .control
 set num_threads=1
 op
@@ -189,7 +191,8 @@ write {name}_sp.raw
 
 # The source and load reactances are one L or C each, exact at 2.44 GHz.
 # The 1 mH inductors carry the input bias past a series source C and are
-# open at 2.44 GHz.
+# open at 2.44 GHz. The 1 Gohm resistors give the load's inner node a DC
+# path where its reactance is a C, or the operating point is singular.
 TERMINATIONS = """\
 .param emf = 1m
 vsp    sp    0  dc {bias_p:.6f} ac 1 sin({bias_p:.6f} {{emf/2}} 2.44g)
@@ -204,12 +207,14 @@ cblkp  op    yp  1u
 cblkn  on    yn  1u
 rlp    yp    zp  {load_r:.6g}  noisy=0
 rln    yn    zn  {load_r:.6g}  noisy=0
+rdcp   zp    0   1g  noisy=0
+rdcn   zn    0   1g  noisy=0
 {load_p}
 {load_n}
 """
 
 NOISE_DECK = HEAD + TERMINATIONS + """\
-xsec   ip in op on 0 vdd vreg rep  orcette_model_{name}
+xsec   ip in op on 0 vdd vreg rep vdd3 0  orcette_model_{name}
 * KLU does not support .noise
 .options sparse
 .control
@@ -233,8 +238,8 @@ write {name}_ac_n.raw vout
 # products reach the swept section's inputs in common mode, as in the
 # whole circuit. Without them stage 3 read 10 dB too strong.
 SWEEP_DECK = HEAD + TERMINATIONS + """\
-xdrv   ip in mp mn 0 vdd vreg rep  orcette_model_{driver}
-xsec   mp mn op on 0 vdd vreg rep  orcette_model_{name}
+xdrv   ip in mp mn 0 vdd vreg rep vdd3 0  orcette_model_{driver}
+xsec   mp mn op on 0 vdd vreg rep vdd3 0  orcette_model_{name}
 .control
 set num_threads=1
 foreach level {levels}
@@ -272,7 +277,9 @@ class Corner:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.netlist_text = Path(self.netlist).read_text()
-        self.top_text = (ROOT / "circuit" / "orcette.sp").read_text()
+        self.top_text, self.package_text = sections.packaged(
+            (ROOT / "circuit" / "orcette.sp").read_text(),
+            (ROOT / "bench" / "package.sp").read_text())
 
     def run(self, name, text):
         deck = self.folder / f"{name}.sp"
@@ -282,14 +289,14 @@ class Corner:
 
 def probe(net):
     """The whole deck's vector of a net of the top level."""
-    outside = ("inp", "inn", "outp", "outn")
+    outside = ("inp", "inn", "pin_inp", "pin_inn", "outp", "outn")
     return f"v({net})" if net in outside else f"v(xdut.{net})"
 
 
 def whole_circuit(corner, code):
     """The whole circuit's Sdd at F0 and its DC voltages at every net that
     a section run holds."""
-    nets = ["vreg", "rep"] + [n for s in sections.SECTIONS for n in s.inputs]
+    nets = ["vreg", "rep", "vdd3"] + [n for s in sections.SECTIONS for n in s.inputs]
     corner.run("whole", WHOLE.format(
         header=corner.header, netlist=corner.netlist, temp=corner.temp,
         vdd=corner.vdd, code=code, probes=" ".join(probe(n) for n in nets),
@@ -307,8 +314,12 @@ def sdd_at_f0(path):
 
 
 def section_text(corner, index):
-    return sections.section_netlist(corner.netlist_text, corner.top_text,
-                                    index)
+    """One section's subcircuits, with the package's definitions in front
+    of the section that holds the input bonds and pads."""
+    text = sections.section_netlist(corner.netlist_text, corner.top_text, index)
+    if sections.SECTIONS[index].name == "package":
+        return corner.package_text + text
+    return text
 
 
 def section_s(corner, index, volts):
@@ -318,7 +329,7 @@ def section_s(corner, index, volts):
         name=section.name, what="S-parameters", header=corner.header,
         netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd,
         section=section_text(corner, index), vreg=volts["vreg"],
-        rep=volts["rep"], bias_p=volts[section.inputs[0]],
+        rep=volts["rep"], vdd3=volts["vdd3"], bias_p=volts[section.inputs[0]],
         bias_n=volts[section.inputs[1]]))
     return sdd_at_f0(corner.folder / f"{section.name}_sp.raw")
 
@@ -359,7 +370,7 @@ def noise_factor_in_cascade(corner, index, volts, source_z, load_z):
         name=section.name, what="noise in the cascade", header=corner.header,
         netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd,
         section=section_text(corner, index), vreg=volts["vreg"],
-        rep=volts["rep"], **fields))
+        rep=volts["rep"], vdd3=volts["vdd3"], **fields))
     return noise_factor(corner.folder, section.name, fields["source_r"])
 
 
@@ -373,7 +384,7 @@ def sweep(corner, index, volts, zs, zl, emfs):
         what=f"power sweep behind {driver.name}", header=corner.header,
         netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd,
         section=section_text(corner, index - 1) + section_text(corner, index),
-        vreg=volts["vreg"], rep=volts["rep"], stop=f"{TRAN_STOP:.6g}",
+        vreg=volts["vreg"], rep=volts["rep"], vdd3=volts["vdd3"], stop=f"{TRAN_STOP:.6g}",
         levels=" ".join(f"{e:.6g}" for e in emfs),
         **terminations(zs, zl, [volts[n] for n in driver.inputs])))
 
@@ -418,16 +429,21 @@ def compression_point(corner, index, volts, source_z, load_z, ahead_db):
                         stage_gains(tones, index))
 
 
+def linear_driver(index):
+    """Whether the section ahead of section index holds no transistor."""
+    return sections.SECTIONS[index - 1].name in sections.LINEAR
+
+
 def stage_gains(tones, index):
     """A stage's own gain at each level: output over input swing, with the
     EMF as the input of stage 1, whose driver is the linear input network."""
-    return [out / (emf if index == 1 else mid) for out, mid, emf in tones]
+    return [out / (emf if linear_driver(index) else mid) for out, mid, emf in tones]
 
 
 def input_levels(powers, tones, index):
     """The LNA input power (dBm) that gives each level's input swing of the
     stage in small signal, so the driver's own compression is taken out."""
-    if index == 1:
+    if linear_driver(index):
         return list(powers)
     mid = np.array([t[1] / t[2] for t in tones])
     return list(np.asarray(powers) + 20 * np.log10(mid / mid[0]))
@@ -530,7 +546,7 @@ def main():
         gains.append(available_gain(parts[k].s[0], reflection(source_z)))
         factors.append(noise_factor_in_cascade(corner, k, volts, source_z,
                                                load_z))
-        if k == 0:
+        if name in sections.LINEAR:
             points.append(None)
             referred = "linear"
         else:

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # sections.py   the LNA cut into cascaded sections
 # ----------------------------------------------------------------------------
-"""The whole circuit (the top level and the netlist of its core) is cut at
-the interstage nets into four sections: the input network, then stages 1,
-2 and 3, each with its loads, tanks and inductors. A section owns its nets,
+"""The whole circuit (the top level with the package's input bonds and
+pads, and the netlist of its core) is cut at the interstage nets into five
+sections: the package's input path, the input network, then stages 1, 2
+and 3, each with its loads, tanks and inductors. A section owns its nets,
 its outputs among them, and every element that touches one of them; an
 element that also touches the previous section may touch only that
 section's outputs, which are this section's inputs. Elements on the rails
@@ -23,8 +24,10 @@ class Section(NamedTuple):
 
 
 SECTIONS = (
-    Section("input",  ("inp", "inn"),   ("in1p", "in1n"),
-            ("inp", "inn", "lgp", "lgn", "in1p", "in1n")),
+    Section("package", ("inp", "inn"),  ("pin_inp", "pin_inn"),
+            ("inp", "inn", "pin_inp", "pin_inn")),
+    Section("input",  ("pin_inp", "pin_inn"), ("in1p", "in1n"),
+            ("lgp", "lgn", "in1p", "in1n")),
     Section("stage1", ("in1p", "in1n"), ("d1p", "d1n"),
             ("xs1_gp", "xs1_gn", "s1p", "s1n", "t1", "d1p", "d1n")),
     Section("stage2", ("d1p", "d1n"),   ("d2p", "d2n"),
@@ -33,14 +36,22 @@ SECTIONS = (
             ("t3", "outp", "outn")),
 )
 
+# Sections that hold no transistor, taken as linear
+LINEAR = ("package", "input")
+
 # Rails and bias, held or unused in the section runs
-RAILS = ("vss", "vdd", "vreg", "rep")
+RAILS = ("vss", "vdd", "vreg", "rep", "vdd3", "vss3")
 BIAS = RAILS + ("iref", "trim3", "trim2", "trim1", "trim0", "ibias",
                 "sense_dac")
 
 # The replica's source node is internal to the core. It couples under
 # 2 fF to the signal nets and is taken as ground in the sections.
 INTERNAL_BIAS = {"xrep_src": "vss"}
+
+
+# The package's die pins on the top level's own rails and inputs
+PACKAGE_PINS = {"pin_vdd": "vdd", "pin_vss": "vss", "pin_vss3": "vss3"}
+TOP_INPUTS = {"inp": "pin_inp", "inn": "pin_inn"}
 
 
 class Element(NamedTuple):
@@ -133,12 +144,49 @@ def partition(elements, where):
     return parts, rest
 
 
-def renamed(e):
-    """An element line with the core's internal bias nets on their rails."""
+def renamed(e, names=INTERNAL_BIAS):
+    """An element line with its nets renamed; by default the core's
+    internal bias nets go on their rails."""
     words = e.line.split()
     count = 1 + len(e.nets)
-    words[1:count] = [INTERNAL_BIAS.get(n, n) for n in e.nets]
+    words[1:count] = [names.get(n, n) for n in e.nets]
     return " ".join(words)
+
+
+def packaged(top_text, package_text, top="orcette", package="orcette_package"):
+    """The top level with the package's input bonds and pads in front of
+    its input pins, as the subcircuit `top` whose inputs are the board's,
+    and the definitions that the package's instances need. The supply and
+    ground bonds are left out, since each section's run holds the die's
+    rails."""
+    ports, elements = subcircuit(top_text, top, "top level")
+    _, package_elements = subcircuit(package_text, package, "package")
+    inputs = set(TOP_INPUTS.values())
+    front = [renamed(e, PACKAGE_PINS) for e in package_elements
+             if inputs & set(e.nets)]
+    if len(front) < len(inputs):
+        raise RawFileError(f"package: no bond or pad on {', '.join(sorted(inputs))}")
+    body = [renamed(e, TOP_INPUTS) for e in elements]
+    text = "\n".join([f".subckt {top} {' '.join(ports)}", *front, *body,
+                      f".ends {top}"]) + "\n"
+    return text, definitions(package_text, package)
+
+
+def definitions(package_text, package):
+    """The package file less the subcircuit `package`: its parameters and
+    the subcircuits that the package instantiates."""
+    lines, inside = [], False
+    for line in package_text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", package]:
+            inside = True
+        if not inside:
+            lines.append(line)
+        if words[:1] == [".ends"] and inside:
+            inside = False
+    if inside:
+        raise RawFileError(f"package: subcircuit {package} has no .ends")
+    return "\n".join(lines) + "\n"
 
 
 def section_netlist(netlist_text, top_text, index, core="orcette_core",

@@ -181,6 +181,22 @@ xld2p  vreg  d2p   orcette_inductor l=1.68n
 """
 
 
+PACKAGE = """\
+.param lbond = 1n
+.subckt orcette_bond board die
+l1 board mid {lbond}
+r1 mid die 0.1
+.ends orcette_bond
+.subckt orcette_package inp inn vdd gnd pin_inp pin_inn pin_vdd pin_vss pin_vss3
+xbinp inp pin_inp orcette_bond
+xbinn inn pin_inn orcette_bond
+cpp pin_inp pin_vss 50f
+xbvdd1 vdd pin_vdd orcette_bond
+xbvss1 gnd pin_vss orcette_bond
+.ends orcette_package
+"""
+
+
 def names_in(index):
     ports, elements = sections.subcircuit(CORE, "orcette_core", "test")
     parts, rest = sections.partition(elements, "test")
@@ -188,22 +204,31 @@ def names_in(index):
 
 
 def test_each_element_goes_to_the_section_that_drives_its_nets():
-    assert names_in(1)[0] == ["X0", "X3", "C2"]
-    assert names_in(2)[0] == ["X1", "C0"]
-    assert names_in(3)[0] == ["X2", "C1"]
-    assert names_in(0)[0] == []
+    assert names_in(2)[0] == ["X0", "X3", "C2"]
+    assert names_in(3)[0] == ["X1", "C0"]
+    assert names_in(4)[0] == ["X2", "C1"]
+    assert names_in(0)[0] == [] and names_in(1)[0] == []
     assert names_in(0)[1] == ["X4", "X5"]
 
 
 def test_section_netlist_wires_the_core_and_top_level_parts():
-    text = sections.section_netlist(CORE, TOP, 2)
+    top, _ = sections.packaged(TOP, PACKAGE)
+    text = sections.section_netlist(CORE, top, 3)
     assert ".subckt orcette_core_stage2 d1p d2p t2 vss\n" in text
     assert "xcore d1p d2p t2 vss orcette_core_stage2" in text
-    assert "xld2p  vreg  d2p   orcette_inductor l=1.68n" in text
+    assert "xld2p vreg d2p orcette_inductor l=1.68n" in text
     assert "rgp" not in text and "xlgp" not in text
     assert text.count(".subckt") == 2
-    first = sections.section_netlist(CORE, TOP, 1)
+    first = sections.section_netlist(CORE, top, 2)
     assert "C2 d1n vss 0.1f" in first
+    network = sections.section_netlist(CORE, top, 1)
+    assert "xlgp pin_inp lgp orcette_inductor l=12.5n" in network
+    assert "rgp lgp in1p 4.3" in network and "xbinp" not in network
+
+
+def test_the_unpackaged_top_level_is_refused():
+    with pytest.raises(RawFileError, match="span sections"):
+        sections.section_netlist(CORE, TOP, 1)
 
 
 def test_an_element_across_two_stages_is_refused():
@@ -223,3 +248,25 @@ def test_an_unknown_net_or_missing_core_is_refused():
     with pytest.raises(RawFileError, match="cannot read"):
         sections.subcircuit(CORE.replace("C0 d1p d2p 2f", "C0 d1p"),
                             "orcette_core", "test")
+
+
+def test_the_package_input_path_goes_in_front_of_the_inputs():
+    top, defs = sections.packaged(TOP, PACKAGE)
+    assert "xbinp inp pin_inp orcette_bond" in top
+    assert "cpp pin_inp vss 50f" in top
+    assert "xlgp pin_inp lgp orcette_inductor l=12.5n" in top
+    assert "xbvdd1" not in top and "xbvss1" not in top
+    assert ".subckt orcette_bond" in defs and "orcette_package" not in defs
+    text = sections.section_netlist(CORE, top, 0)
+    assert "xbinp inp pin_inp orcette_bond" in text
+    assert "cpp pin_inp vss 50f" in text
+    assert "xlgp" not in text
+
+
+def test_a_package_without_input_bonds_is_refused():
+    with pytest.raises(RawFileError, match="no bond or pad"):
+        sections.packaged(TOP, PACKAGE.replace("xbinp inp pin_inp", "xbinp inp other")
+                          .replace("xbinn inn pin_inn", "xbinn inn other")
+                          .replace("cpp pin_inp", "cpp other"))
+    with pytest.raises(RawFileError, match="no .ends"):
+        sections.packaged(TOP, PACKAGE.replace(".ends orcette_package\n", ""))
