@@ -117,6 +117,21 @@ def mu_min(mm: MixedMode) -> float:
     return value
 
 
+def mu_min_below(mm: MixedMode, f_max: float) -> tuple[float, float]:
+    """The smaller mu of Sdd and Scc at the frequencies below f_max, and
+    the frequency where it falls."""
+    below = mm.f < f_max
+    if not np.any(below):
+        raise ValueError(f"no frequency of the data lies below {f_max:g} Hz")
+    best = None
+    for s in (mm.dd, mm.cc):
+        m = mu(s[below])
+        k = int(np.argmin(m))
+        if best is None or m[k] < best[0]:
+            best = (float(m[k]), float(mm.f[below][k]))
+    return best
+
+
 def cmrr_db(mm: MixedMode, f0: float) -> float:
     """|Sdd21| over the larger of |Scc21| and |Sdc21| at f0, in dB."""
     i = frequency_index(mm.f, f0)

@@ -18,6 +18,7 @@ F0 = 2.44e9
 BAND = (2.40e9, 2.48e9)
 PORTS = dict(inp=1, inn=2, outp=3, outn=4)
 MIXER_OHM = 100.0
+MU_BELOW_HZ = 10e9
 CODES = ("0000", "1000", "1111")
 STEP_PERIODS = 20
 DRIFT_PERIODS = 100
@@ -57,6 +58,12 @@ def sp(folder):
     figure("mu_dd_min", float(np.min(mixedmode.mu(wide.dd))))
     figure("mu_cc_min", float(np.min(mixedmode.mu(wide.cc))))
     figure("mu_min", mixedmode.mu_min(wide))
+
+    # mu tends to one at the top of the sweep, where both ports reflect
+    # fully, so the lowest point below 10 GHz is printed beside it
+    low, f_low = mixedmode.mu_min_below(wide, MU_BELOW_HZ)
+    figure("mu_below_10g_min", low)
+    figure("mu_below_10g_ghz", f_low / 1e9)
 
 
 def cmrr(folder):

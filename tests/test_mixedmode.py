@@ -9,7 +9,8 @@ import pytest
 
 from ngspice_run import run_deck
 from orcette.mixedmode import (MixedMode, cmrr_db, cmrr_floating_load_db,
-                               mixed_mode, mu, mu_min, network_from_plot,
+                               mixed_mode, mu, mu_min, mu_min_below,
+                               network_from_plot,
                                sdd11_max_db, terminated_gains)
 from orcette.rawfile import RawFileError, find_plot, read_raw
 
@@ -288,3 +289,21 @@ def test_sdd11_fails_when_the_band_is_not_covered(lo, hi):
     f = np.linspace(lo, hi, 10)
     with pytest.raises(ValueError, match="does not cover the band"):
         sdd11_max_db(band(f, np.full(10, 0.1)))
+
+
+@pytest.mark.parametrize("dd_s22, cc_s22, want, f_want", [
+    ([1 / 3, 1 / 5, 1 / 1.01], [1 / 4, 1 / 4, 1 / 1.02], 3.0, 1e9),   # differential, below
+    ([1 / 4, 1 / 4, 1 / 1.02], [1 / 5, 1 / 3, 1 / 1.01], 3.0, 2e9),   # common mode, below
+])
+def test_mu_below_leaves_out_the_top_of_the_sweep(dd_s22, cc_s22, want, f_want):
+    mm = mixed([1e9, 2e9, 20e9], dd=one_way(0.5, dd_s22), cc=one_way(0.2, cc_s22))
+    assert mu_min(mm) == pytest.approx(1.01, rel=1e-12)
+    value, f = mu_min_below(mm, 10e9)
+    assert value == pytest.approx(want, rel=1e-12)
+    assert f == f_want
+
+
+def test_mu_below_the_whole_sweep_fails():
+    mm = mixed([11e9, 12e9], dd=one_way(0.5, [0.5, 0.5]), cc=one_way(0.2, [0.5, 0.5]))
+    with pytest.raises(ValueError):
+        mu_min_below(mm, 10e9)

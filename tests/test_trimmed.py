@@ -18,7 +18,7 @@ def corner(monkeypatch, tmp_path):
     return tmp_path
 
 
-@pytest.mark.parametrize("bench", ["sp", "noise", "tran", "p1db"])
+@pytest.mark.parametrize("bench", ["sp", "noise", "tran", "p1db", "cmrr"])
 def test_deck_holds_the_code_once_and_no_core_schematic(corner, bench):
     text = trimmed.deck(bench, 13, corner).read_text()
     assert text.splitlines()[0].endswith("code 1101b")
