@@ -4,9 +4,12 @@
 * A deck sets code (0 to 15) before including this file.
 
 * Reference
-* 20 uA at 27 C, proportional to absolute temperature, pushed into the
-* pin. It follows the supply up, so a ramped supply ramps it too.
-biref  vdd     iref  i = {20u/300.15}*(temper+273.15)*min(1, max(0, v(vdd)/{vdd}))
+* 20 uA at 27 C pushed into the pin, 16 uA of it proportional to absolute
+* temperature and 4 uA constant. A wholly PTAT reference overcorrects the
+* fall of gm with temperature, and the gain at a held code then rises by
+* over a dB from -40 to 85 C. The current follows the supply up, so a
+* ramped supply ramps it too.
+biref  vdd     iref  i = {20u}*(1 + 0.8*(temper - 27)/300.15)*min(1, max(0, v(vdd)/{vdd}))
 
 * Trim pins, static CMOS levels through 1 kohm
 vtrim3 trim3s  0  {vdd*floor(code/8)}

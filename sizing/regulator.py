@@ -6,6 +6,8 @@ import os
 
 import numpy as np
 
+from trim_dac import reference_scale
+
 TYPICAL  = "tt_27C_1v80"
 HEADROOM = "ss_n40C_1v62"
 
@@ -108,7 +110,7 @@ def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, load=None,
                    crossover=3e6):
     load = load or RAIL_LOAD
     branch = ibias / 2
-    cold_scale = (273.15 - 40) / 300.15
+    cold_scale = reference_scale(-40)
 
     # Bias mirror and tail
     # The tail sits near 0.2 V, well below the 1.8 V of the sat table, so the

@@ -143,13 +143,13 @@ def size_chain(root):
 
     # Stage 3 at VDS = VDD, with the shortest length that holds its current
     # within 5 % over the supply range at every corner, each at its own
-    # replica VGS with the PTAT reference
+    # replica VGS with the reference current's temperature coefficient
     length3 = None
     for length in (0.15, 0.18, 0.25, 0.3, 0.35, 0.4, 0.5):
         changes = []
         for corner in CORNERS:
             kelvin = 273.15 + float(corner.split("_")[1].rstrip("C").replace("n", "-"))
-            density = REPLICA_DENSITY * 1e-6 * kelvin / 300.15
+            density = REPLICA_DENSITY * 1e-6 * trim_dac.reference_scale(kelvin - 273.15)
             vgs = Table(root, corner, "nfet_01v8", "diode", 0.15).vgs_at_density(density)
             point = Table(root, corner, "nfet_01v8", "sat", length).at_vgs(
                 vgs - (vgs_rep - vgs2), 10)

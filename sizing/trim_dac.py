@@ -14,6 +14,7 @@ TABLE_WIDTH = 10.0
 
 # Currents at 27 C
 REFERENCE = 20e-6
+PTAT_FRACTION = 0.8
 REPLICA = 6 * REFERENCE
 UNIT = REPLICA / 48
 NMOS_UNIT = REFERENCE / 4
@@ -54,6 +55,17 @@ MODELS = {
     "pfet": "sky130_fd_pr__pfet_01v8",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
+
+
+# ----------------------------------------------------------------------------
+# Reference
+# ----------------------------------------------------------------------------
+
+def reference_scale(celsius):
+    """The reference current at celsius over its value at 27 C: the
+    PTAT_FRACTION part is proportional to absolute temperature and the rest
+    is constant."""
+    return 1 + PTAT_FRACTION * (celsius - 27) / 300.15
 
 
 # ----------------------------------------------------------------------------
@@ -160,7 +172,7 @@ def size_trim_dac(tables=TABLES, corner=CORNER):
 
     # Mirror gate headroom at ss and -40 C
     cold = _with_gm_id(load_table(tables / HEADROOM_CORNER, "pfet_01v8", "sat", UNIT_LENGTH))
-    cold_unit = UNIT * (273.15 - 40) / 300.15
+    cold_unit = UNIT * reference_scale(-40)
     cold_vsg = at_density(cold, cold_unit / unit_width)["vgs"]
     if VDD_MINIMUM - cold_vsg < MIRROR_GATE_MINIMUM:
         raise ValueError(f"unit VSG {cold_vsg:.3f} V leaves too little room for the mirror gate")
