@@ -34,7 +34,7 @@ DECK = """\
 .control
 set num_threads=1
 op
-print v(tprobe)
+print v(tprobe) v(vdd)
 foreach trim {codes}
   alterparam code = $trim
   reset
@@ -55,10 +55,13 @@ def s21_db(folder, temp, vdd, codes):
         benches=inlined(ROOT / "bench" / "supplies.sp") + inlined(ROOT / "bench" / "ports.sp"),
         temp=temp, vdd=vdd, stem=stem, codes=" ".join(str(c) for c in codes)))
     stdout = ngspice(deck)
-    seen = [line.split("=")[1] for line in stdout.splitlines()
-            if line.startswith("v(tprobe) =")]
-    if len(seen) != 1 or abs(float(seen[0]) - temp) > 1e-6:
-        raise RawFileError(f"{deck}: the run is not at {temp} C")
+
+    # The header sets the corner's own temperature and supply first
+    for name, value, unit in (("v(tprobe)", temp, "C"), ("v(vdd)", vdd, "V")):
+        seen = [line.split("=")[1] for line in stdout.splitlines()
+                if line.startswith(f"{name} =")]
+        if len(seen) != 1 or abs(float(seen[0]) - value) > 1e-6:
+            raise RawFileError(f"{deck}: the run is not at {value} {unit}")
     return {code: sdd21_db(folder / f"{stem}_{code}.raw") for code in codes}
 
 
