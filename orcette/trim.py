@@ -17,7 +17,10 @@ from . import mixedmode
 from .post import F0, PORTS, figure, only_plot
 from .rawfile import RawFileError
 
-TARGET_DB = 16.4
+# The ss part with high passives and the ff part with low passives need
+# the codes furthest apart. Above this target ff is left with one code of
+# headroom, and much below it the -40 C ends fall under 15.5 dB.
+TARGET_DB = 16.2
 TRIM_POINT = (27, 1.80)
 CROSSINGS = ((-40, 1.62), (-40, 1.98), (85, 1.62), (85, 1.98))
 UNTRIMMED = 8
