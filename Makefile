@@ -6,6 +6,7 @@ PDK_ROOT ?= /opt/pdk
 LIB      := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 TABLES   := build/tables
 CORNERS  := tt_27C_1v80:tt:27 ss_n40C_1v62:ss:-40 ss_85C_1v62:ss:85 ff_n40C_1v98:ff:-40
+PARALLEL ?= 2
 
 .PHONY: all deps tables sizing layout test signoff crossings touchstone p1db clean
 
@@ -46,9 +47,10 @@ signoff: deps tables layout
 	signoff run signoff/orcette_core.toml
 	signoff run signoff/orcette.toml
 
-# Corner crossings outside CI, recorded in doc/crossings.rst
+# Corner crossings outside CI, recorded in doc/crossings.rst, PARALLEL corners
+# at once on two cores each
 crossings: deps layout
-	python3 -m orcette.crossings
+	python3 -m orcette.crossings --parallel $(PARALLEL)
 
 # Four-port S-parameters of each corner, outside CI, in build/touchstone
 touchstone: deps layout
