@@ -22,7 +22,7 @@ set num_threads=1
 op
 let vreg_v = v(xdut.vreg)
 print vreg_v
-sp lin 9 2.40g 2.48g
+sp lin 61 2.30g 2.60g
 write sp_band.raw
 sp dec 100 0.1g 20g
 write sp_wide.raw
