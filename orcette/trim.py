@@ -17,7 +17,10 @@ from . import mixedmode
 from .post import F0, PORTS, figure, only_plot
 from .rawfile import RawFileError
 
-TARGET_DB = 16.4
+# The ss part with high passives and the ff part with low passives need
+# the codes furthest apart. Above this target ff is left with one code of
+# headroom, and much below it the -40 C ends fall under 15.5 dB.
+TARGET_DB = 16.2
 TRIM_POINT = (27, 1.80)
 CROSSINGS = ((-40, 1.62), (-40, 1.98), (85, 1.62), (85, 1.98))
 UNTRIMMED = 8
@@ -34,7 +37,7 @@ DECK = """\
 .control
 set num_threads=1
 op
-print v(tprobe)
+print v(tprobe) v(vdd)
 foreach trim {codes}
   alterparam code = $trim
   reset
@@ -55,10 +58,13 @@ def s21_db(folder, temp, vdd, codes):
         benches=inlined(ROOT / "bench" / "supplies.sp") + inlined(ROOT / "bench" / "ports.sp"),
         temp=temp, vdd=vdd, stem=stem, codes=" ".join(str(c) for c in codes)))
     stdout = ngspice(deck)
-    seen = [line.split("=")[1] for line in stdout.splitlines()
-            if line.startswith("v(tprobe) =")]
-    if len(seen) != 1 or abs(float(seen[0]) - temp) > 1e-6:
-        raise RawFileError(f"{deck}: the run is not at {temp} C")
+
+    # The header sets the corner's own temperature and supply first
+    for name, value, unit in (("v(tprobe)", temp, "C"), ("v(vdd)", vdd, "V")):
+        seen = [line.split("=")[1] for line in stdout.splitlines()
+                if line.startswith(f"{name} =")]
+        if len(seen) != 1 or abs(float(seen[0]) - value) > 1e-6:
+            raise RawFileError(f"{deck}: the run is not at {value} {unit}")
     return {code: sdd21_db(folder / f"{stem}_{code}.raw") for code in codes}
 
 
