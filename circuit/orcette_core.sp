@@ -63,9 +63,8 @@ xrt3d  t3    vss3 vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
 * Tail tanks
 xct21   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8           $ 2.5 pF, Lt2 resonant at 2.44 GHz with the sources and extracted wiring
 xct22   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
-xct31   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5           $ 3.9 pF, Lt3 resonant at 2.44 GHz with the sources and extracted wiring
-xct32   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-xct33   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xct31   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2           $ 3.9 pF, Lt3 resonant at 2.44 GHz with the sources and extracted wiring
+xct32   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2           $ one plate on each side of the axis
 
 * Rail bypass, unit plates of 25 x 25 um
 xcbr1   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 22.8 pF, at least 20 pF at the low MIM corner

@@ -1,8 +1,7 @@
 # ----------------------------------------------------------------------------
-# arrays.py   common-centroid transistor arrays of the Orcette core
+# arrays.py   mirrored transistor rows of the Orcette core
 # ----------------------------------------------------------------------------
 import math
-from dataclasses import dataclass
 
 import gdstk
 
@@ -36,7 +35,6 @@ VIA2_CUT = (VIA2, 0.20, 0.20)
 # Device geometry
 # ----------------------------------------------------------------------------
 FINGER = 2.0            # finger width, the height of every diffusion strip
-UNIT_FINGERS = 6
 DUMMY_FINGERS = 2
 STRIP = 0.28            # source or drain between two gates
 END_STRIP = 0.29        # source at the end of an island
@@ -46,33 +44,50 @@ IMPLANT = 0.125         # nsdm and psdm around diffusion and tap
 TAP_WIDTH = 0.40
 RING_CLEARANCE = 0.80   # ring tap to the nearest island
 FINGER_METAL = 0.26     # met1 on each source and drain
-STUB = 0.40             # met1 from a gate bar down to its bus
+SOURCE_PAD = 0.30
+LINK = 0.50             # met2 from a stage-1 gate bus up to its top strap
+LINK_CLEARANCE = 0.145  # island edge to a link
+OUTER_GAP = 1.00        # stage-1 dummy to its half, room for the outer link
 TAB = 2.0
-EDGE = 0.6              # ring tap to the cell's side
+EDGE = 0.6
 
-# Heights from the bottom of the diffusion, as (low, high). The gate bar
-# holds two rows of poly contacts because at 152 ohm a contact a single row
-# adds about 2 ohm to the stage-1 gate. The gate buses are 1.2 um apart to
-# hold down the capacitance across the pair's inputs.
+
+def above(heights):
+    """The same band mirrored to the top of the diffusion."""
+    return (round(FINGER - heights[1], 3), round(FINGER - heights[0], 3))
+
+
+# Heights from the bottom of the diffusion, as (low, high)
 POLY_BAR = (-0.84, -0.17)
 BAR_CUTS = (-0.76, -0.25)
 BAR_METAL = (-0.79, -0.22)
 NPC_BAND = (-0.86, -0.15)
 STRIP_LI = (-0.015, 2.015)
+GATE_BUS = (-2.60, -0.22)
+SOURCE_STRAP = (0.00, 2.00)
+SOURCE_RAIL = (-0.30, 2.30)
 RING_LOW = (-1.45, -1.05)
 RING_HIGH = (2.65, 3.05)
-SOURCE_STRAP = (-0.45, 2.45)
-SOURCE_PAD = 0.30
-SOURCE_RAIL = (-0.30, 2.30)
-SOURCE_LOW = (-1.20, 0.85)     # stage-1 met3 rails, s1p and s1n
-SOURCE_HIGH = (1.15, 3.20)
-LANDING_LOW = (-2.20, -1.55)
-LANDING_HIGH = (3.55, 4.20)
-GATE_INNER = (-4.60, -2.60)
-GATE_OUTER = (-7.80, -5.80)
-DRAIN_INNER = (4.60, 6.60)
-DRAIN_OUTER = (7.20, 9.20)
-ROW_PITCH = DRAIN_OUTER[1] + 0.60 - GATE_OUTER[0]
+DRAIN_BUS = (3.40, 5.40)
+
+# Stage 1 has a second gate bar above the diffusion, so its drains rise on
+# met2 across the top strap and its ring and drain bus sit higher.
+TOP_BAR = above(POLY_BAR)
+TOP_CUTS = above(BAR_CUTS)
+TOP_NPC = above(NPC_BAND)
+TOP_STRAP = (2.22, 3.10)
+RING_TOP = (3.25, 3.65)
+DRAIN_BUS_TOP = (3.95, 5.95)
+GATE_LIFT = 2.65        # lowest met3 of a gate link, clear of the source rail
+
+# Replica bands below stage 1
+REPLICA_FINGERS = 6
+INNER_GAP = 1.20        # replica island to each half
+REP_BAND = (-2.20, -1.55)
+SRC_BAND = (-3.40, -2.75)
+TAB_BOTTOM = -4.00
+REP_TAB = 0.40          # half width of the rep tab on the axis
+SRC_TAB = (0.70, 1.30)  # src tabs on each side of it
 
 # Enclosures of via1 and via2, the larger of each rule pair except on the
 # sides of a finger, where met1 is just wide enough for the smaller
@@ -83,7 +98,7 @@ ENCLOSE_VIA2_M3 = 0.065
 
 
 def snap(value):
-    return round(value / GRID) * GRID
+    return round(round(value / GRID) * GRID, 3)
 
 
 def floor_grid(value):
@@ -91,8 +106,9 @@ def floor_grid(value):
 
 
 def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
+    rect = (snap(x0), snap(y0), snap(x1), snap(y1))
+    cell.add(gdstk.rectangle(rect[:2], rect[2:], layer=layer[0], datatype=layer[1]))
+    return rect
 
 
 def cuts(cell, cut, x0, y0, x1, y1):
@@ -130,479 +146,296 @@ def overlap(a, b):
     return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
 
 
+def band(x0, x1, heights):
+    return (x0, heights[0], x1, heights[1])
+
+
+def mirror(rect):
+    return (-rect[2], rect[1], -rect[0], rect[3])
+
+
 # ----------------------------------------------------------------------------
-# Rows of units
+# Islands, bars and fingers
 # ----------------------------------------------------------------------------
-@dataclass
-class Unit:
-    label: str                  # device key, or "dummy"
-    strips: list                # centres of the source and drain strips
-    gates: list                 # left edges of the gate fingers
-    length: float
-    y: float
-    bar_metal: tuple = None
-
-    @property
-    def left(self):
-        return self.strips[0] - END_STRIP / 2
-
-    @property
-    def right(self):
-        return self.strips[-1] + END_STRIP / 2
-
-    @property
-    def centre(self):
-        return (self.strips[0] + self.strips[-1]) / 2
-
-    def sources(self):
-        return self.strips[0::2]
-
-    def drains(self):
-        return self.strips[1::2]
-
-
-def island(cell, x, y, fingers, length):
-    """Diffusion, gate fingers and contacted strips; returns strip centres
-    and gate left edges."""
-    width = 2 * END_STRIP + fingers * length + (fingers - 1) * STRIP
-    box(cell, DIFF, x, y, x + width, y + FINGER)
+def island(cell, x, fingers, length, right_end=END_STRIP, poly_top=FINGER + ENDCAP):
+    """Diffusion from x with its gate fingers and contacted strips. Returns
+    strip centres, gate left edges and the right edge of the diffusion."""
+    width = END_STRIP + fingers * length + (fingers - 1) * STRIP + right_end
+    box(cell, DIFF, x, 0, x + width, FINGER)
     strips = [x + END_STRIP / 2]
     gates = []
     edge = x + END_STRIP
     for finger in range(fingers):
         gates.append(edge)
-        box(cell, POLY, edge, y + POLY_BAR[0], edge + length, y + FINGER + ENDCAP)
+        box(cell, POLY, edge, POLY_BAR[0], edge + length, poly_top)
         edge += length
         if finger < fingers - 1:
             strips.append(edge + STRIP / 2)
             edge += STRIP
         else:
-            strips.append(edge + END_STRIP / 2)
+            strips.append(edge + right_end / 2)
 
     for centre in strips:
-        cuts(cell, LICON_CUT, centre - 0.085, y + 0.06, centre + 0.085, y + FINGER - 0.06)
-        box(cell, LI, centre - 0.085, y + STRIP_LI[0], centre + 0.085, y + STRIP_LI[1])
-        cuts(cell, MCON_CUT, centre - 0.085, y + 0.10, centre + 0.085, y + FINGER - 0.10)
-    return strips, gates, width
+        cuts(cell, LICON_CUT, centre - 0.085, 0.06, centre + 0.085, FINGER - 0.06)
+        box(cell, LI, centre - 0.085, STRIP_LI[0], centre + 0.085, STRIP_LI[1])
+        cuts(cell, MCON_CUT, centre - 0.085, 0.10, centre + 0.085, FINGER - 0.10)
+    return strips, gates, x + width
 
 
-def gate_bar(cell, unit, metal=True):
-    """Poly bar under a unit's fingers with its contacts; li only for the
-    replica, li and met1 otherwise."""
-    y = unit.y
-    x0 = unit.gates[0]
-    x1 = unit.gates[-1] + unit.length
-    box(cell, POLY, x0, y + POLY_BAR[0], x1, y + POLY_BAR[1])
-    left, _, right, _ = cuts(cell, LICON_CUT, x0 + 0.05, y + BAR_CUTS[0],
-                             x1 - 0.05, y + BAR_CUTS[1])
-    li = (left - 0.08, y + BAR_CUTS[0], right + 0.08, y + BAR_CUTS[1])
-    box(cell, LI, *li)
-    if metal:
-        cuts(cell, MCON_CUT, li[0] + 0.06, li[1], li[2] - 0.06, li[3])
-        unit.bar_metal = (li[0], y + BAR_METAL[0], li[2], y + BAR_METAL[1])
-        box(cell, MET1, *unit.bar_metal)
+def bar(cell, x0, x1, poly, contacts, metal=None):
+    """Poly bar across gate fingers with two rows of contacts and li; met1
+    over it where metal gives its band. Returns the met1, else the li."""
+    box(cell, POLY, x0, poly[0], x1, poly[1])
+    left, _, right, _ = cuts(cell, LICON_CUT, x0 + 0.05, contacts[0], x1 - 0.05, contacts[1])
+    li = box(cell, LI, left - 0.08, contacts[0], right + 0.08, contacts[1])
+    if metal is None:
+        return li
+    cuts(cell, MCON_CUT, li[0] + 0.06, li[1], li[2] - 0.06, li[3])
+    return box(cell, MET1, li[0], metal[0], li[2], metal[1])
 
 
 def finger_metal(cell, centre, y0, y1):
-    box(cell, MET1, centre - FINGER_METAL / 2, y0, centre + FINGER_METAL / 2, y1)
+    return box(cell, MET1, centre - FINGER_METAL / 2, y0, centre + FINGER_METAL / 2, y1)
 
 
-def draw_row(cell, x, y, labels, length, shared):
-    """Dummies at both ends and the units between, left to right. Shared
-    rows put every unit on one diffusion; otherwise each unit is an island."""
-    units = []
-    if shared:
-        strips, gates, width = island(cell, x, y, DUMMY_FINGERS, length)
-        units.append(Unit("dummy", strips, gates, length, y))
-        x += width + ISLAND_GAP
-        strips, gates, width = island(cell, x, y, UNIT_FINGERS * len(labels), length)
-        for k, label in enumerate(labels):
-            first = UNIT_FINGERS * k
-            units.append(Unit(label, strips[first:first + UNIT_FINGERS + 1],
-                              gates[first:first + UNIT_FINGERS], length, y))
-        x += width + ISLAND_GAP
-        strips, gates, width = island(cell, x, y, DUMMY_FINGERS, length)
-        units.append(Unit("dummy", strips, gates, length, y))
-    else:
-        for label in ["dummy"] + list(labels) + ["dummy"]:
-            fingers = DUMMY_FINGERS if label == "dummy" else UNIT_FINGERS
-            strips, gates, width = island(cell, x, y, fingers, length)
-            units.append(Unit(label, strips, gates, length, y))
-            x += width + ISLAND_GAP
-
-    box(cell, NSDM, units[0].left - IMPLANT, y - IMPLANT,
-        units[-1].right + IMPLANT, y + FINGER + IMPLANT)
-    box(cell, NPC, units[0].gates[0] - 0.05, y + NPC_BAND[0],
-        units[-1].gates[-1] + length + 0.05, y + NPC_BAND[1])
-    for unit in units:
-        gate_bar(cell, unit, metal=unit.label != "replica")
-    return units
+def finger_via(cell, centre, y0, y1):
+    return via1(cell, centre - FINGER_METAL / 2, y0, centre + FINGER_METAL / 2, y1,
+                ENCLOSE_VIA1_SIDE)
 
 
-def tap_ring(cell, x0, y0, x1, y1):
-    """P+ ring with li all round and met1 on the two sides. Returns the
-    met1 of the left and right sides."""
-    sides = [(x0, y0, x1, y0 + TAP_WIDTH), (x0, y1 - TAP_WIDTH, x1, y1),
-             (x0, y0, x0 + TAP_WIDTH, y1), (x1 - TAP_WIDTH, y0, x1, y1)]
-    for side in sides:
-        box(cell, TAP, *side)
-        box(cell, LI, *side)
-        box(cell, PSDM, side[0] - IMPLANT, side[1] - IMPLANT,
-            side[2] + IMPLANT, side[3] + IMPLANT)
-    inset = (TAP_WIDTH - 0.17) / 2
-    for low in (y0, y1 - TAP_WIDTH):
-        cuts(cell, LICON_CUT, x0 + 0.5, low + inset, x1 - 0.5, low + TAP_WIDTH - inset)
-    metals = []
-    for left in (x0, x1 - TAP_WIDTH):
-        cuts(cell, LICON_CUT, left + inset, y0 + 0.5, left + TAP_WIDTH - inset, y1 - 0.5)
-        cuts(cell, MCON_CUT, left + inset, y0 + 0.5, left + TAP_WIDTH - inset, y1 - 0.5)
-        metal = (left - 0.1, y0, left + TAP_WIDTH + 0.1, y1)
-        box(cell, MET1, *metal)
-        metals.append(metal)
-    return metals
-
-
-def ring_around(cell, units, y):
-    x0 = units[0].left - RING_CLEARANCE - TAP_WIDTH
-    x1 = units[-1].right + RING_CLEARANCE + TAP_WIDTH
-    return tap_ring(cell, x0, y + RING_LOW[0], x1, y + RING_HIGH[1])
-
-
-def tie_dummies(cell, units, ring_metal):
-    """Dummy gate, drain and source all to the ring's met1."""
-    y = units[0].y
-    left, right = units[0], units[-1]
-    box(cell, MET1, ring_metal[0][0], y + BAR_METAL[0],
-        left.strips[-1] + FINGER_METAL / 2, y + FINGER)
-    box(cell, MET1, right.strips[0] - FINGER_METAL / 2, y + BAR_METAL[0],
-        ring_metal[1][2], y + FINGER)
-
-
-def gate_stub(cell, unit, bus):
-    """Met1 from the unit's gate bar down to a gate bus, passing under any
-    bus nearer the row."""
-    x0 = unit.centre - STUB / 2
-    x1 = unit.centre + STUB / 2
-    box(cell, MET1, x0, bus[1], x1, unit.bar_metal[3])
-    via1(cell, x0, bus[1], x1, bus[3])
-
-
-def drain_fingers(cell, unit, bus):
-    for centre in unit.drains():
-        finger_metal(cell, centre, unit.y, bus[3])
-        via1(cell, centre - FINGER_METAL / 2, bus[1], centre + FINGER_METAL / 2, bus[3],
-             ENCLOSE_VIA1_SIDE)
-
-
-def source_fingers(cell, unit):
-    for centre in unit.sources():
-        finger_metal(cell, centre, unit.y, unit.y + FINGER)
-        via1(cell, centre - FINGER_METAL / 2, unit.y, centre + FINGER_METAL / 2,
-             unit.y + FINGER, ENCLOSE_VIA1_SIDE)
-
-
-# Met2 on the source fingers alone. A met2 strap across the row covered
-# every drain finger and put 35 to 42 fF between each drain and its
-# source, which made stage 3 a Colpitts oscillator in common mode.
-def source_pads(cell, unit, rail):
-    for centre in unit.sources():
-        pad = band(centre - SOURCE_PAD / 2, centre + SOURCE_PAD / 2, unit.y, SOURCE_STRAP)
-        box(cell, MET2, *pad)
+def source_pads(cell, sources, rail):
+    """Met1, via1, met2 and via2 from each source strip up to the met3 rail."""
+    for centre in sources:
+        finger_metal(cell, centre, 0, FINGER)
+        finger_via(cell, centre, 0, FINGER)
+        pad = box(cell, MET2, centre - SOURCE_PAD / 2, SOURCE_STRAP[0],
+                  centre + SOURCE_PAD / 2, SOURCE_STRAP[1])
         x0, y0, x1, y1 = overlap(pad, rail)
         cuts(cell, VIA2_CUT, x0 + 0.05, y0 + ENCLOSE_VIA2_M2, x1 - 0.05, y1 - ENCLOSE_VIA2_M2)
 
 
-def tab(cell, x, bus, edge):
-    """Met3 from an inner bus out across the outer one to the cell's edge."""
-    rect = (x - TAB / 2, min(edge, bus[1]), x + TAB / 2, max(edge, bus[3]))
-    box(cell, MET3, *rect)
-    via2(cell, *overlap(rect, bus))
-    return rect
+def dummy(cell, right, length, ring_metal):
+    """A dummy island ending at right, gate, source and drain tied to the
+    ring's met1. Returns its left edge."""
+    width = 2 * END_STRIP + DUMMY_FINGERS * length + (DUMMY_FINGERS - 1) * STRIP
+    strips, gates, _ = island(cell, right - width, DUMMY_FINGERS, length)
+    bar(cell, gates[0], gates[-1] + length, POLY_BAR, BAR_CUTS, BAR_METAL)
+    box(cell, MET1, ring_metal, BAR_METAL[0], strips[-1] + FINGER_METAL / 2, FINGER)
+    return right - width
 
 
-def band(x0, x1, y, heights):
-    return (x0, y + heights[0], x1, y + heights[1])
+def dummy_width(length):
+    return 2 * END_STRIP + DUMMY_FINGERS * length + (DUMMY_FINGERS - 1) * STRIP
 
 
-def check_centroids(rows, keys="AB"):
-    """Each device's units must average to the same column and row."""
-    centroids = set()
-    for key in keys:
-        places = [(column, row) for row, labels in enumerate(rows)
-                  for column, label in enumerate(labels) if label == key]
-        centroids.add((sum(p[0] for p in places) / len(places),
-                       sum(p[1] for p in places) / len(places)))
-    if len(centroids) != 1:
-        raise ValueError(f"centroids differ: {rows}")
+# ----------------------------------------------------------------------------
+# Ring, the left half of it
+# ----------------------------------------------------------------------------
+def half_ring(cell, x, low, high):
+    """P+ ring from x to the axis between the bands low and high, with li all
+    round and met1 on the side. The mirrored half closes it. Returns the met1
+    of the side."""
+    y0, y1 = low[0], high[1]
+    sides = [(x, y0, 0, low[1]), (x, high[0], 0, y1), (x, y0, x + TAP_WIDTH, y1)]
+    for side in sides:
+        box(cell, TAP, *side)
+        box(cell, LI, *side)
+        box(cell, PSDM, side[0] - IMPLANT, side[1] - IMPLANT, side[2] + IMPLANT, side[3] + IMPLANT)
+    inset = (TAP_WIDTH - 0.17) / 2
+    for y in (y0, high[0]):
+        cuts(cell, LICON_CUT, x + 0.5, y + inset, -0.085, y + TAP_WIDTH - inset)
+    cuts(cell, LICON_CUT, x + inset, y0 + 0.5, x + TAP_WIDTH - inset, y1 - 0.5)
+    cuts(cell, MCON_CUT, x + inset, y0 + 0.5, x + TAP_WIDTH - inset, y1 - 0.5)
+    return box(cell, MET1, x - 0.1, y0, x + TAP_WIDTH + 0.1, y1)
 
 
-def cell_width(ring_metal):
-    return ring_metal[1][2] - 0.1 + EDGE
+def side_vss(cell, metal, edge):
+    """Met2 over the ring's side, out to the cell's edge."""
+    pad = box(cell, MET2, edge, metal[1], metal[2], metal[3])
+    via1(cell, *metal)
+    return pad
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+class Half:
+    """The p half of a pair row, drawn left of the axis in a cell of its own
+    that the row places twice, the second time mirrored."""
+
+    def __init__(self, lib, name, fingers, length, right, right_end, gate_top, dummy_gap,
+                 ring_high):
+        self.cell = lib.new_cell(f"{name}_half")
+        top = TOP_BAR[1] if gate_top else FINGER + ENDCAP
+        self.strips, self.gates, _ = island(self.cell, right - self.width(fingers, length, right_end),
+                                            fingers, length, right_end, top)
+        self.length = length
+        self.left = self.strips[0] - END_STRIP / 2
+        self.right = right
+        self.sources = self.strips[0::2]
+        self.drains = self.strips[1::2]
+        self.bar = bar(self.cell, self.gates[0], self.gates[-1] + length, POLY_BAR, BAR_CUTS,
+                       BAR_METAL)
+        if gate_top:
+            self.top = bar(self.cell, self.gates[0], self.gates[-1] + length, TOP_BAR,
+                           TOP_CUTS, TOP_STRAP)
+
+        # Dummy, ring and the cell's edge
+        ring = self.left - dummy_gap - dummy_width(length) - RING_CLEARANCE - TAP_WIDTH
+        dummy_left = dummy(self.cell, self.left - dummy_gap, length, ring - 0.1)
+        self.ring_metal = half_ring(self.cell, ring, RING_LOW, ring_high)
+        self.edge = ring - EDGE
+        box(self.cell, NSDM, dummy_left - IMPLANT, -IMPLANT, 0, FINGER + IMPLANT)
+        box(self.cell, NPC, dummy_left + END_STRIP - 0.05, NPC_BAND[0], 0, NPC_BAND[1])
+        if gate_top:
+            box(self.cell, NPC, self.gates[0] - 0.05, TOP_NPC[0], 0, TOP_NPC[1])
+        self.vss = side_vss(self.cell, self.ring_metal, self.edge)
+
+    @staticmethod
+    def width(fingers, length, right_end):
+        return END_STRIP + fingers * length + (fingers - 1) * STRIP + right_end
+
+    def gate_bus(self, x0, x1):
+        bus = box(self.cell, MET2, x0, GATE_BUS[0], x1, GATE_BUS[1])
+        via1(self.cell, *overlap(bus, self.bar))
+        return bus
+
+    def drain_bus(self, heights, risers):
+        """Drain bus over the drains. risers puts each drain on met2 from the
+        diffusion up, else on met1 up to the bus."""
+        x0 = self.drains[0] - FINGER_METAL / 2
+        x1 = self.drains[-1] + FINGER_METAL / 2
+        bus = box(self.cell, MET2, x0, heights[0], x1, heights[1])
+        for centre in self.drains:
+            if risers:
+                finger_metal(self.cell, centre, 0, FINGER)
+                finger_via(self.cell, centre, 0, FINGER)
+                box(self.cell, MET2, centre - FINGER_METAL / 2, 0, centre + FINGER_METAL / 2,
+                    heights[0])
+            else:
+                finger_metal(self.cell, centre, 0, heights[1])
+                finger_via(self.cell, centre, heights[0], heights[1])
+        return bus
+
+    def place(self, row):
+        row.add(gdstk.Reference(self.cell))
+        row.add(gdstk.Reference(self.cell, rotation=math.pi, x_reflection=True))
+
+
+def pins_of(half_pins, shared=()):
+    """Pins of both halves: the p half's as given under (p net, n net), the
+    n half's mirrored; shared nets keep one name."""
+    pins = {}
+    for key, shapes in half_pins.items():
+        p, n = (key, key) if isinstance(key, str) else key
+        pins.setdefault(p, []).extend(shapes)
+        pins.setdefault(n, []).extend((*layer, mirror(rect)) for *layer, rect in shapes)
+    return pins
 
 
 # ----------------------------------------------------------------------------
 # Stage 1 and the replica
 # ----------------------------------------------------------------------------
-# 13 units a side with the replica in the middle. The pattern keeps both
-# centroids on the replica, with two places where like units touch.
-STAGE1_PATTERN = "BABABAABABABARBABABBABABABA"
-STAGE1_DEVICES = {
-    "A": {"gate": "gp", "drain": "d1p", "source": "s1p"},
-    "B": {"gate": "gn", "drain": "d1n", "source": "s1n"},
-}
+# Each side is one island of 78 fingers. The replica unit sits on the axis
+# between them, so that its distance to the centroid of each side is equal.
+STAGE1_FINGERS = 78
 
 
 def stage1_array(lib):
-    cell = lib.new_cell("orcette_stage1_array")
-    labels = ["replica" if c == "R" else c for c in STAGE1_PATTERN]
-    check_centroids([STAGE1_PATTERN])
+    row = lib.new_cell("orcette_stage1_array")
+    replica_width = Half.width(REPLICA_FINGERS, 0.15, END_STRIP)
+    right = -(replica_width / 2 + INNER_GAP)
+    half = Half(lib, "orcette_stage1", STAGE1_FINGERS, 0.15, right, END_STRIP, True,
+                OUTER_GAP, RING_TOP)
+    cell = half.cell
 
-    y = -GATE_OUTER[0]
-    units = draw_row(cell, EDGE + TAP_WIDTH + RING_CLEARANCE, y, labels, 0.15, shared=False)
-    ring_metal = ring_around(cell, units, y)
-    tie_dummies(cell, units, ring_metal)
-    width = cell_width(ring_metal)
-    height = y + DRAIN_OUTER[1]
+    # Gate links at both ends of the island join the top strap to the bus.
+    # The inner one goes on up on met3 to the neutralization plate.
+    outer = (half.left - LINK_CLEARANCE - LINK, half.left - LINK_CLEARANCE)
+    inner = (half.right + LINK_CLEARANCE, half.right + LINK_CLEARANCE + LINK)
+    bus = half.gate_bus(outer[0], inner[1])
+    box(cell, MET1, outer[0], TOP_STRAP[0], inner[1], TOP_STRAP[1])
+    for x0, x1 in (outer, inner):
+        box(cell, MET2, x0, GATE_BUS[0], x1, TOP_STRAP[1])
+        via1(cell, x0, TOP_STRAP[0], x1, TOP_STRAP[1], ENCLOSE_VIA1_SIDE)
+    lift = box(cell, MET3, inner[0], GATE_LIFT, inner[1], DRAIN_BUS_TOP[1])
+    via2(cell, inner[0], GATE_LIFT, inner[1], TOP_STRAP[1])
 
-    devices = [u for u in units if u.label in STAGE1_DEVICES]
-    replica = next(u for u in units if u.label == "replica")
-    x0 = devices[0].left
-    x1 = devices[-1].right
-    buses = {
-        "gp": band(x0, x1, y, GATE_OUTER), "gn": band(x0, x1, y, GATE_INNER),
-        "d1p": band(x0, x1, y, DRAIN_OUTER), "d1n": band(x0, x1, y, DRAIN_INNER),
-    }
-    rails = {"s1p": band(0, width, y, SOURCE_LOW), "s1n": band(0, width, y, SOURCE_HIGH)}
-    for rect in list(buses.values()):
-        box(cell, MET2, *rect)
-    for rect in rails.values():
-        box(cell, MET3, *rect)
+    drains = half.drain_bus(DRAIN_BUS_TOP, risers=True)
+    rail = box(cell, MET3, half.edge, SOURCE_RAIL[0],
+               half.sources[-1] + SOURCE_PAD / 2 + ENCLOSE_VIA2_M3, SOURCE_RAIL[1])
+    source_pads(cell, half.sources, rail)
+    half.place(row)
 
-    # Pair units
-    for unit in devices:
-        nets = STAGE1_DEVICES[unit.label]
-        gate_stub(cell, unit, buses[nets["gate"]])
-        drain_fingers(cell, unit, buses[nets["drain"]])
-        source_fingers(cell, unit)
-        source_pads(cell, unit, rails[nets["source"]])
-
-    # Replica, diode-connected through its drains landing on the gate li
-    rep = band(replica.strips[1] - FINGER_METAL / 2, replica.strips[-2] + FINGER_METAL / 2,
-               y, LANDING_HIGH)
-    src = band(replica.strips[0] - FINGER_METAL / 2, replica.strips[-1] + FINGER_METAL / 2,
-               y, LANDING_LOW)
-    box(cell, MET2, *rep)
-    box(cell, MET2, *src)
-    for centre in replica.drains():
-        finger_metal(cell, centre, y + BAR_METAL[0] - 0.03, rep[3])
-        cuts(cell, MCON_CUT, centre - 0.085, y + BAR_CUTS[0], centre + 0.085, y + BAR_CUTS[1])
-        via1(cell, centre - FINGER_METAL / 2, rep[1], centre + FINGER_METAL / 2, rep[3],
-             ENCLOSE_VIA1_SIDE)
-    for centre in replica.sources():
-        finger_metal(cell, centre, src[1], y + FINGER)
-        via1(cell, centre - FINGER_METAL / 2, src[1], centre + FINGER_METAL / 2, src[3],
-             ENCLOSE_VIA1_SIDE)
-
-    # Pins
-    quarter = snap((x1 - x0) / 4)
-    pins = {
-        "gp": [(*MET2, buses["gp"])],
-        "gn": [(*MET3, tab(cell, x, buses["gn"], 0)) for x in (x0 + quarter, x1 - quarter)],
-        "d1p": [(*MET2, buses["d1p"])],
-        "d1n": [(*MET3, tab(cell, x, buses["d1n"], height)) for x in (x0 + quarter, x1 - quarter)],
-        "rep": [(*MET3, tab(cell, replica.centre, rep, height))],
-        "src": [(*MET3, tab(cell, replica.centre, src, 0))],
-    }
-    for net, rail in rails.items():
-        pins[net] = [(*MET3, (0, rail[1], TAB, rail[3])),
-                     (*MET3, (width - TAB, rail[1], width, rail[3]))]
-    pins["vss"] = side_vss(cell, ring_metal, width)
-    return cell, pins
+    replica(row)
+    pins = pins_of({
+        ("gp", "gn"): [(*MET2, bus)],
+        ("gp_top", "gn_top"): [(*MET3, lift)],
+        ("d1p", "d1n"): [(*MET2, drains)],
+        ("s1p", "s1n"): [(*MET3, (rail[0], rail[1], rail[0] + TAB, rail[3]))],
+        "vss": [(*MET2, half.vss)],
+    })
+    pins["rep"] = [(*MET3, (-REP_TAB, TAB_BOTTOM, REP_TAB, REP_BAND[1]))]
+    pins["src"] = [(*MET3, (x0, TAB_BOTTOM, x1, SRC_BAND[1]))
+                   for x0, x1 in ((-SRC_TAB[1], -SRC_TAB[0]), SRC_TAB)]
+    return row, pins
 
 
-def side_vss(cell, ring_metal, width):
-    """Met2 over each side of the ring, out to the cell's edge."""
-    pads = []
-    for metal in ring_metal:
-        x0 = 0 if metal[0] < width / 2 else metal[0]
-        x1 = metal[2] if metal[0] < width / 2 else width
-        pad = (x0, metal[1], x1, metal[3])
-        box(cell, MET2, *pad)
-        via1(cell, *metal)
-        pads.append((*MET2, pad))
-    return pads
+def replica(row):
+    """Replica unit on the axis, diode-connected through its drains landing
+    on the gate li, with rep and src taken down on met3 tabs."""
+    fingers = REPLICA_FINGERS
+    width = Half.width(fingers, 0.15, END_STRIP)
+    strips, gates, _ = island(row, -width / 2, fingers, 0.15)
+    bar(row, gates[0], gates[-1] + 0.15, POLY_BAR, BAR_CUTS)
+    box(row, NSDM, -width / 2 - IMPLANT, -IMPLANT, width / 2 + IMPLANT, FINGER + IMPLANT)
+
+    sources, drains = strips[0::2], strips[1::2]
+    reach = max(abs(x) for x in drains) + FINGER_METAL / 2
+    rep = box(row, MET2, -reach, REP_BAND[0], reach, REP_BAND[1])
+    reach = max(abs(x) for x in sources) + FINGER_METAL / 2
+    src = box(row, MET2, -reach, SRC_BAND[0], reach, SRC_BAND[1])
+    for centre in drains:
+        finger_metal(row, centre, REP_BAND[0], FINGER)
+        cuts(row, MCON_CUT, centre - 0.085, BAR_CUTS[0], centre + 0.085, BAR_CUTS[1])
+        finger_via(row, centre, *REP_BAND)
+    for centre in sources:
+        finger_metal(row, centre, SRC_BAND[0], FINGER)
+        finger_via(row, centre, *SRC_BAND)
+
+    tab = box(row, MET3, -REP_TAB, TAB_BOTTOM, REP_TAB, REP_BAND[1])
+    via2(row, *overlap(tab, rep))
+    for x0, x1 in ((-SRC_TAB[1], -SRC_TAB[0]), SRC_TAB):
+        tab = box(row, MET3, x0, TAB_BOTTOM, x1, SRC_BAND[1])
+        via2(row, *overlap(tab, src))
 
 
 # ----------------------------------------------------------------------------
-# Stage 2
+# Stages 2 and 3
 # ----------------------------------------------------------------------------
-STAGE2_PATTERN = "ABABABABBABABABA"
-STAGE2_DEVICES = {
-    "A": {"gate": "d1p", "drain": "d2p"},
-    "B": {"gate": "d1n", "drain": "d2n"},
-}
+# Both sides share one island, and the strip on the axis is the common
+# source, so the tail net sits on the axis.
+def pair_row(lib, name, fingers, length, gate, drain, tail):
+    row = lib.new_cell(name)
+    half = Half(lib, name, fingers, length, STRIP / 2, STRIP, False, ISLAND_GAP, RING_HIGH)
+    cell = half.cell
+    bus = half.gate_bus(half.gates[0], half.bar[2])
+    drains = half.drain_bus(DRAIN_BUS, risers=False)
+    rail = box(cell, MET3, half.edge, SOURCE_RAIL[0], SOURCE_PAD / 2, SOURCE_RAIL[1])
+    source_pads(cell, half.sources, rail)
+    half.place(row)
+    return row, pins_of({
+        gate: [(*MET2, bus)],
+        drain: [(*MET2, drains)],
+        tail: [(*MET3, (rail[0], rail[1], rail[0] + TAB, rail[3]))],
+        "vss": [(*MET2, half.vss)],
+    })
 
 
 def stage2_array(lib):
-    cell = lib.new_cell("orcette_stage2_array")
-    check_centroids([STAGE2_PATTERN])
-
-    y = -GATE_OUTER[0]
-    units = draw_row(cell, EDGE + TAP_WIDTH + RING_CLEARANCE, y, STAGE2_PATTERN, 0.15,
-                     shared=True)
-    ring_metal = ring_around(cell, units, y)
-    tie_dummies(cell, units, ring_metal)
-    width = cell_width(ring_metal)
-    height = y + DRAIN_OUTER[1]
-
-    devices = units[1:-1]
-    x0 = devices[0].left
-    x1 = devices[-1].right
-    buses = {
-        "d1p": band(x0, x1, y, GATE_OUTER), "d1n": band(x0, x1, y, GATE_INNER),
-        "d2p": band(x0, x1, y, DRAIN_OUTER), "d2n": band(x0, x1, y, DRAIN_INNER),
-    }
-    for rect in buses.values():
-        box(cell, MET2, *rect)
-    rail = shared_source(cell, devices, y, 0, width)
-
-    for unit in devices:
-        nets = STAGE2_DEVICES[unit.label]
-        gate_stub(cell, unit, buses[nets["gate"]])
-        drain_fingers(cell, unit, buses[nets["drain"]])
-
-    quarter = snap((x1 - x0) / 4)
-    pins = {
-        "d1p": [(*MET2, buses["d1p"])],
-        "d1n": [(*MET3, tab(cell, x, buses["d1n"], 0)) for x in (x0 + quarter, x1 - quarter)],
-        "d2p": [(*MET2, buses["d2p"])],
-        "d2n": [(*MET3, tab(cell, x, buses["d2n"], height)) for x in (x0 + quarter, x1 - quarter)],
-        "t2": [(*MET3, (0, rail[1], TAB, rail[3])),
-               (*MET3, (width - TAB, rail[1], width, rail[3]))],
-        "vss": side_vss(cell, ring_metal, width),
-    }
-    return cell, pins
-
-
-def shared_source(cell, devices, y, x0, x1):
-    """Every source finger of a shared row up to one met3 rail from x0 to x1."""
-    rail = band(x0, x1, y, SOURCE_RAIL)
-    box(cell, MET3, *rail)
-    for unit in devices:
-        source_fingers(cell, unit)
-        source_pads(cell, unit, rail)
-    return rail
-
-
-# ----------------------------------------------------------------------------
-# Stage 3
-# ----------------------------------------------------------------------------
-# Two rows of 18 units in a checkerboard, A for xm3p and B for xm3n. Both
-# rows face the same way, so the lower row's drains and the upper row's
-# gates meet on buses between the rows. Met2 risers on the left and right
-# take them to the top and bottom edges without crossing each other.
-STAGE3_ROWS = ("AB" * 9, "BA" * 9)
+    return pair_row(lib, "orcette_stage2_array", 48, 0.15, ("d1p", "d1n"), ("d2p", "d2n"), "t2")
 
 
 def stage3_array(lib):
-    cell = lib.new_cell("orcette_stage3_array")
-    check_centroids(STAGE3_ROWS)
-
-    # Columns from the left edge: t3 joint, two drain risers, ring
-    joint = (0, 2.0)
-    riser_outer = (2.6, 4.6)
-    riser_inner = (5.2, 7.2)
-    ring_left = riser_inner[1] + 0.7
-    lower_y = -GATE_OUTER[0]
-    upper_y = lower_y + ROW_PITCH
-    height = upper_y + DRAIN_OUTER[1]
-
-    start = ring_left + TAP_WIDTH + RING_CLEARANCE
-    rows = [draw_row(cell, start, y, labels, 0.40, shared=True)
-            for y, labels in ((lower_y, STAGE3_ROWS[0]), (upper_y, STAGE3_ROWS[1]))]
-    ring_metal = [ring_around(cell, units, units[0].y) for units in rows]
-    for units, metal in zip(rows, ring_metal):
-        tie_dummies(cell, units, metal)
-    for k in range(2):
-        lower, upper = ring_metal[0][k], ring_metal[1][k]
-        box(cell, MET1, lower[0], lower[3], lower[2], upper[1])
-
-    # Gate risers to the right of the ring
-    ring_right = ring_metal[0][1][2]
-    riser_near = (ring_right + 0.8, ring_right + 2.8)
-    riser_far = (riser_near[1] + 0.6, riser_near[1] + 2.6)
-    width = riser_far[1] + 0.6
-
-    lower_devices = rows[0][1:-1]
-    upper_devices = rows[1][1:-1]
-    x0 = lower_devices[0].left
-    x1 = lower_devices[-1].right
-
-    # Buses and risers. The mid drain bus nearer the lower row is the top
-    # edge's outer bus; the mid gate bus nearer the upper row is the bottom
-    # edge's outer bus.
-    buses = {
-        "lower_gate_outer": band(x0, riser_far[1], lower_y, GATE_OUTER),
-        "lower_gate_inner": band(x0, riser_near[1], lower_y, GATE_INNER),
-        "lower_drain_inner": band(riser_outer[0], x1, lower_y, DRAIN_INNER),
-        "lower_drain_outer": band(riser_inner[0], x1, lower_y, DRAIN_OUTER),
-        "upper_gate_outer": band(x0, riser_near[1], upper_y, GATE_OUTER),
-        "upper_gate_inner": band(x0, riser_far[1], upper_y, GATE_INNER),
-        "upper_drain_inner": band(riser_inner[0], x1, upper_y, DRAIN_INNER),
-        "upper_drain_outer": band(riser_outer[0], x1, upper_y, DRAIN_OUTER),
-    }
-    for rect in buses.values():
-        box(cell, MET2, *rect)
-    risers = [
-        (riser_outer[0], buses["lower_drain_inner"][1], riser_outer[1], buses["upper_drain_outer"][3]),
-        (riser_inner[0], buses["lower_drain_outer"][1], riser_inner[1], buses["upper_drain_inner"][3]),
-        (riser_near[0], buses["lower_gate_inner"][1], riser_near[1], buses["upper_gate_outer"][3]),
-        (riser_far[0], buses["lower_gate_outer"][1], riser_far[1], buses["upper_gate_inner"][3]),
-    ]
-    for rect in risers:
-        box(cell, MET2, *rect)
-    routes = {
-        ("lower", "A"): ("lower_gate_outer", "lower_drain_inner"),
-        ("lower", "B"): ("lower_gate_inner", "lower_drain_outer"),
-        ("upper", "A"): ("upper_gate_inner", "upper_drain_outer"),
-        ("upper", "B"): ("upper_gate_outer", "upper_drain_inner"),
-    }
-    for name, devices in (("lower", lower_devices), ("upper", upper_devices)):
-        for unit in devices:
-            gate, drain = routes[(name, unit.label)]
-            gate_stub(cell, unit, buses[gate])
-            drain_fingers(cell, unit, buses[drain])
-
-    # Sources, joined at the left edge
-    rails = [shared_source(cell, devices, devices[0].y, joint[0], width)
-             for devices in (lower_devices, upper_devices)]
-    box(cell, MET3, joint[0], rails[0][1], joint[1], rails[1][3])
-
-    # vss at the lower left and upper right corners, where the ring's sides
-    # run out to the edges clear of every bus
-    lower_left = ring_metal[0][0]
-    upper_right = ring_metal[1][1]
-    feeds = [(lower_left[0], 0, lower_left[2], lower_left[1]),
-             (upper_right[0], upper_right[3], upper_right[2], height)]
-    pads = [(lower_left[2] - TAB, 0, lower_left[2], TAB),
-            (upper_right[0], height - TAB, upper_right[0] + TAB, height)]
-    vss = []
-    for feed, pad in zip(feeds, pads):
-        box(cell, MET1, *feed)
-        box(cell, MET2, *pad)
-        via1(cell, *overlap(feed, pad))
-        vss.append((*MET2, pad))
-
-    quarter = snap((x1 - x0) / 4)
-    pins = {
-        "d2p": [(*MET2, buses["lower_gate_outer"])],
-        "d2n": [(*MET3, tab(cell, x, buses["lower_gate_inner"], 0))
-                for x in (x0 + quarter, x1 - quarter)],
-        "outp": [(*MET2, buses["upper_drain_outer"])],
-        "outn": [(*MET3, tab(cell, x, buses["upper_drain_inner"], height))
-                 for x in (x0 + quarter, x1 - quarter)],
-        "t3": [(*MET3, (joint[0], rails[0][1], joint[1], rails[1][3]))]
-              + [(*MET3, (width - TAB, rail[1], width, rail[3])) for rail in rails],
-        "vss": vss,
-    }
-    return cell, pins
+    return pair_row(lib, "orcette_stage3_array", 108, 0.40, ("d2p", "d2n"), ("outp", "outn"),
+                    "t3")

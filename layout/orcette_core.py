@@ -35,6 +35,10 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def mirror(rect):
+    return (-rect[2], rect[1], -rect[0], rect[3])
+
+
 def wire(cell, level, x0, y0, x1, y1):
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((y0, y1))
@@ -77,24 +81,54 @@ def port(cell, net, level, rect):
                          layer=METAL[level][0], texttype=LABEL))
 
 
+class Mirrored:
+    """Drawing on both sides of the axis at x = 0: each call draws the p
+    side's shape as given and the n side's as its mirror image."""
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    def wire(self, level, *rect):
+        wire(self.cell, level, *rect)
+        return wire(self.cell, level, *mirror(rect))
+
+    def vias(self, k, *rect):
+        vias(self.cell, k, rect)
+        vias(self.cell, k, mirror(rect))
+
+    def stack(self, rect, low, high):
+        stack(self.cell, rect, low, high)
+        stack(self.cell, mirror(rect), low, high)
+        return rect
+
+
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
 class Placed:
-    """A block placed in the core, with its pins in core coordinates."""
+    """A block placed in the core, with its pins in core coordinates and
+    its nets renamed where nets says."""
 
-    def __init__(self, core, block, x, y, rotation=0, reflect=False):
+    def __init__(self, core, block, x, y, rotation=0, reflect=False, nets=None, origin=False):
         cell, pins = block
         ref = gdstk.Reference(cell, (0, 0), rotation=rotation * math.pi / 2,
                               x_reflection=reflect)
         (bx0, by0), _ = ref.bounding_box()
-        self.origin = (snap(x - bx0), snap(y - by0))
+        self.origin = (snap(x), snap(y)) if origin else (snap(x - bx0), snap(y - by0))
         ref.origin = self.origin
         core.add(ref)
         (self.x0, self.y0), (self.x1, self.y1) = ref.bounding_box()
-        self.rotation, self.reflect = rotation, reflect
-        self.pins = {net: [(self.level(layer), self.transform(rect)) for layer, _, rect in shapes]
-                     for net, shapes in pins.items()}
+        self.block, self.rotation, self.reflect = block, rotation, reflect
+        nets = nets or {}
+        self.pins = {}
+        for net, shapes in pins.items():
+            self.pins.setdefault(nets.get(net, net), []).extend(
+                (self.level(layer), self.transform(rect)) for layer, _, rect in shapes)
+
+    def mirrored(self, core, nets=None):
+        """The same block mirrored about the axis."""
+        return Placed(core, self.block, -self.x1, self.y0, (2 - self.rotation) % 4,
+                      not self.reflect, nets)
 
     @staticmethod
     def level(layer):
@@ -112,18 +146,7 @@ class Placed:
         return (snap(min(xs)), snap(min(ys)), snap(max(xs)), snap(max(ys)))
 
     def pin(self, net, index=0):
-        return self.pins[net][index]
-
-
-
-# ----------------------------------------------------------------------------
-# Floorplan
-# ----------------------------------------------------------------------------
-AXIS = 100.0            # x of the stage column's axis
-GATE_CHANNEL = 10.0     # input MIMs to stage 1
-DRAIN_CHANNEL = 12.0    # stage 1 to 2 and 2 to 3
-OUT_CHANNEL = 10.0      # stage 3 to the output tank
-RIGHT = 165.0           # left edge of the tail and replica column
+        return self.pins[net][index][1]
 
 
 def size_of(block, rotation=0, reflect=False):
@@ -132,256 +155,284 @@ def size_of(block, rotation=0, reflect=False):
     return x1 - x0, y1 - y0
 
 
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# The p half of the signal path lies left of the axis at x = 0 and the n
+# half is its mirror image. Nets of both halves sit on the axis: the
+# replica, the neutralization plates, the tanks, the tail damping and the
+# replica source resistors. Each side column holds half of every bypass bank.
+CIN_GAP = 16.0          # axis to each input bank, room for rt1 and rrep
+GATE_RISE = 3.6         # input bank top to the stage-1 diffusion
+STAGE_GAP = 1.0         # a tank to the next stage's gate bus
+BUS_DEPTH = 2.6         # a gate bus below its diffusion
+SPINE = (78.5, 81.5)    # vss spine on each side
+SIDE = 82.5             # inner edge of each side column
+BOTTOM_BAR = (-3.0, -1.0)
+RISER = 1.5             # width of the vreg riser to the stage-2 load
+
+# Met3 on a gate bus stops short of the source rail just above it
+CLEAR_RAIL = 0.4
+
+
 def place(lib, core):
-    blocks = {}
+    b = {}
 
-    def put(name, block, x, y, **how):
-        blocks[name] = Placed(core, block, x, y, **how)
-        return blocks[name]
+    def pair(name, block, x, y, p_nets=None, n_nets=None, **how):
+        b[f"{name}_p"] = Placed(core, block, x, y, nets=p_nets, **how)
+        b[f"{name}_n"] = b[f"{name}_p"].mirrored(core, n_nets)
+        return b[f"{name}_p"]
 
-    def on_axis(name, block, y, **how):
-        return put(name, block, AXIS - size_of(block, **how)[0] / 2, y, **how)
+    def axis(name, block, y, **how):
+        width = size_of(block, how.get("rotation", 0), how.get("reflect", False))[0]
+        b[name] = Placed(core, block, -width / 2, y, **how)
+        return b[name]
 
-    # Stage column, bottom to top
-    cin = on_axis("cin", mims.input_coupling(lib), 0)
-    s1 = on_axis("s1", arrays.stage1_array(lib), cin.y1 + GATE_CHANNEL)
-    s2 = on_axis("s2", arrays.stage2_array(lib), s1.y1 + DRAIN_CHANNEL)
-    s3 = on_axis("s3", arrays.stage3_array(lib), s2.y1 + DRAIN_CHANNEL)
-    tank3 = on_axis("tank3", mims.tank3(lib), s3.y1 + OUT_CHANNEL)
-    put("rload3", resistors.orcette_rload3(lib), tank3.x1 + 4, tank3.y0)
+    def at(name, block, y):
+        """An array on the axis, its diffusion at y."""
+        b[name] = Placed(core, block, 0, y, origin=True)
+        return b[name]
 
-    # Tanks turned a quarter, so that their strips stand beside the drain
-    # channels, with the loads and the gate bias between them and stage 1
-    block = mims.tank1(lib)
-    tank1 = put("tank1", block, 2, (s1.y1 + s2.y0 - size_of(block, rotation=1)[1]) / 2,
-                rotation=1)
-    block = mims.tank2(lib)
-    put("tank2", block, tank1.x1 + 3, (s2.y1 + s3.y0 - size_of(block, rotation=1)[1]) / 2,
-        rotation=1)
-    block = resistors.orcette_rload1(lib)
-    put("rload1", block, tank1.x1 + 12, s1.y1 - 2.5 - size_of(block, reflect=True)[1],
-        reflect=True)
+    # Inputs and the stage-1 row
+    block = mims.input_coupling(lib)
+    cin = pair("cin", block, -CIN_GAP - size_of(block)[0], 0,
+               {"top": "gp", "bottom": "in1p"}, {"top": "gn", "bottom": "in1n"})
+    s1_y = cin.y1 + GATE_RISE
+    s1 = at("s1", arrays.stage1_array(lib), s1_y)
+
+    # Replica source resistors and stage-1 tail damping between the banks
+    block = resistors.orcette_rrep(lib)
+    rrep = axis("rrep", block, s1_y + arrays.TAB_BOTTOM - size_of(block)[1])
+    block = resistors.tail_damping(lib, "t1", "vss", 4)
+    axis("rt1", block, rrep.y0 - 1.0 - size_of(block)[1])
+
+    # Gate bias beside the row's outer ends
     block = resistors.orcette_rbias(lib)
-    put("rbias", block, cin.x0 - 8 - size_of(block)[0],
-        s1.y0 - 5.3 - size_of(block, reflect=True)[1], reflect=True)
-    block = resistors.orcette_rload2(lib)
-    put("rload2", block, s2.x1 + 3, s2.y1 - 3.5 - size_of(block, reflect=True)[1],
-        reflect=True)
+    pair("rbias", block, s1.x0 - 1.0 - size_of(block)[0], cin.y1 + 1.0, None, {"gp": "gn"})
 
-    # Neutralization beside stage 1, tails and replica source to the right
-    put("cneut", mims.neutralization(lib), s1.x1 + 3, s1.y0 + 2.7)
-    put("rt1", resistors.tail_damping(lib, "t1"), RIGHT, 0)
-    put("rrep", resistors.orcette_rrep(lib), RIGHT, 12)
-    put("tail2", mims.tail2(lib), RIGHT, 90)
-    tail3 = put("tail3", mims.tail3(lib), RIGHT, 126)
-    put("rt3", resistors.tail_damping(lib, "t3"), tail3.x1 + 6, tail3.y0 + 14)
+    # Neutralization and tank 1, then stage 2
+    cneut = b["cneut"] = Placed(core, mims.neutralization(lib), 0, s1.y1, origin=True)
+    tank1 = axis("tank1", mims.tank1(lib), cneut.y1 + mims.METAL_SPACE, rotation=1)
+    s2 = at("s2", arrays.stage2_array(lib), tank1.y1 + STAGE_GAP + BUS_DEPTH)
+    tank2 = axis("tank2", mims.tank2(lib), s2.y1 + STAGE_GAP, rotation=1)
+    s3 = at("s3", arrays.stage3_array(lib), tank2.y1 + STAGE_GAP + BUS_DEPTH)
+    tank3 = axis("tank3", mims.tank3(lib), s3.y1 + STAGE_GAP, rotation=1)
 
-    # Bypass under the whole core
-    block = mims.bypass_vreg(lib)
-    depth = size_of(block)[1] + 4.3
-    put("bypass_vreg", block, 0, -depth)
-    put("bypass_vdd", mims.bypass_vdd(lib), size_of(block)[0] + 5, -depth)
-    return blocks
+    # Loads beside the tanks
+    for name, block, tank in (("rload1", resistors.orcette_rload1(lib), tank1),
+                              ("rload2", resistors.orcette_rload2(lib), tank2),
+                              ("rload3", resistors.orcette_rload3(lib), tank3)):
+        width, height = size_of(block)
+        nets = {"d1p": "d1n", "d2p": "d2n", "outp": "outn"}
+        pair(name, block, tank.x0 - 1.0 - width, tank.y0 + 4.0, None, nets)
+
+    # Tails beside stages 2 and 3
+    block = mims.tail2(lib)
+    width, height = size_of(block, rotation=3)
+    pair("tail2", block, s2.x0 - 2.0 - width, s2.y0 + (s2.y1 - s2.y0 - height) / 2,
+         {"top": "t2", "bottom": "vss"}, {"top": "t2", "bottom": "vss"}, rotation=3)
+    tail3 = pair("tail3", mims.tail3(lib), s3.x0, s3.y1 + STAGE_GAP,
+                 {"top": "t3", "bottom": "vss3"}, {"top": "t3", "bottom": "vss3"},
+                 reflect=True)
+    block = resistors.tail_damping(lib, "t3", "vss3", 2)
+    width, height = size_of(block)
+    pair("rt3", block, tail3.x1 + 1.5, tail3.y1 - height)
+
+    # Side columns, bottom to top: rail bypass, supply bypass, supply drop,
+    # stage-3 supply bypass turned over so that its vdd3 strip meets the drop
+    x = -SIDE - mims.bank_width(25, 3)
+    vreg = pair("bypass_vreg", mims.bypass(lib, "orcette_bypass_vreg", 3, 3), x, 0,
+                {"top": "vreg", "bottom": "vss"}, {"top": "vreg", "bottom": "vss"})
+    vdd = pair("bypass_vdd", mims.bypass(lib, "orcette_bypass_vdd", 3, 2), x, vreg.y1 + 0.9,
+               {"top": "vdd", "bottom": "vss"}, {"top": "vdd", "bottom": "vss"})
+    rd3 = pair("rd3", resistors.orcette_rdrop(lib), x + 4.0, vdd.y1 + 1.0)
+    pair("bypass_vdd3", mims.bypass(lib, "orcette_bypass_vdd3", 3, 1), x, rd3.y1 + 1.0,
+         {"top": "vdd3", "bottom": "vss"}, {"top": "vdd3", "bottom": "vss"}, reflect=True)
+    return b
 
 
 # ----------------------------------------------------------------------------
 # Wiring
 # ----------------------------------------------------------------------------
-def interstage(core, b, p, n, lower, upper, tank, load, n_y, p_end, n_end):
-    """Drains of one stage to the gates of the next, the turned tank on the
-    left and the load between. The p side is the lower stage's met2 drain
-    bar, run out to the tank and tied up to the next gate bar by two met2
-    straps; the n side is a met3 bar at n_y that meets every stub. Returns
-    both bars."""
-    p_bar = b[lower].pin(p)[1]
-    strip = b[tank].pin(p)[1]
-    wire(core, 2, strip[0] + 0.2, p_bar[1], p_end, p_bar[3])
-    vias(core, 2, (strip[0] + 0.2, p_bar[1], strip[2] - 0.2, p_bar[3]))
-    gate = b[upper].pin(p)[1]
-    for x in (max(p_bar[0], gate[0]) + 1, min(p_bar[2], gate[2]) - 4):
-        wire(core, 2, x, p_bar[3], x + 3, gate[1])
-    pin = b[load].pin(p)[1]
-    wire(core, 1, pin[0], pin[1], pin[2], p_bar[3])
-    vias(core, 1, (pin[0], p_bar[1], pin[2], p_bar[3]))
-
-    n_bar = wire(core, 3, b[tank].pin(n)[1][0] + 0.1, n_y, n_end, n_y + 2)
-    for _, stub in b[lower].pins[n]:
-        wire(core, 3, stub[0], stub[3], stub[2], n_bar[1])
-    for _, stub in b[upper].pins[n]:
-        wire(core, 3, stub[0], n_bar[3], stub[2], stub[1])
-    pin = b[load].pin(n)[1]
-    wire(core, 1, pin[0], pin[1], pin[2], n_bar[3])
-    stack(core, (pin[0], n_bar[1], pin[2], n_bar[3]), 1, 3)
-    return p_bar, n_bar
+def riser(m, lower, upper, strip):
+    """Met3 from a drain bus below up to a tank strip, or from a strip up to
+    a gate bus above, with via2 on the bus."""
+    rect = m.wire(3, strip[0], lower, strip[2], upper)
+    return rect
 
 
 def wire_core(core, b):
+    m = Mirrored(core)
+
     def w(level, *rect):
         return wire(core, level, *rect)
 
-    def v(k, *rect):
-        vias(core, k, rect)
+    # Stage-1 gates: input bank tops up to the gate bus in four straps
+    bus = b["s1"].pin("gp")
+    strip = b["cin_p"].pin("gp")
+    left, right = max(bus[0], strip[0]) + 1.0, min(bus[2], strip[2]) - 1.0
+    pitch = (right - left - 3.0) / 3
+    for k in range(4):
+        x = left + k * pitch
+        m.wire(4, x, strip[1], x + 3.0, bus[3] - CLEAR_RAIL)
+        m.stack((x, bus[1], x + 3.0, bus[3] - CLEAR_RAIL), 2, 4)
+    pin = b["rbias_p"].pin("gp")
+    m.stack((pin[0], pin[1], pin[2], pin[1] + 2.0), 1, 4)
+    m.wire(4, pin[0], strip[1], pin[2], pin[1] + 2.0)
 
-    # Stage-1 gates, from the input MIMs and bias below, entering stage 1
-    # from the bottom so that they stay clear of the drains. The MIMs' gate
-    # strips are met4, and met3 keeps 1.34 um from their capm, which Magic
-    # asks of any met3 but the plate's own bottom.
-    gp_bar = b["s1"].pin("gp")[1]
-    strip = b["cin"].pin("gp")[1]
-    gp_block = w(3, gp_bar[0] + 2, strip[3] + 0.16, gp_bar[0] + 14, gp_bar[3])
-    w(4, gp_block[0], strip[1], gp_block[2], gp_block[1] + 1.6)
-    v(3, gp_block[0], gp_block[1], gp_block[2], gp_block[1] + 1.6)
-    v(2, gp_block[0], gp_bar[1], gp_block[2], gp_bar[3])
-    gp_bias = b["rbias"].pin("gp")[1]
-    w(2, gp_bias[0], gp_bias[3] - 1.8, gp_block[0] + 3, gp_bias[3])
-    v(1, gp_bias[0], gp_bias[3] - 1.8, gp_bias[2], gp_bias[3])
-    v(2, gp_block[0], gp_bias[3] - 1.8, gp_block[0] + 3, gp_bias[3])
+    # Replica: src tabs down into the resistors' top pin, rep a stub
+    pin = b["rrep"].pin("src")
+    for _, tab in b["s1"].pins["src"]:
+        w(3, tab[0], pin[1] + 0.5, tab[2], tab[1])
+        stack(core, (tab[0], pin[1] + 0.5, tab[2], pin[3] - 0.3), 1, 3)
 
-    gn_bias = b["rbias"].pin("gn")[1]
-    stack(core, (gn_bias[0], gn_bias[1], gn_bias[2], gn_bias[3] - 2.1), 1, 4)
-    cn = b["cneut"]
-    gn_y = b["cin"].y1 + 4.2
-    gn_bar = w(4, gn_bias[0], gn_y, cn.pin("gn")[1][2] - 1.1, gn_y + 2)
-    w(4, gn_bias[0], gn_bias[1], gn_bias[2], gn_bar[3])
-    left, right = (r for _, r in b["s1"].pins["gn"])
-    for stub in (left, right):
-        w(3, stub[0], gn_bar[1] - 0.5, stub[2], stub[1])
-        v(3, stub[0], gn_bar[1], stub[2], gn_bar[3])
-    w(4, right[0], b["cin"].pin("gn")[1][1], right[2], gn_bar[3])
+    # Neutralization exits to tank 1's strips
+    tank = b["tank1"]
+    exit_p = b["cneut"].pin("d1p")
+    strip = tank.pin("d1p", 1)
+    m.wire(4, strip[0], exit_p[1], exit_p[2], exit_p[3])
+    m.wire(4, strip[0], exit_p[1], strip[2], strip[1] + 1.0)
 
-    # Neutralization plates beside stage 1
-    w(2, gp_bar[2], gp_bar[1], cn.pin("gp")[1][0] + 4.2, gp_bar[3])
-    rect = w(3, cn.pin("gp")[1][0] + 0.7, gp_bar[1], cn.pin("gp")[1][0] + 4.2, cn.pin("gp")[1][3])
-    v(2, rect[0], gp_bar[1], rect[2], gp_bar[3])
-    rect = w(3, cn.pin("gn")[1][0] + 0.6, gn_bar[1], gn_bar[2], cn.pin("gn")[1][3])
-    v(3, rect[0], gn_bar[1], rect[2], gn_bar[3])
+    # Interstages: drain bus, tank strip, next gate bus, all on met3
+    for lower, upper, tank, load, net in (("s1", "s2", "tank1", "rload1", "d1p"),
+                                          ("s2", "s3", "tank2", "rload2", "d2p")):
+        strip = b[tank].pin(net)
+        drain = b[lower].pin(net)
+        gate = b[upper].pin(net)
+        m.wire(3, strip[0], drain[1], strip[2], strip[1] + 1.0)
+        m.vias(2, strip[0], drain[1], strip[2], drain[3])
+        m.wire(3, strip[0], strip[3] - 1.0, strip[2], gate[3] - CLEAR_RAIL)
+        m.vias(2, strip[0], gate[1], strip[2], gate[3] - CLEAR_RAIL)
+        load_pin(m, b[f"{load}_p"], net, strip)
 
-    # Stage-1 drains, stage-2 gates, tank 1, load 1, neutralization tops
-    d1p_bar, d1n_bar = interstage(core, b, "d1p", "d1n", "s1", "s2", "tank1", "rload1",
-                                  b["s1"].y1 + 5, cn.pin("d1p")[1][2], cn.pin("d1n")[1][2])
-    pin = cn.pin("d1p")[1]
-    w(4, pin[0], pin[1], pin[2], d1p_bar[3])
-    stack(core, (pin[0], d1p_bar[1], pin[2], d1p_bar[3]), 2, 4)
-    pin = cn.pin("d1n")[1]
-    w(4, pin[0], pin[1], pin[2], d1n_bar[3])
-    v(3, pin[0], d1n_bar[1], pin[2], d1n_bar[3])
-
-    # Stage-2 drains, stage-3 gates, tank 2, load 2
-    load = b["rload2"]
-    interstage(core, b, "d2p", "d2n", "s2", "s3", "tank2", "rload2",
-               b["s2"].y1 + 4.2, load.pin("d2p")[1][2], load.pin("d2n")[1][2])
-
-    # Stage-3 drains, output tank and dampers
-    tank3, load = b["tank3"], b["rload3"]
-    outn_bar = w(3, b["s3"].pin("outn")[1][0], tank3.y0 - 2, load.pin("outn")[1][2], tank3.y0)
-    for _, stub in b["s3"].pins["outn"]:
-        w(3, stub[0], stub[3], stub[2], outn_bar[1])
-    pin = load.pin("outn")[1]
-    w(1, pin[0], outn_bar[1], pin[2], pin[3])
-    stack(core, (pin[0], outn_bar[1], pin[2], outn_bar[3]), 1, 3)
-
-    outp_bar = b["s3"].pin("outp")[1]
-    strip = tank3.pin("outp", 1)[1]
-    stack(core, (outp_bar[0] + 0.5, outp_bar[1], outp_bar[0] + 3.5, outp_bar[3]), 2, 4)
-    w(4, outp_bar[0] + 0.5, outp_bar[1], outp_bar[0] + 3.5, strip[3])
-    w(4, outp_bar[0] + 0.5, strip[1], strip[0], strip[3])
-    pin = load.pin("outp")[1]
-    stack(core, (pin[0], pin[1] + 0.56, pin[2], pin[3]), 1, 4)
-    w(4, strip[2] + 1.75, pin[1] + 0.56, pin[2], pin[1] + 2.56)
-    w(4, strip[2] + 1.75, pin[1] + 0.56, strip[2] + 3.75, strip[3])
-    w(4, strip[2], strip[1], strip[2] + 3.75, strip[3])
+    # Outputs: drain bus up to tank 3's strip
+    strip = b["tank3"].pin("outp")
+    drain = b["s3"].pin("outp")
+    m.wire(3, strip[0], drain[1], strip[2], strip[1] + 1.0)
+    m.vias(2, strip[0], drain[1], strip[2], drain[3])
+    load_pin(m, b["rload3_p"], "outp", strip)
 
     # Tails
-    t2 = b["s2"].pin("t2", 1)[1]
-    v(3, *t2)
-    strip = b["tail2"].pin("t2")[1]
-    x = b["s3"].x1 + 1
-    w(4, t2[0], t2[1], x + 2, t2[3])
-    w(4, x, t2[1], x + 2, strip[3])
-    w(4, x, strip[1], strip[0], strip[3])
-    t3 = b["s3"].pin("t3", 2)[1]
-    v(3, *t3)
-    strip = b["tail3"].pin("t3")[1]
-    x = strip[0] - 7.6
-    w(4, t3[0], t3[1], x + 2, t3[3])
-    w(4, x, t3[1], x + 2, strip[3])
-    w(4, x, strip[1], strip[0], strip[3])
-    pin = b["rt3"].pin("t3")[1]
-    stack(core, (pin[0] + 0.2, pin[1] + 0.2, pin[0] + 3.4, pin[3] - 0.2), 1, 4)
-    w(4, pin[0] + 0.2, pin[1] + 0.2, pin[0] + 3.4, strip[3])
-    w(4, strip[2], strip[1], pin[0] + 3.4, strip[3])
+    rail = b["s2"].pin("t2")
+    strip = b["tail2_p"].pin("t2")
+    m.wire(4, strip[0], rail[1], rail[2], rail[3])
+    m.vias(3, rail[0], rail[1], rail[2], rail[3])
+    rail = b["s3"].pin("t3")
+    strip = b["tail3_p"].pin("t3")
+    m.wire(4, rail[0], rail[1], rail[2], strip[3])
+    m.vias(3, rail[0], rail[1], rail[2], rail[3])
+    pin = b["rt3_p"].pin("t3")
+    m.wire(4, strip[2] - 1.0, strip[1], pin[0] + 2.0, strip[3])
+    m.wire(4, pin[0], strip[1], pin[0] + 2.0, pin[3])
+    m.stack((pin[0], pin[1], pin[0] + 2.0, pin[3]), 1, 4)
 
-    # Replica and stage-1 sources
-    pin = b["s1"].pin("rep")[1]
-    stack(core, (pin[0], d1p_bar[1] - 0.24, pin[2], d1p_bar[3] - 0.24), 3, 5)
-    rep = w(5, pin[0], d1p_bar[1] - 0.24, RIGHT + 35, d1p_bar[3] - 0.24)
-    pin = b["s1"].pin("src")[1]
-    stack(core, (pin[0], pin[1] + 1.16, pin[2], pin[1] + 3.16), 3, 5)
-    x = b["rrep"].x0 + 10.5
-    w(5, pin[0], pin[1] + 1.16, x + 2, pin[1] + 3.16)
-    strip = b["rrep"].pin("src")[1]
-    w(5, x, strip[1] + 0.2, x + 2, pin[1] + 3.16)
-    stack(core, (x, strip[1] + 0.2, x + 2, strip[3] - 0.2), 1, 5)
-    s1p = stack(core, b["s1"].pin("s1p", 0)[1], 3, 5)
-    s1n = stack(core, b["s1"].pin("s1n", 1)[1], 3, 5)
-    strip = b["rt1"].pin("t1")[1]
-    t1 = stack(core, (strip[0] + 0.2, strip[1] + 0.2, strip[0] + 3.4, strip[3] - 0.2), 1, 5)
+    # Stage-3 tail ground along the top
+    strip = b["tail3_p"].pin("vss3")
+    vss3 = w(3, strip[0], strip[1], -strip[0], strip[3])
+    pin = b["rt3_p"].pin("vss3")
+    m.wire(3, pin[0], pin[1], pin[2], strip[1])
+    m.stack((pin[0], pin[1], pin[2], pin[3]), 1, 3)
 
-    # Rail
-    vreg_x = (b["rload1"].x0 + 4.1, b["rload1"].x0 + 8.1)
-    vreg_y = (b["s2"].y0 + 1.16, b["s2"].y0 + 3.66)
-    strip = b["bypass_vreg"].pin("vreg")[1]
-    w(5, vreg_x[0], strip[1], vreg_x[1], vreg_y[1])
-    v(4, vreg_x[0], strip[1], vreg_x[1], strip[3])
-    pin = b["rbias"].pin("vreg")[1]
-    stack(core, pin, 1, 5)
-    w(5, vreg_x[0], pin[1], pin[2], pin[3])
-    pin = b["rload1"].pin("vreg")[1]
-    stack(core, pin, 1, 5)
-    pin = b["rload2"].pin("vreg")[1]
-    w(1, pin[0], vreg_y[0], pin[2], pin[3])
-    stack(core, (pin[0], vreg_y[0], pin[2], vreg_y[1]), 1, 5)
-    w(5, vreg_x[0], vreg_y[0], pin[2], vreg_y[1])
+    # Rail: the bank's strip runs in on met4 to the stage-1 load and the
+    # gate bias, and up on met4 to the stage-2 load
+    strip = b["bypass_vreg_p"].pin("vreg")
+    pin = b["rload1_p"].pin("vreg")
+    vreg = m.wire(4, strip[0], strip[1], pin[2], strip[3])
+    m.stack(pin, 1, 4)
+    m.wire(4, pin[0], pin[1], pin[2], strip[3])
+    pin = b["rbias_p"].pin("vreg")
+    m.stack((pin[0], pin[1], pin[2], pin[3]), 1, 4)
+    m.wire(4, pin[0], pin[1], pin[2], strip[3])
+    pin = b["rload2_p"].pin("vreg")
+    m.stack(pin, 1, 4)
+    x = b["rload2_p"].x0 - 0.2 - RISER
+    m.wire(4, x, strip[1], x + RISER, pin[3])
+    m.wire(4, x, pin[1], pin[2], pin[3])
 
-    # Supply
-    pin = b["rload3"].pin("vdd")[1]
-    vdd = stack(core, (pin[0] + 3.145, pin[1], pin[2], pin[3]), 1, 5)
-    strip = b["bypass_vdd"].pin("vdd")[1]
-    x = strip[2] - 8.8
-    w(5, vdd[0], vdd[1], x + 4, vdd[3])
-    w(5, x, strip[1], x + 4, vdd[3])
-    v(4, x, strip[1], x + 4, strip[3])
+    # The two sides of each supply are joined on met5 across a stage row,
+    # which is a mirror image, never across a tank, which is not
+    cross = cross_bars(b["s2"], b["s3"])
+    m.vias(4, x, cross["vreg"][1], x + RISER, cross["vreg"][3])
+    wire(core, 5, x, cross["vreg"][1], -x, cross["vreg"][3])
 
-    # Ground: bypass plates, tail plates and the resistors that carry current
-    spine = (b["bypass_vdd"].x1 + 4.6, b["bypass_vdd"].x1 + 7.6)
-    low = b["bypass_vreg"].pin("vss")[1]
-    w(3, low[2], low[1], spine[1], low[3])
-    for name in ("tail2", "tail3"):
-        strip = b[name].pin("vss")[1]
-        w(3, strip[2], strip[1], spine[1], strip[3])
-    for name in ("rt1", "rrep", "rt3"):
-        strip = b[name].pin("vss", 2)[1]
-        pad = stack(core, (strip[2] - 6, strip[1] + 0.3, strip[2] - 1, strip[3] - 0.3), 1, 3)
-        w(3, pad[0], pad[1], spine[1], pad[3])
-    top = b["tail3"].pin("vss")[1][3]
-    w(3, spine[0], low[1], spine[1], top)
+    # Stage-3 supply: the drop resistors join both strips on met4, and a
+    # met5 rail runs in from the vdd3 strip to the output loads
+    drop = b["rd3_p"]
+    strip = b["bypass_vdd_p"].pin("vdd")
+    m.stack((strip[0] + 2.0, strip[1], strip[0] + 22.0, strip[3]), 4, 5)
+    m.wire(5, strip[0] + 2.0, strip[1], strip[0] + 22.0, cross["vdd"][3])
+    wire(core, 5, strip[0] + 2.0, cross["vdd"][1], -strip[0] - 2.0, cross["vdd"][3])
+    pin = drop.pin("vdd")
+    m.stack(pin, 1, 4)
+    m.wire(4, pin[0], strip[1], pin[2], pin[3])
+    strip = b["bypass_vdd3_p"].pin("vdd3")
+    pin = drop.pin("vdd3")
+    m.stack(pin, 1, 4)
+    m.wire(4, pin[0], pin[1], pin[2], strip[3])
+    load = b["rload3_p"].pin("vdd3")
+    vdd3 = m.wire(5, strip[0], strip[1] - 0.2, load[2], strip[1] + 1.8)
+    m.stack((strip[0], strip[1], strip[0] + 20.0, strip[3]), 4, 5)
+    m.stack(load, 1, 5)
+    m.wire(5, load[0], vdd3[1], load[2], load[3])
+    x = b["rt3_p"].x1 + 2.0
+    m.wire(5, x, cross["vdd3"][1], x + 2.0, vdd3[3])
+    wire(core, 5, x, cross["vdd3"][1], -x, cross["vdd3"][3])
+    vdd3 = mirror(vdd3)
+
+    # Ground: spines with the bottom bar, bank strips, rings and the tail
+    # resistors that carry current
+    spine = m.wire(3, -SPINE[1], BOTTOM_BAR[0], -SPINE[0], b["bypass_vdd3_p"].pin("vss")[3])
+    w(2, -SPINE[1], BOTTOM_BAR[0], SPINE[1], BOTTOM_BAR[1])
+    m.vias(2, -SPINE[1], BOTTOM_BAR[0], -SPINE[0], BOTTOM_BAR[1])
+    for name in ("bypass_vreg_p", "bypass_vdd_p", "bypass_vdd3_p"):
+        strip = b[name].pin("vss")
+        m.wire(3, strip[0], strip[1], -SPINE[0], strip[3])
+    strip = b["tail2_p"].pin("vss")
+    m.wire(3, -SPINE[0], strip[1] + 4.0, strip[2], strip[1] + 7.0)
+    for name in ("s1", "s2", "s3"):
+        pad = b[name].pin("vss")
+        m.wire(2, -SPINE[1], pad[3] - 2.0, pad[2], pad[3])
+        m.vias(2, -SPINE[1], pad[3] - 2.0, -SPINE[0], pad[3])
+    for name in ("rt1", "rrep"):
+        ring = b[name].pin("vss", 0)
+        m.wire(2, ring[0], BOTTOM_BAR[0], ring[2], ring[3])
+        m.vias(1, *ring)
 
     # Ports
     ports = {
-        "in1p": (3, b["cin"].pin("in1p")[1]), "in1n": (3, b["cin"].pin("in1n")[1]),
-        "s1p": (5, s1p), "s1n": (5, s1n), "t1": (5, t1),
-        "d1p": (4, b["tank1"].pin("d1p", 1)[1]), "d1n": (4, b["tank1"].pin("d1n", 1)[1]),
-        "d2p": (4, b["tank2"].pin("d2p", 1)[1]), "d2n": (4, b["tank2"].pin("d2n", 1)[1]),
-        "t2": (4, b["tail2"].pin("t2")[1]),
-        "outp": (4, tank3.pin("outp", 1)[1]), "outn": (4, tank3.pin("outn", 1)[1]),
-        "t3": (4, b["tail3"].pin("t3")[1]),
-        "vreg": (5, (vreg_x[0], b["rbias"].y0 + 6, vreg_x[1], b["rbias"].y0 + 10)),
-        "rep": (5, (rep[2] - 4, rep[1], rep[2], rep[3])),
-        "vdd": (5, vdd),
-        "vss": (3, (low[0], low[1], spine[1], low[3])),
+        "in1p": (3, b["cin_p"].pin("in1p")), "in1n": (3, b["cin_n"].pin("in1n")),
+        "s1p": (3, b["s1"].pin("s1p")), "s1n": (3, b["s1"].pin("s1n")),
+        "t1": (1, b["rt1"].pin("t1")),
+        "d1p": (4, b["tank1"].pin("d1p", 1)), "d1n": (4, b["tank1"].pin("d1n", 1)),
+        "d2p": (4, b["tank2"].pin("d2p", 1)), "d2n": (4, b["tank2"].pin("d2n", 1)),
+        "t2": (4, b["tail2_p"].pin("t2")),
+        "outp": (4, b["tank3"].pin("outp", 1)), "outn": (4, b["tank3"].pin("outn", 1)),
+        "t3": (4, b["tail3_p"].pin("t3")),
+        "vreg": (4, vreg),
+        "rep": (3, b["s1"].pin("rep")),
+        "vdd": (4, b["bypass_vdd_p"].pin("vdd")),
+        "vss": (3, spine),
+        "vdd3": (5, vdd3),
+        "vss3": (3, vss3),
     }
     for net, (level, rect) in ports.items():
         port(core, net, level, rect)
+
+
+def cross_bars(s2, s3):
+    """Met5 bars of the supplies across the axis: vreg over stage 2, vdd and
+    vdd3 over stage 3, 1.6 um apart."""
+    middle = (s2.y0 + s2.y1) / 2
+    return {"vreg": (0, middle - 1.0, 0, middle + 1.0),
+            "vdd": (0, s3.y0 + 0.2, 0, s3.y0 + 2.2),
+            "vdd3": (0, s3.y0 + 3.8, 0, s3.y0 + 5.8)}
+
+
+def load_pin(m, load, net, strip):
+    """A load's drain-side pin across to its tank strip on met3."""
+    pin = load.pin(net)
+    m.stack(pin, 1, 3)
+    m.wire(3, pin[0], pin[1], strip[0] + 1.0, pin[3])
 
 
 def main():

@@ -33,6 +33,7 @@ SLOT_WIDTH   = 0.19
 SLOT_SPACE   = 0.52
 SLOT_BORDER  = 0.08
 RPM_MARGIN   = 0.2
+RPM_WIDTH    = 1.27     # rpm.1a, so a lone 0.35 um resistor gets a wider rpm
 PSDM_MARGIN  = 0.2
 NPC_MARGIN   = 0.1
 GAP          = 1.0      # poly to poly between resistors
@@ -122,7 +123,10 @@ def resistor_row(lib, name, w, l, top, bottom):
     # Implants over the whole row
     poly = (x_first, y_body - HEAD, x_last, y_body + l + HEAD)
     for layer, grow in ((RPM, RPM_MARGIN), (PSDM, PSDM_MARGIN), (NPC, NPC_MARGIN)):
-        box(cell, layer, poly[0] - grow, poly[1] - grow, poly[2] + grow, poly[3] + grow)
+        side = grow
+        if layer == RPM:
+            side = max(grow, (RPM_WIDTH - (x_last - x_first)) / 2)
+        box(cell, layer, poly[0] - side, poly[1] - grow, poly[2] + side, poly[3] + grow)
 
     # Substrate ring
     inner = (RING_PSDM, RING_PSDM, width - RING_PSDM, height - RING_PSDM)
@@ -179,32 +183,34 @@ def resistor_row(lib, name, w, l, top, bottom):
 # ----------------------------------------------------------------------------
 # Cells of the core
 # ----------------------------------------------------------------------------
+# The loads and the gate bias are drawn one resistor a cell, for the p side;
+# the core places each cell twice, the second time mirrored with n nets.
 
 def orcette_rload1(lib):
-    return resistor_row(lib, "orcette_rload1", 2.85, 1.12,
-                        top=["vreg", "vreg"], bottom=["d1p", "d1n"])
+    return resistor_row(lib, "orcette_rload1", 2.85, 1.12, top=["vreg"], bottom=["d1p"])
 
 
 def orcette_rload2(lib):
-    return resistor_row(lib, "orcette_rload2", 5.73, 0.76,
-                        top=["vreg", "vreg"], bottom=["d2p", "d2n"])
+    return resistor_row(lib, "orcette_rload2", 5.73, 0.76, top=["vreg"], bottom=["d2p"])
 
 
 def orcette_rload3(lib):
-    return resistor_row(lib, "orcette_rload3", 2.85, 2.25,
-                        top=["vdd", "vdd"], bottom=["outp", "outn"])
-
-
-def tail_damping(lib, tail):
-    # Magic reads the body 0.08 um short at each end, so its xhrpoly width
-    # rule flags any body under 0.51 um long.
-    return resistor_row(lib, f"orcette_r{tail}", 5.73, 0.51,
-                        top=[tail] * 4, bottom=["vss"] * 4)
+    return resistor_row(lib, "orcette_rload3", 2.85, 2.25, top=["vdd3"], bottom=["outp"])
 
 
 def orcette_rbias(lib):
-    return resistor_row(lib, "orcette_rbias", 0.35, 19.1,
-                        top=["vreg", "vreg"], bottom=["gp", "gn"])
+    return resistor_row(lib, "orcette_rbias", 0.35, 19.1, top=["vreg"], bottom=["gp"])
+
+
+def orcette_rdrop(lib):
+    return resistor_row(lib, "orcette_rdrop", 5.73, 3.0, top=["vdd3"] * 2, bottom=["vdd"] * 2)
+
+
+def tail_damping(lib, tail, ground, count):
+    # Magic reads the body 0.08 um short at each end, so its xhrpoly width
+    # rule flags any body under 0.51 um long.
+    return resistor_row(lib, f"orcette_r{tail}", 5.73, 0.51,
+                        top=[ground] * count, bottom=[tail] * count)
 
 
 def orcette_rrep(lib):

@@ -195,7 +195,7 @@ def size_chain(root):
     out["notes"].append(f"neutralization {1e15 * mim(3.7):.1f} fF against "
                         f"Cgd {1e15 * stage1['cgd']:.1f} fF")
     for name, l, plates in (("lt2", "ct2", 2 * mim(24.8)),
-                            ("lt3", "ct3", 3 * mim(25.5))):
+                            ("lt3", "ct3", 2 * mim(31.2))):
         need = 1 / (OMEGA ** 2 * INDUCTORS[name])
         out["notes"].append(f"{l}: {1e12 * plates:.2f} pF of MIM, {1e12 * need:.2f} "
                             f"pF resonates {name} alone")
@@ -229,7 +229,7 @@ MIMS = [(r"xcin[pn][1-4]", 20, 4, "input coupling, per side"),
         (r"xc2[ab]", 13.3, 2, "stage-2 tank, across d2"),
         (r"xc3[ab]", 14.9, 2, "output tank, across the outputs"),
         (r"xct2[12]", 24.8, 2, "stage-2 tail tank"),
-        (r"xct3[1-3]", 25.5, 3, "stage-3 tail tank"),
+        (r"xct3[12]", 31.2, 2, "stage-3 tail tank"),
         (r"xcbr\d+", 25, 18, "rail bypass"),
         (r"xcbd([1-9]|1[0-2])", 25, 12, "supply bypass"),
         (r"xcbd1[3-8]", 25, 6, "stage-3 supply bypass")]
