@@ -13,11 +13,13 @@ xdac   vdd vss iref trim3 trim2 trim1 trim0 rep ibias sense_dac sense_dac  orcet
 * Stage-1 gate resistance
 * The kit's models have no gate resistance, and an ideal resistor cannot
 * sit in the drawn core, so the estimate is put here in series with Lg,
-* in the same loop. The drawn fingers are contacted at one end only:
-* 78 fingers of 2 um at 48 ohm/sq give 48 (2/0.15) / 3 / 78 = 2.75 ohm,
-* 156 poly contacts of 152 ohm add 1.0 ohm and the bars and buses 0.5.
-rgp    lgp   in1p  4.3
-rgn    lgn   in1n  4.3
+* in the same loop. The drawn fingers are contacted at both ends:
+* 78 fingers of 2 um at 48 ohm/sq give 48 (2/0.15) / 12 / 78 = 0.68 ohm
+* and 392 poly contacts of 152 ohm add 0.39 ohm. The top strap (40 sq of
+* met1 fed from both ends, 5.0 / 12 ohm) and its two links (0.7 ohm) carry
+* half the current, which adds a quarter of 1.1 ohm; the bus 0.1 more.
+rgp    lgp   in1p  1.5
+rgn    lgn   in1n  1.5
 
 * Inductors, Q = 10 at 2.44 GHz
 xlgp   inp   lgp   orcette_inductor l=12.5n
