@@ -15,14 +15,14 @@ xrep  rep  vss                            orcette_replica
 * is split into two plates of opposite sense to keep the pair balanced.
 xr1p   vreg  d1p  vss  sky130_fd_pr__res_high_po w=2.85 l=1.12         $ 270 ohm a side, about 130 ohm with Ld1 and the stage-2 input
 xr1n   vreg  d1n  vss  sky130_fd_pr__res_high_po w=2.85 l=1.12
-xc1a   d1p   d1n  sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9             $ 0.79 pF across, Ld1 resonant at 2.44 GHz with the device and extracted wiring
-xc1b   d1n   d1p  sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
+xc1a   d1p   d1n  sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0             $ 0.80 pF across, Ld1 resonant at 2.44 GHz with the device, extracted wiring and package
+xc1b   d1n   d1p  sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
 
 * Stage-2 load
 xr2p   vreg  d2p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.76         $ 116 ohm a side, loaded Q near 3, stage-2 gain near -1 dB
 xr2n   vreg  d2n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.76
-xc2a   d2p   d2n  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3             $ 0.72 pF across, tunes Ld2 with the stage-3 gates and extracted wiring
-xc2b   d2n   d2p  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+xc2a   d2p   d2n  sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3             $ 0.84 pF across, tunes Ld2 with the stage-3 gates, extracted wiring and package
+xc2b   d2n   d2p  sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
 
 * Output load
 * The resistors to vdd3 damp the output in common mode, where the floating
@@ -37,7 +37,7 @@ xrd3a  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0          $ 60 ohm 
 xrd3b  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0
 xrd3c  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0
 xrd3d  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0
-xc3a   outp  outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9             $ 0.91 pF across, tunes Ld3 with the stage-3 drains and extracted wiring
+xc3a   outp  outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9             $ 0.91 pF across, tunes Ld3 with the stage-3 drains, extracted wiring and package
 xc3b   outn  outp sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
 
 * Stage-1 tail damping
@@ -61,10 +61,10 @@ xrt3c  t3    vss3 vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrt3d  t3    vss3 vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * Tail tanks
-xct21   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8           $ 2.5 pF, Lt2 resonant at 2.44 GHz with the sources and extracted wiring
-xct22   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
-xct31   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2           $ 3.9 pF, Lt3 resonant at 2.44 GHz with the sources and extracted wiring
-xct32   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2           $ one plate on each side of the axis
+xct21   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2           $ 2.2 pF, Lt2 and the ground bonds resonant at 2.44 GHz with the sources and wiring
+xct22   t2    vss   sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+xct31   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=30.7 l=30.7           $ 3.8 pF, Lt3 and the vss3 bonds resonant at 2.44 GHz with the sources and wiring
+xct32   t3    vss3  sky130_fd_pr__cap_mim_m3_1 w=30.7 l=30.7           $ one plate on each side of the axis
 
 * Rail bypass, unit plates of 25 x 25 um
 xcbr1   vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 22.8 pF, at least 20 pF at the low MIM corner

@@ -24,9 +24,10 @@ xm1p  dp  gp   sp  vss  sky130_fd_pr__nfet_01v8 w=156 l=0.15 nf=78 ad=22.62 as=2
 xm1n  dn  gn   sn  vss  sky130_fd_pr__nfet_01v8 w=156 l=0.15 nf=78 ad=22.62 as=23.20 pd=178.62 ps=183.20
 
 * Neutralization
-* Cross-coupled plates cancel 80 % of Cgd. Without them the inductive
+* Cross-coupled plates cancel three quarters of Cgd and of the drain
+* risers' coupling to the top gate strap. Without them the inductive
 * stage-1 load below resonance gives the inputs a negative resistance
 * near 2.1 GHz in differential mode.
-xcnp  dn  gp  sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7   $ 30 fF against a Cgd of 38 fF
-xcnn  dp  gn  sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xcnp  dn  gp  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   $ 38 fF against a Cgd of 38 fF and 14 fF of drain wiring
+xcnn  dp  gn  sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 .ends orcette_stage1

@@ -166,7 +166,7 @@ NEUTRAL_RISE = 3.0      # axis to each plate's riser
 WIRE = CUT + 2 * METAL_CUT
 
 
-def neutralization(lib, size=3.7, crossed=True):
+def neutralization(lib, size=4.2, crossed=True):
     """Plate for xcnp left of the axis (bottom gp), for xcnn right of it
     (bottom gn). Each top plate reaches the drain of the other side: both
     wires rise from their plates, run across and come out at the same
@@ -227,11 +227,11 @@ def input_coupling(lib):
 
 
 def tank1(lib):
-    return tank(lib, "orcette_tank1", 13.9, "d1p", "d1n")
+    return tank(lib, "orcette_tank1", 14.0, "d1p", "d1n")
 
 
 def tank2(lib):
-    return tank(lib, "orcette_tank2", 13.3, "d2p", "d2n")
+    return tank(lib, "orcette_tank2", 14.3, "d2p", "d2n")
 
 
 def tank3(lib):
@@ -239,11 +239,11 @@ def tank3(lib):
 
 
 def tail2(lib):
-    return bank(lib, "orcette_tail2", 24.8, 1, 1)
+    return bank(lib, "orcette_tail2", 23.2, 1, 1)
 
 
 def tail3(lib):
-    return bank(lib, "orcette_tail3", 31.2, 1, 1)
+    return bank(lib, "orcette_tail3", 30.7, 1, 1)
 
 
 def bypass(lib, name, columns, rows):

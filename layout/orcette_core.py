@@ -169,7 +169,7 @@ BUS_DEPTH = 2.6         # a gate bus below its diffusion
 SPINE = (78.5, 81.5)    # vss spine on each side
 SIDE = 82.5             # inner edge of each side column
 BOTTOM_BAR = (-3.0, -1.0)
-RISER = 1.5             # width of the vreg riser to the stage-2 load
+RISER = 1.6             # width of the vreg riser to the stage-2 load
 
 # Met3 on a gate bus stops short of the source rail just above it
 CLEAR_RAIL = 0.4
@@ -343,16 +343,17 @@ def wire_core(core, b):
     pin = b["rbias_p"].pin("vreg")
     m.stack((pin[0], pin[1], pin[2], pin[3]), 1, 4)
     m.wire(4, pin[0], pin[1], pin[2], strip[3])
-    pin = b["rload2_p"].pin("vreg")
-    m.stack(pin, 1, 4)
-    x = b["rload2_p"].x0 - 0.2 - RISER
-    m.wire(4, x, strip[1], x + RISER, pin[3])
-    m.wire(4, x, pin[1], pin[2], pin[3])
 
-    # The two sides of each supply are joined on met5 across a stage row,
-    # which is a mirror image, never across a tank, which is not
+    # The stage-2 load's riser is met5, so that it crosses the t2 link. The
+    # two sides of each supply are joined on met5 across a stage row, which
+    # is a mirror image, never across a tank, which is not.
+    pin = b["rload2_p"].pin("vreg")
+    m.stack(pin, 1, 5)
+    x = b["rload2_p"].x0 - 0.3 - RISER
+    m.stack((x, strip[1], x + RISER, strip[3]), 4, 5)
+    m.wire(5, x, strip[1], x + RISER, pin[3])
+    m.wire(5, x, pin[1], pin[2], pin[3])
     cross = cross_bars(b["s2"], b["s3"])
-    m.vias(4, x, cross["vreg"][1], x + RISER, cross["vreg"][3])
     wire(core, 5, x, cross["vreg"][1], -x, cross["vreg"][3])
 
     # Stage-3 supply: the drop resistors join both strips on met4, and a

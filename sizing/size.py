@@ -180,7 +180,7 @@ def size_chain(root):
     # First estimates
     # A gate sees Cgd (1 + A) from its own drain and Cn (1 - A) from the
     # other, with A = gm1 Rd1 from gate to drain.
-    cn = mim(3.7)
+    cn = mim(plate_size("xcnp"))
     rd1 = parallel(poly(2.85, 1.12), Q * OMEGA * INDUCTORS["ld1"])
     gain1 = stage1["gm"] * rd1
     cgate = (stage1["cgg"] - stage1["cgd"]) + stage1["cgd"] * (1 + gain1) \
@@ -192,14 +192,19 @@ def size_chain(root):
     out["notes"].append(f"Lg estimate 1 / (w^2 Cgate Cin / (Cgate + Cin)) = "
                         f"{1e9 * lg_estimate:.1f} nH; {1e9 * INDUCTORS['lg']:.1f} nH "
                         f"once tuned against the extracted core's gate wiring")
-    out["notes"].append(f"neutralization {1e15 * mim(3.7):.1f} fF against "
+    out["notes"].append(f"neutralization {1e15 * cn:.1f} fF against "
                         f"Cgd {1e15 * stage1['cgd']:.1f} fF")
-    for name, l, plates in (("lt2", "ct2", 2 * mim(24.8)),
-                            ("lt3", "ct3", 2 * mim(31.2))):
+    for name, l, plates in (("lt2", "ct2", 2 * mim(plate_size("xct21"))),
+                            ("lt3", "ct3", 2 * mim(plate_size("xct31")))):
         need = 1 / (OMEGA ** 2 * INDUCTORS[name])
         out["notes"].append(f"{l}: {1e12 * plates:.2f} pF of MIM, {1e12 * need:.2f} "
                             f"pF resonates {name} alone")
     return out
+
+
+def plate_size(name):
+    """The MIM plate size that MIMS gives an instance."""
+    return next(w for pattern, w, _, _ in MIMS if re.fullmatch(pattern, name))
 
 
 def sized_width(table, target, step, vgs_of):
@@ -224,12 +229,12 @@ def parallel(a, b):
 
 # Instance names match the pattern; the plate count is per side or per node
 MIMS = [(r"xcin[pn][1-4]", 20, 4, "input coupling, per side"),
-        (r"xcn[pn]", 3.7, 1, "neutralization, per side"),
-        (r"xc1[ab]", 13.9, 2, "stage-1 tank, across d1"),
-        (r"xc2[ab]", 13.3, 2, "stage-2 tank, across d2"),
+        (r"xcn[pn]", 4.2, 1, "neutralization, per side"),
+        (r"xc1[ab]", 14.0, 2, "stage-1 tank, across d1"),
+        (r"xc2[ab]", 14.3, 2, "stage-2 tank, across d2"),
         (r"xc3[ab]", 14.9, 2, "output tank, across the outputs"),
-        (r"xct2[12]", 24.8, 2, "stage-2 tail tank"),
-        (r"xct3[12]", 31.2, 2, "stage-3 tail tank"),
+        (r"xct2[12]", 23.2, 2, "stage-2 tail tank"),
+        (r"xct3[12]", 30.7, 2, "stage-3 tail tank"),
         (r"xcbr\d+", 25, 18, "rail bypass"),
         (r"xcbd([1-9]|1[0-2])", 25, 12, "supply bypass"),
         (r"xcbd1[3-8]", 25, 6, "stage-3 supply bypass")]
