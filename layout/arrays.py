@@ -146,10 +146,6 @@ def overlap(a, b):
     return (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
 
 
-def band(x0, x1, heights):
-    return (x0, heights[0], x1, heights[1])
-
-
 def mirror(rect):
     return (-rect[2], rect[1], -rect[0], rect[3])
 

@@ -159,9 +159,10 @@ def size_of(block, rotation=0, reflect=False):
 # Floorplan
 # ----------------------------------------------------------------------------
 # The p half of the signal path lies left of the axis at x = 0 and the n
-# half is its mirror image. Nets of both halves sit on the axis: the
-# replica, the neutralization plates, the tanks, the tail damping and the
-# replica source resistors. Each side column holds half of every bypass bank.
+# half is its mirror image. Blocks on nets of both halves sit on the axis:
+# the replica, the neutralization pair, the tanks, the stage-1 tail damping
+# and the replica source resistors. Everything else comes in mirrored
+# pairs, and each side column holds half of every bypass bank.
 CIN_GAP = 16.0          # axis to each input bank, room for rt1 and rrep
 GATE_RISE = 3.6         # input bank top to the stage-1 diffusion
 STAGE_GAP = 1.0         # a tank to the next stage's gate bus
@@ -217,14 +218,15 @@ def place(lib, core):
     tank2 = axis("tank2", mims.tank2(lib), s2.y1 + STAGE_GAP, rotation=1)
     s3 = at("s3", arrays.stage3_array(lib), tank2.y1 + STAGE_GAP + BUS_DEPTH)
     tank3 = axis("tank3", mims.tank3(lib), s3.y1 + STAGE_GAP, rotation=1)
+    if s3.x1 > SPINE[0] - 1.0:
+        raise ValueError(f"stage 3 reaches x = {s3.x1}, over the vss spine")
 
     # Loads beside the tanks
     for name, block, tank in (("rload1", resistors.orcette_rload1(lib), tank1),
                               ("rload2", resistors.orcette_rload2(lib), tank2),
                               ("rload3", resistors.orcette_rload3(lib), tank3)):
-        width, height = size_of(block)
         nets = {"d1p": "d1n", "d2p": "d2n", "outp": "outn"}
-        pair(name, block, tank.x0 - 1.0 - width, tank.y0 + 4.0, None, nets)
+        pair(name, block, tank.x0 - 1.0 - size_of(block)[0], tank.y0 + 4.0, None, nets)
 
     # Tails beside stages 2 and 3
     block = mims.tail2(lib)
@@ -254,13 +256,6 @@ def place(lib, core):
 # ----------------------------------------------------------------------------
 # Wiring
 # ----------------------------------------------------------------------------
-def riser(m, lower, upper, strip):
-    """Met3 from a drain bus below up to a tank strip, or from a strip up to
-    a gate bus above, with via2 on the bus."""
-    rect = m.wire(3, strip[0], lower, strip[2], upper)
-    return rect
-
-
 def wire_core(core, b):
     m = Mirrored(core)
 
@@ -378,7 +373,6 @@ def wire_core(core, b):
     x = b["rt3_p"].x1 + 2.0
     m.wire(5, x, cross["vdd3"][1], x + 2.0, vdd3[3])
     wire(core, 5, x, cross["vdd3"][1], -x, cross["vdd3"][3])
-    vdd3 = mirror(vdd3)
 
     # Ground: spines with the bottom bar, bank strips, rings and the tail
     # resistors that carry current
