@@ -17,8 +17,8 @@ rinp   in1p  0  50
 rinn   in1n  0  50
 
 * Inductors, with their series resistance at DC
-xlsp   s1p   t1    orcette_inductor l=0.3n
-xlsn   s1n   t1    orcette_inductor l=0.3n
+xlsp   s1p   t1    orcette_inductor l=0.5n
+xlsn   s1n   t1    orcette_inductor l=0.5n
 xlt1   t1    0     orcette_inductor l=0.95n
 vd1p   vreg  ld1p  0
 vd1n   vreg  ld1n  0

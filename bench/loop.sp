@@ -30,10 +30,10 @@ xreg   pin_vdd pin_vss rep vreg sense ibias                                     
 xdac   pin_vdd pin_vss iref trim3 trim2 trim1 trim0 rep ibias sense_dac dac_in      orcette_trim_dac
 rgp    lgp   in1p  1.5
 rgn    lgn   in1n  1.5
-xlgp   pin_inp  lgp   orcette_inductor l=12.5n
-xlgn   pin_inn  lgn   orcette_inductor l=12.5n
-xlsp   s1p   t1    orcette_inductor l=0.3n
-xlsn   s1n   t1    orcette_inductor l=0.3n
+xlgp   pin_inp  lgp   orcette_inductor l=13n
+xlgn   pin_inn  lgn   orcette_inductor l=13n
+xlsp   s1p   t1    orcette_inductor l=0.5n
+xlsn   s1n   t1    orcette_inductor l=0.5n
 xlt1   t1    pin_vss   orcette_inductor l=0.95n
 xld1p  vreg  d1p   orcette_inductor l=2.0n
 xld1n  vreg  d1n   orcette_inductor l=2.0n

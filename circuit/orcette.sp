@@ -22,10 +22,10 @@ rgp    lgp   in1p  1.5
 rgn    lgn   in1n  1.5
 
 * Inductors, Q = 10 at 2.44 GHz
-xlgp   inp   lgp   orcette_inductor l=12.5n
-xlgn   inn   lgn   orcette_inductor l=12.5n
-xlsp   s1p   t1    orcette_inductor l=0.3n
-xlsn   s1n   t1    orcette_inductor l=0.3n
+xlgp   inp   lgp   orcette_inductor l=13n
+xlgn   inn   lgn   orcette_inductor l=13n
+xlsp   s1p   t1    orcette_inductor l=0.5n
+xlsn   s1n   t1    orcette_inductor l=0.5n
 xlt1   t1    vss   orcette_inductor l=0.95n
 xld1p  vreg  d1p   orcette_inductor l=2.0n
 xld1n  vreg  d1n   orcette_inductor l=2.0n

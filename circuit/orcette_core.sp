@@ -10,19 +10,23 @@ xs3   d2p  d2n  outp outn t3 vss          orcette_stage3
 xrep  rep  vss                            orcette_replica
 
 * Stage-1 load
+* The stage-1 and stage-2 tanks resonate a little below the band at
+* typical. The high MIM corner comes with the high poly corner and the
+* most gain, and it then detunes them further than the low corner does,
+* so the gains of all passive corners fit inside the trim range.
 * The resistors set a loaded Q near 4 with Ld1, so a MIM corner of
 * 11 % detunes the tank by well under its bandwidth. The floating MIM
 * is split into two plates of opposite sense to keep the pair balanced.
 xr1p   vreg  d1p  vss  sky130_fd_pr__res_high_po w=2.85 l=1.12         $ 270 ohm a side, about 130 ohm with Ld1 and the stage-2 input
 xr1n   vreg  d1n  vss  sky130_fd_pr__res_high_po w=2.85 l=1.12
-xc1a   d1p   d1n  sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0             $ 0.80 pF across, Ld1 resonant at 2.44 GHz with the device, extracted wiring and package
-xc1b   d1n   d1p  sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0
+xc1a   d1p   d1n  sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6             $ 0.87 pF across, Ld1 resonant just below the band
+xc1b   d1n   d1p  sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 
 * Stage-2 load
-xr2p   vreg  d2p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.76         $ 116 ohm a side, loaded Q near 3, stage-2 gain near -1 dB
-xr2n   vreg  d2n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.76
-xc2a   d2p   d2n  sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3             $ 0.84 pF across, tunes Ld2 with the stage-3 gates, extracted wiring and package
-xc2b   d2n   d2p  sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
+xr2p   vreg  d2p  vss  sky130_fd_pr__res_high_po w=5.73 l=1.0          $ 130 ohm a side, loaded Q near 3, stage-2 gain near -0.5 dB
+xr2n   vreg  d2n  vss  sky130_fd_pr__res_high_po w=5.73 l=1.0
+xc2a   d2p   d2n  sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7             $ 0.88 pF across, Ld2 resonant just below the band
+xc2b   d2n   d2p  sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
 
 * Output load
 * The resistors to vdd3 damp the output in common mode, where the floating

@@ -227,11 +227,11 @@ def input_coupling(lib):
 
 
 def tank1(lib):
-    return tank(lib, "orcette_tank1", 14.0, "d1p", "d1n")
+    return tank(lib, "orcette_tank1", 14.6, "d1p", "d1n")
 
 
 def tank2(lib):
-    return tank(lib, "orcette_tank2", 14.3, "d2p", "d2n")
+    return tank(lib, "orcette_tank2", 14.7, "d2p", "d2n")
 
 
 def tank3(lib):

@@ -191,7 +191,7 @@ def orcette_rload1(lib):
 
 
 def orcette_rload2(lib):
-    return resistor_row(lib, "orcette_rload2", 5.73, 0.76, top=["vreg"], bottom=["d2p"])
+    return resistor_row(lib, "orcette_rload2", 5.73, 1.0, top=["vreg"], bottom=["d2p"])
 
 
 def orcette_rload3(lib):
@@ -214,5 +214,5 @@ def tail_damping(lib, tail, ground, count):
 
 
 def orcette_rrep(lib):
-    return resistor_row(lib, "orcette_rrep", 5.73, 0.83,
+    return resistor_row(lib, "orcette_rrep", 5.73, 1.14,
                         top=["src"] * 3, bottom=["vss"] * 3)

@@ -18,9 +18,9 @@ from .post import F0, PORTS, figure, only_plot
 from .rawfile import RawFileError
 
 # The ss part with high passives and the ff part with low passives need
-# the codes furthest apart. Above this target ff is left with one code of
-# headroom, and much below it the -40 C ends fall under 15.5 dB.
-TARGET_DB = 16.2
+# the codes furthest apart. At 27 C and 1.80 V code 2 of every corner lies
+# below 16.04 dB and code 13 above 17.24 dB, and the target sits between.
+TARGET_DB = 16.6
 TRIM_POINT = (27, 1.80)
 CROSSINGS = ((-40, 1.62), (-40, 1.98), (85, 1.62), (85, 1.98))
 UNTRIMMED = 8

@@ -39,7 +39,7 @@ SUPPLY_SENSITIVITY = 0.05
 
 # Values set in simulation over the corners, with the first estimate beside
 # them in the printout. The estimates ignore Cgd, neutralization and wiring.
-INDUCTORS = {"lg": 12.5e-9, "ls": 0.3e-9, "lt1": 0.95e-9, "ld1": 2.0e-9,
+INDUCTORS = {"lg": 13e-9, "ls": 0.5e-9, "lt1": 0.95e-9, "ld1": 2.0e-9,
              "lt2": 1.6e-9, "ld2": 1.68e-9, "lt3": 1.0e-9, "ld3": 2.0e-9}
 
 # Kit constants (cap_mim_m3_1, res_high_po, nominal)
@@ -127,8 +127,8 @@ def size_chain(root):
                        mosfet("xm1n", "nfet_01v8", w1, 0.15, stage1)]
     out["notes"].append(f"replica density {REPLICA_DENSITY:g} uA/um at VGS "
                         f"{vgs_rep:.4f} V, VREG {vreg:.4f} V, Rrs {rrs:.1f} ohm "
-                        f"(three plates of {poly(5.73, 0.83):.1f} ohm give "
-                        f"{poly(5.73, 0.83) / 3:.1f})")
+                        f"(three plates of {poly(5.73, 1.14):.1f} ohm give "
+                        f"{poly(5.73, 1.14) / 3:.1f})")
 
     # Stage 2 at the gate bias left after Ld1 and its own tail drop
     w2, vgs2, stage2 = sized_width(
@@ -230,8 +230,8 @@ def parallel(a, b):
 # Instance names match the pattern; the plate count is per side or per node
 MIMS = [(r"xcin[pn][1-4]", 20, 4, "input coupling, per side"),
         (r"xcn[pn]", 4.2, 1, "neutralization, per side"),
-        (r"xc1[ab]", 14.0, 2, "stage-1 tank, across d1"),
-        (r"xc2[ab]", 14.3, 2, "stage-2 tank, across d2"),
+        (r"xc1[ab]", 14.6, 2, "stage-1 tank, across d1"),
+        (r"xc2[ab]", 14.7, 2, "stage-2 tank, across d2"),
         (r"xc3[ab]", 14.9, 2, "output tank, across the outputs"),
         (r"xct2[12]", 23.2, 2, "stage-2 tail tank"),
         (r"xct3[12]", 30.7, 2, "stage-3 tail tank"),
@@ -240,12 +240,12 @@ MIMS = [(r"xcin[pn][1-4]", 20, 4, "input coupling, per side"),
         (r"xcbd1[3-8]", 25, 6, "stage-3 supply bypass")]
 RESISTORS = [(r"xrb[pn]", 0.35, 19.1, 1, "stage-1 gate bias"),
              (r"xr1[pn]", 2.85, 1.12, 1, "stage-1 load, per side"),
-             (r"xr2[pn]", 5.73, 0.76, 1, "stage-2 load, per side"),
+             (r"xr2[pn]", 5.73, 1.0, 1, "stage-2 load, per side"),
              (r"xr3[pn]", 2.85, 2.25, 1, "output damping, per side"),
              (r"xrt1[a-d]", 5.73, 0.51, 4, "stage-1 tail damping"),
              (r"xrt3[a-d]", 5.73, 0.51, 4, "stage-3 tail damping"),
              (r"xrd3[a-d]", 5.73, 3.0, 4, "stage-3 supply drop"),
-             (r"xrrs[1-3]", 5.73, 0.83, 3, "replica source resistor")]
+             (r"xrrs[1-3]", 5.73, 1.14, 3, "replica source resistor")]
 
 
 # ----------------------------------------------------------------------------
