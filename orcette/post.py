@@ -21,6 +21,14 @@ MIXER_OHM = 100.0
 CODES = ("0000", "1000", "1111")
 STEP_PERIODS = 20
 DRIFT_PERIODS = 100
+PEAK_PERIODS = 40
+# Stage-3 terminals in the stress bench, drain, gate, source and body of
+# each side
+STAGE3_TERMINALS = {
+    "p": dict(d="v(outp)", g="v(xdut.d2p)", s="v(xdut.t3)", b="v(pin_vss)"),
+    "n": dict(d="v(outn)", g="v(xdut.d2n)", s="v(xdut.t3)", b="v(pin_vss)"),
+}
+TERMINAL_PAIRS = ("ds", "gd", "gs", "db", "sb", "gb")
 
 
 def figure(name, value):
@@ -159,6 +167,45 @@ def p1db(folder):
     figure("drift_db", max(abs(ordered[k][1]) for k in used))
 
 
+def stress(folder):
+    """Largest voltage between each pair of stage-3 terminals over the last
+    PEAK_PERIODS tone periods, worst of both sides, the change of the
+    drain-source peak from the same window DRIFT_PERIODS earlier, and the
+    drain-source peak over the whole run, which holds the tone's onset."""
+    plot = only_plot(folder / "stress.raw")
+    t = np.real(find_vector(plot, "time"))
+    window = PEAK_PERIODS / F0
+    earlier = DRIFT_PERIODS / F0
+    stop = float(t[-1])
+    if stop < window + earlier + 5e-9:
+        raise RawFileError(f"{plot.path}: the run ends at {stop:g} s")
+    node = lambda name: np.real(find_vector(plot, name))
+
+    peaks = {pair: {} for pair in TERMINAL_PAIRS}
+    before, onset = {}, {}
+    for side, terminals in STAGE3_TERMINALS.items():
+        for pair in TERMINAL_PAIRS:
+            a, b = (node(terminals[x]) for x in pair)
+            peaks[pair][side] = peak_voltage(t, a, b, stop - window, stop)
+        d, s = node(terminals["d"]), node(terminals["s"])
+        before[side] = peak_voltage(t, d, s, stop - earlier - window, stop - earlier)
+        onset[side] = peak_voltage(t, d, s, t[0], stop)
+        print(f"# side {side}: " + ", ".join(
+            f"V{pair} {peaks[pair][side]:.4f} V" for pair in TERMINAL_PAIRS))
+
+    vout = node("v(outp)") - node("v(outn)")
+    vsrc = node("v(srcp)") - node("v(srcn)")
+    figure("gain_db", 20 * np.log10(
+        2 * tone_amplitude(t, vout, stop - window, stop)
+        / tone_amplitude(t, vsrc, stop - window, stop)))
+    figure("vdd3_v", mean_over(t, node("v(xdut.vdd3)"), stop - window, stop))
+    for pair in TERMINAL_PAIRS:
+        figure(f"stage3_v{pair}_peak_v", worst(peaks[pair], "largest")[0])
+    now, side = worst(peaks["ds"], "largest")
+    figure("stage3_vds_drift_mv", 1e3 * (now - before[side]))
+    figure("stage3_vds_onset_v", worst(onset, "largest")[0])
+
+
 def loop_margins_by_code(folder, stem, name):
     """Phase margin, gain margin, crossover and DC loop gain (dB) of the
     return ratio in STEM_CODE.raw for each code, printed as read."""
@@ -250,6 +297,18 @@ def off_harmonic_swing(t, v, start, stop, harmonics=5):
     basis = np.array(columns).T
     residue = u - basis @ np.linalg.lstsq(basis, u, rcond=None)[0]
     return float(np.max(residue) - np.min(residue))
+
+
+def peak_voltage(t, a, b, start, stop):
+    """Largest |a - b| over the samples in [start, stop]. The samples must
+    be at most 1/32 of a tone period apart, so that a peak is not missed."""
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise RawFileError(f"no points between {start:g} and {stop:g} s")
+    if np.max(np.diff(t[keep])) > 1 / (32 * F0):
+        raise RawFileError(f"samples up to {np.max(np.diff(t[keep])):g} s apart "
+                           f"between {start:g} and {stop:g} s")
+    return float(np.max(np.abs(a[keep] - b[keep])))
 
 
 def mean_over(t, v, start, stop):
@@ -361,7 +420,7 @@ def settling(t, vdd, vreg, vrep, where):
 # ----------------------------------------------------------------------------
 
 BENCHES = dict(sp=sp, cmrr=cmrr, noise=noise_bench, tran=tran, loop=loop,
-               startup=startup, p1db=p1db)
+               startup=startup, p1db=p1db, stress=stress)
 
 
 def main(argv):

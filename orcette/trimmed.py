@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CODE_LINE = re.compile(r"^\.param code = \d+$", re.M)
 FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.e]+$")
 # Bench parameters that a row may set with `at`, as SIGNOFF_NAME
-PARAMETERS = ("lbond",)
+PARAMETERS = ("lbond", "pin")
 
 
 def deck(bench, code, folder):
@@ -33,10 +33,10 @@ def deck(bench, code, folder):
         value = os.environ.get(f"SIGNOFF_{name.upper()}")
         if value is None:
             continue
-        line = re.compile(rf"^\.param {name} = \S+$", re.M)
+        line = re.compile(rf"^(\.param {name} +)= \S+$", re.M)
         if len(line.findall(rest)) != 1:
             raise RawFileError(f"bench/{bench}.sp: no single '.param {name}' line")
-        rest = line.sub(f".param {name} = {value}", rest)
+        rest = line.sub(lambda found: f"{found.group(1)}= {value}", rest)
     text = (f"{title}, code {code:04b}b\n"
             f".include {os.environ['SIGNOFF_HEADER']}\n"
             f".temp {os.environ['SIGNOFF_TEMP']}\n"

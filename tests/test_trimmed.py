@@ -18,7 +18,7 @@ def corner(monkeypatch, tmp_path):
     return tmp_path
 
 
-@pytest.mark.parametrize("bench", ["sp", "noise", "tran", "p1db"])
+@pytest.mark.parametrize("bench", ["sp", "noise", "tran", "p1db", "stress"])
 def test_deck_holds_the_code_once_and_no_core_schematic(corner, bench):
     text = trimmed.deck(bench, 13, corner).read_text()
     assert text.splitlines()[0].endswith("code 1101b")
@@ -58,3 +58,14 @@ def test_deck_keeps_the_nominal_bond_inductance(corner, monkeypatch):
     monkeypatch.delenv("SIGNOFF_LBOND", raising=False)
     text = trimmed.deck("sp", 5, corner).read_text()
     assert re.findall(r"^\.param lbond = (\S+)$", text, re.M) == ["1n"]
+
+
+@pytest.mark.parametrize("bench, nominal", [("tran", "-40"), ("stress", "-22")])
+def test_deck_takes_the_tone_level_of_the_run(corner, monkeypatch, bench, nominal):
+    monkeypatch.delenv("SIGNOFF_LBOND", raising=False)
+    monkeypatch.delenv("SIGNOFF_PIN", raising=False)
+    kept = trimmed.deck(bench, 5, corner).read_text()
+    assert re.findall(r"^\.param pin += (\S+)$", kept, re.M) == [nominal]
+    monkeypatch.setenv("SIGNOFF_PIN", "-25")
+    text = trimmed.deck(bench, 5, corner).read_text()
+    assert re.findall(r"^\.param pin += (\S+)$", text, re.M) == ["-25"]
