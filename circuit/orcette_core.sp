@@ -32,11 +32,13 @@ xr3n   vdd3  outn vss  sky130_fd_pr__res_high_po w=2.85 l=2.25
 * Stage-3 supply drop
 * Ld3 returns to vdd3, which sits below VDD by the stage-3 current times
 * these resistors, so the stage-3 drains stay under the 1.95 V rating at
-* 1.98 V with the tone at compression.
-xrd3a  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0          $ 60 ohm for the four, 0.18 V at 3 mA
-xrd3b  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0
-xrd3c  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0
-xrd3d  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=3.0
+* 1.98 V with the tone at compression. The stage-3 current rises under a
+* strong tone, and the drop with it. A larger drop raises the slow
+* common-mode drift at the outputs in proportion.
+xrd3a  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=4.4          $ 80 ohm for the four, 0.22 V at 2.7 mA, 0.12 mA/um
+xrd3b  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=4.4
+xrd3c  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=4.4
+xrd3d  vdd   vdd3 vss  sky130_fd_pr__res_high_po w=5.73 l=4.4
 xc3a   outp  outn sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9             $ 0.91 pF across, tunes Ld3 with the stage-3 drains and extracted wiring
 xc3b   outn  outp sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
 

@@ -239,7 +239,7 @@ RESISTORS = [(r"xrb[pn]", 0.35, 19.1, 1, "stage-1 gate bias"),
              (r"xr3[pn]", 2.85, 2.25, 1, "output damping, per side"),
              (r"xrt1[a-d]", 5.73, 0.51, 4, "stage-1 tail damping"),
              (r"xrt3[a-d]", 5.73, 0.51, 4, "stage-3 tail damping"),
-             (r"xrd3[a-d]", 5.73, 3.0, 4, "stage-3 supply drop"),
+             (r"xrd3[a-d]", 5.73, 4.4, 4, "stage-3 supply drop"),
              (r"xrrs[1-3]", 5.73, 0.83, 3, "replica source resistor")]
 
 
