@@ -149,36 +149,42 @@ xcasc_ibias   ibias         cascode_bias  ibias_drain   vdd  sky130_fd_pr__pfet_
 * Trim switches
 *------------------------------------------------------------------------------
 
+* The static levels put the whole supply across gate and drain, above the
+* 1.95 V rating of the 1.8 V devices at 1.98 V, so the switches and their
+* inverters are thick-oxide devices. The pass device is a native nfet: a
+* thick-oxide nfet stays below threshold at cascode_bias with a 1.62 V gate
+* at ss, -40 C.
+
 * Bit 3
-xinv3a_n      trim3_n       trim3         vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
-xinv3a_p      trim3_n       trim3         vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
-xinv3b_n      enable3       trim3_n       vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
-xinv3b_p      enable3       trim3_n       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
-xpass3        cascode3      enable3       cascode_bias  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
-xpull3        cascode3      enable3       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xinv3a_n      trim3_n       trim3         vss           vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv3a_p      trim3_n       trim3         vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.84  l=0.5  nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xinv3b_n      enable3       trim3_n       vss           vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv3b_p      enable3       trim3_n       vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.84  l=0.5  nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xpass3        cascode3      enable3       cascode_bias  vss  sky130_fd_pr__nfet_03v3_nvt   w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xpull3        cascode3      enable3       vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
 
 * Bit 2
-xinv2a_n      trim2_n       trim2         vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
-xinv2a_p      trim2_n       trim2         vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
-xinv2b_n      enable2       trim2_n       vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
-xinv2b_p      enable2       trim2_n       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
-xpass2        cascode2      enable2       cascode_bias  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
-xpull2        cascode2      enable2       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xinv2a_n      trim2_n       trim2         vss           vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv2a_p      trim2_n       trim2         vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.84  l=0.5  nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xinv2b_n      enable2       trim2_n       vss           vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv2b_p      enable2       trim2_n       vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.84  l=0.5  nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xpass2        cascode2      enable2       cascode_bias  vss  sky130_fd_pr__nfet_03v3_nvt   w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xpull2        cascode2      enable2       vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
 
 * Bit 1
-xinv1a_n      trim1_n       trim1         vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
-xinv1a_p      trim1_n       trim1         vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
-xinv1b_n      enable1       trim1_n       vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
-xinv1b_p      enable1       trim1_n       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
-xpass1        cascode1      enable1       cascode_bias  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
-xpull1        cascode1      enable1       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xinv1a_n      trim1_n       trim1         vss           vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv1a_p      trim1_n       trim1         vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.84  l=0.5  nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xinv1b_n      enable1       trim1_n       vss           vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv1b_p      enable1       trim1_n       vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.84  l=0.5  nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xpass1        cascode1      enable1       cascode_bias  vss  sky130_fd_pr__nfet_03v3_nvt   w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xpull1        cascode1      enable1       vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
 
 * Bit 0
-xinv0a_n      trim0_n       trim0         vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
-xinv0a_p      trim0_n       trim0         vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
-xinv0b_n      enable0       trim0_n       vss           vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
-xinv0b_p      enable0       trim0_n       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
-xpass0        cascode0      enable0       cascode_bias  vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
-xpull0        cascode0      enable0       vdd           vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xinv0a_n      trim0_n       trim0         vss           vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv0a_p      trim0_n       trim0         vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.84  l=0.5  nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xinv0b_n      enable0       trim0_n       vss           vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, static input
+xinv0b_p      enable0       trim0_n       vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.84  l=0.5  nf=1  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ minimum, static input
+xpass0        cascode0      enable0       cascode_bias  vss  sky130_fd_pr__nfet_03v3_nvt   w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
+xpull0        cascode0      enable0       vdd           vdd  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=0.5  nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ minimum, carries no current
 
 .ends orcette_trim_dac

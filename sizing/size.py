@@ -337,7 +337,7 @@ def main(argv):
     print_devices("Trim DAC, tt 27 C", dac)
 
     devices = chain["devices"] + reg["devices"] + [
-        dict(d, model=d["model"]) for d in dac if d["model"].endswith(("8", "lvt"))]
+        dict(d, model=d["model"]) for d in dac if "fet" in d["model"]]
     problems = compare(devices, MIMS, RESISTORS)
     if any(ind["drop"] > DROP_MAX for ind in chain["inductors"]):
         problems.append("an inductor drops more than 5 mV")

@@ -46,12 +46,18 @@ WIDTH_GRID = 0.5
 MIM_GRID = 5.0
 SWITCH_WIDTH = 0.42
 INVERTER_P_WIDTH = 0.84
-SWITCH_LENGTH = 0.15
+SWITCH_LENGTH = 0.5
+# Oxide of the thick-oxide and native models (toxe), for the switch gate load
+THICK_OXIDE = 11.6e-9
+OXIDE_PERMITTIVITY = 3.9 * 8.854e-12
 
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet": "sky130_fd_pr__pfet_01v8",
+    "thick_n": "sky130_fd_pr__nfet_g5v0d10v5",
+    "thick_p": "sky130_fd_pr__pfet_g5v0d10v5",
+    "native": "sky130_fd_pr__nfet_03v3_nvt",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
 
@@ -132,6 +138,15 @@ def _device(name, kind, w, l, nf, drain, rows):
             "id": drain, "gm": gm, "gds": gds, "cgg": cgg}
 
 
+def _switch(name, kind, w):
+    """A static switch or inverter device, which carries no current; its
+    gate load is the oxide capacitance, since the tables hold only the
+    1.8 V devices."""
+    cgg = OXIDE_PERMITTIVITY / THICK_OXIDE * w * SWITCH_LENGTH * 1e-12
+    return {"name": name, "model": MODELS[kind], "w": w, "l": SWITCH_LENGTH, "nf": 1,
+            "id": 0.0, "gm": 0.0, "gds": 0.0, "cgg": cgg}
+
+
 def size_trim_dac(tables=TABLES, corner=CORNER):
     """Devices of orcette_trim_dac as dicts, in netlist order.
 
@@ -151,8 +166,6 @@ def size_trim_dac(tables=TABLES, corner=CORNER):
     n_diode = table("nfet_01v8", "diode", NMOS_LENGTH)
     n_sat = table("nfet_01v8", "sat", NMOS_LENGTH)
     lvt_sat = table("nfet_01v8_lvt", "sat", INPUT_LENGTH)
-    n_switch = table("nfet_01v8", "sat", 0.15)
-    p_switch = table("pfet_01v8", "sat", 0.15)
 
     # Unit source
     unit_density = at_gm_id(p_unit_sat, UNIT_GM_ID)["density"]
@@ -224,13 +237,15 @@ def size_trim_dac(tables=TABLES, corner=CORNER):
                     UNIT * units, p_cascode_sat))
 
     # Switches and drivers
+    # The whole supply stands across them, so they are thick-oxide devices.
+    # The pass device is native, to turn on at cascode_bias.
     for bit in (3, 2, 1, 0):
-        add(_device(f"xinv{bit}a_n", "nfet", SWITCH_WIDTH, SWITCH_LENGTH, 1, 0.0, n_switch))
-        add(_device(f"xinv{bit}a_p", "pfet", INVERTER_P_WIDTH, SWITCH_LENGTH, 1, 0.0, p_switch))
-        add(_device(f"xinv{bit}b_n", "nfet", SWITCH_WIDTH, SWITCH_LENGTH, 1, 0.0, n_switch))
-        add(_device(f"xinv{bit}b_p", "pfet", INVERTER_P_WIDTH, SWITCH_LENGTH, 1, 0.0, p_switch))
-        add(_device(f"xpass{bit}", "nfet", SWITCH_WIDTH, SWITCH_LENGTH, 1, 0.0, n_switch))
-        add(_device(f"xpull{bit}", "pfet", SWITCH_WIDTH, SWITCH_LENGTH, 1, 0.0, p_switch))
+        add(_switch(f"xinv{bit}a_n", "thick_n", SWITCH_WIDTH))
+        add(_switch(f"xinv{bit}a_p", "thick_p", INVERTER_P_WIDTH))
+        add(_switch(f"xinv{bit}b_n", "thick_n", SWITCH_WIDTH))
+        add(_switch(f"xinv{bit}b_p", "thick_p", INVERTER_P_WIDTH))
+        add(_switch(f"xpass{bit}", "native", SWITCH_WIDTH))
+        add(_switch(f"xpull{bit}", "thick_p", SWITCH_WIDTH))
 
     return devices
 
