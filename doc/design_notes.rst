@@ -7,10 +7,14 @@
 Orcette design notes
 ==========================
 
-Each note below is a failure met while the first transistor-level cut was
-built, with its cause, its fix and the run that showed it. Runs named
-"exploration" were plain ngspice runs of the signal chain with an ideal rail
-source; the others are ``signoff sim`` or ``signoff run`` on the schematic.
+Each note below is a failure met while the design was built, with its
+cause, its fix and the run that showed it. Runs named "exploration" in notes
+1 to 13 were plain ngspice runs of the signal chain with an ideal rail
+source. Runs named "package exploration" in notes 21 and later were plain
+ngspice runs of the whole circuit in its package, on the netlist that Magic
+extracted from the first drawn core, edited by hand for the new pins where
+the note says so. The other runs are ``signoff sim`` or ``signoff run``,
+on the schematic in notes 1 to 13 and on the extracted core after that.
 
 1. Stage-1 gain short of 20 dB
 ==============================
@@ -167,6 +171,9 @@ and the tank plates went from 15.1, 14.4 and 15.8 um to 13.9, 13.3 and
 this gave 17.4 dB, -11.4 dB and 3.11 dB of noise figure at code 1000b. The
 tanks are now tuned to Magic's count, so in silicon they would sit about
 2.5 % higher in frequency. That was not simulated.
+The mirrored core of the package work draws the plates' tops as met4 straps
+instead of sheets, which cut Magic's count from about 4.5 % of each plate to
+1.4 to 1.9 %.
 
 16. Common-mode oscillation of stage 3 at ss
 ============================================
@@ -206,7 +213,8 @@ gate wiring away from the drains. That gives 4.3 ohm a side against the
 0.68 ohm estimated for fingers contacted at both ends: 2.75 ohm in the
 fingers, 1.0 ohm in the 156 poly contacts and 0.5 ohm in the bars and buses.
 At tt the larger value costs 0.26 dB of noise figure and 0.4 dB of S21
-(sp and noise decks on the extracted core, code 1000b).
+(sp and noise decks on the extracted core, code 1000b). The mirrored core
+contacts every finger at both ends, for 1.5 ohm a side.
 
 19. Input MIMs shorted to the gates
 ===================================
@@ -236,3 +244,131 @@ tt_27C_1v80, working tree on a12806c). The sign-off run of 5db9d1c gives
 -24.46 to -26.89 dBm over the corners, and ``make p1db`` at cf70155
 gives -25.07 dBm at tt, -26.21 dBm at ff, -40 C and -24.66 dBm at
 ss, 85 C.
+
+21. Common-mode oscillation once the part sat in its package
+============================================================
+
+With four bonds of 1 nH and 0.1 ohm on vdd and on vss, the common-mode mu
+fell to 0.68 at ss, 85 C, 0.72 at ss, -40 C and 0.77 at tt, near 4.4 GHz
+(package exploration, trimmed codes, one shared vss). Every tail, tail MIM,
+damper and both bypass banks returned to that one ground, so the stage-3 tail
+current flowed through the same bonds as the stage-1 sources and fed the
+output back to the input in common mode. The stage-3 tail group (Lt3, its
+MIMs and dampers) now returns to a pin of its own, vss3, with four bonds. In
+the same exploration the common-mode mu was then 1.02 or more with the bonds
+at 0.5, 1 and 2 nH.
+
+22. Stage-3 supply bypass and the mixer's common mode
+=====================================================
+
+The stage-3 drains were moved to vdd3, fed from VDD through a poly drop
+(note 33). Without a bypass on vdd3 the floating mixer load
+left the output common mode on Ld3 in series with twice the drop resistance,
+and the CMRR into the mixer fell to 16.8 to 22.4 dB (package exploration,
+60 ohm ideal drop, nominal devices). Six bypass plates from vdd3 to vss3
+closed the stage-3 loop on the die and the common-mode mu fell to 0.82 near
+4.4 GHz at ss. Returned to vss instead, the same plates give a CMRR of 29.9
+to 42.5 dB into the mixer and a common-mode mu of 1.02 or more with the bonds
+at half and twice their inductance.
+
+23. Model sweep stopped by the ESD diode
+========================================
+
+With the package's input pads in the model's input section, the stage-1
+power sweep stopped at -10 dBm and above with "timestep too small" at the
+input bond (``signoff sim`` of the model bench on the package exploration
+netlist, tt). Removing the pd2nw diode from the pad let it finish; a series
+resistance of 1 ohm did not, and ngspice's integration options did not
+help. The package's input path is now a section of the model of its own,
+taken as linear and run only in AC, and stage 1 is swept behind the input
+network from the package's output impedance. The operating point of the
+sweep decks also warned of a singular matrix at the load's inner node, which
+has no DC path where the load is a capacitor, and a 1 Gohm resistor now
+gives it one.
+
+24. Input match with the pad, ESD and the new gate contact
+==========================================================
+
+On the mirrored core with the package, Sdd11 reached -6.76 dB at ff, -40 C
+and -8.68 dB at tt (``signoff sim`` sp, trimmed codes). The differential
+input resistance at the band centre was 43 to 60 ohm against 100 ohm: the
+gate contacts at both ends took the gate resistance from 4.3 to 1.5 ohm a
+side, and the pad and ESD diodes add about 80 fF to each input. Ls went from
+0.3 to 0.5 nH and Lg from 12.5 to 13 nH, which gives -10.34 dB at ff and
+-13.6 to -14.3 dB at the other corners, and the replica's source resistor
+went from 40 to 46 ohm to follow the larger Ls.
+
+25. Passive corners wider than the trim range
+=============================================
+
+On the mirrored core at 27 C and 1.80 V, ss with high passives gave
+16.47 dB at code 0000b and ff with low passives 17.53 dB at code 1111b
+(``signoff sim`` trim). No target then left two codes at each end of both.
+The high poly corner raises the loads' Q and the gain, and with the tanks
+tuned to 2.44 GHz the MIM corners detuned them alike. Tanks 1 and 2 now
+resonate just below the band (plates of 14.6 and 14.7 um), so the high MIM
+corner detunes them further than the low one, and a stage-2 load of 130 ohm
+gives back the gain. At 27 C and 1.80 V code 2 of every corner is now below
+16.04 dB and code 13 above 17.24 dB, and the target went to 16.6 dB.
+
+26. Gain rising with temperature at a held code
+===============================================
+
+With the reference wholly proportional to absolute temperature, S21 at a
+held code rose 1.0 to 1.6 dB from -40 to 85 C (trim bench, package
+exploration netlist), so the cold ends set the S21 margin. A wholly PTAT
+current overcorrects the fall of gm with temperature. The reference is now
+80 % PTAT and 20 % constant (20 uA at 27 C, +2665 ppm/K), which leaves a
+slope of -0.30 to +0.31 dB over the range at every corner, and the
+regulator and DAC loops and start-up keep their margins at both ends.
+
+27. Trim supply unchecked at the supply ends
+============================================
+
+The trim deck sets the supply to 1.80 V after a header that already sets
+the corner's own supply, and checked only its temperature. Once the sp bench
+ran at the supply ends for the s21_ends row, a search at the wrong supply
+would have passed unseen. The deck now prints the supply too and fails
+unless it is 1.80 V.
+
+28. Gate metal shorted to the source rail
+=========================================
+
+The first mirrored core failed LVS with d1p and d2p shorted to t2 and t3 and
+the gates to s1p and s1n (``signoff extract``). The met3 of the stage-1 gate
+straps and of the interstage risers ran up to the top of the gate bus, 0.08
+um into the source rail above it. That met3 now stops 0.4 um below the bus.
+
+29. Rail riser across the stage-2 tail
+======================================
+
+The stage-2 load's vreg riser and the t2 link both ran on met4 and crossed,
+first by placement and again once tank 2 grew, and LVS found t2 shorted to
+vreg (``signoff extract``). The riser is now met5, clear of the tank's width.
+
+30. Supply halves left apart
+============================
+
+In the mirrored floorplan the halves of vreg, vdd and vdd3 were not joined
+across the axis, and LVS found three extra MIM groups and one extra resistor
+group. The first met5 bars that joined them passed over tanks 1 and 3, which
+are symmetric under a half turn and not a mirror, and outp and outn then
+differed by 1.7 fF. The bars now cross over the stage rows, which are mirror
+images, and the outputs differ by 0.2 fF.
+
+31. Neutralization weakened by the new gate strap
+=================================================
+
+The stage-1 drain risers cross the new met1 strap of the gates' far ends,
+which raised the extracted coupling from each drain to its own gate from 4.0
+to 13.8 fF, and the neutralization fell from 75 to 60 % of Cgd plus wiring
+(``signoff extract``, hand count of the netlist). The plates grew from 3.7 to
+4.2 um, back to 76 %, and tank 1 grew with them to hold its resonance.
+
+32. A stale extracted netlist read after a fault build
+======================================================
+
+After the neutralization fault was built and reverted, the extracted
+netlist under build/extracted still held the faulted core while the GDS was
+clean, and one comparison read it. The runs reported in the datasheet each
+extract their own netlist, and the crossed plates were checked in them.

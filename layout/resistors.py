@@ -203,7 +203,7 @@ def orcette_rbias(lib):
 
 
 def orcette_rdrop(lib):
-    return resistor_row(lib, "orcette_rdrop", 5.73, 3.0, top=["vdd3"] * 2, bottom=["vdd"] * 2)
+    return resistor_row(lib, "orcette_rdrop", 5.73, 4.4, top=["vdd3"] * 2, bottom=["vdd"] * 2)
 
 
 def tail_damping(lib, tail, ground, count):

@@ -244,7 +244,7 @@ RESISTORS = [(r"xrb[pn]", 0.35, 19.1, 1, "stage-1 gate bias"),
              (r"xr3[pn]", 2.85, 2.25, 1, "output damping, per side"),
              (r"xrt1[a-d]", 5.73, 0.51, 4, "stage-1 tail damping"),
              (r"xrt3[a-d]", 5.73, 0.51, 4, "stage-3 tail damping"),
-             (r"xrd3[a-d]", 5.73, 3.0, 4, "stage-3 supply drop"),
+             (r"xrd3[a-d]", 5.73, 4.4, 4, "stage-3 supply drop"),
              (r"xrrs[1-3]", 5.73, 1.14, 3, "replica source resistor")]
 
 
@@ -342,7 +342,7 @@ def main(argv):
     print_devices("Trim DAC, tt 27 C", dac)
 
     devices = chain["devices"] + reg["devices"] + [
-        dict(d, model=d["model"]) for d in dac if d["model"].endswith(("8", "lvt"))]
+        dict(d, model=d["model"]) for d in dac if "fet" in d["model"]]
     problems = compare(devices, MIMS, RESISTORS)
     if any(ind["drop"] > DROP_MAX for ind in chain["inductors"]):
         problems.append("an inductor drops more than 5 mV")
