@@ -165,11 +165,16 @@ HEAD = """\
 .param vdd = {vdd}
 .include {netlist}
 {section}
-* Rails and input bias at the whole circuit's operating point
-vvdd   vdd   0  {vdd}
-vvreg  vreg  0  {vreg:.6f}
-vrep   rep   0  {rep:.6f}
-vvdd3  vdd3  0  {vdd3:.6f}
+* Rails and input bias at the whole circuit's operating point. The die's
+* grounds sit behind the package's bonds, whose common-mode drop sets
+* stage 3's compression, and the held rails ride on the die's vss as the
+* bypass holds them in the whole circuit.
+{package}
+{bonds}
+vvdd   vdd   0     {vdd}
+vvreg  vreg  dvss  {vreg:.6f}
+vrep   rep   dvss  {rep:.6f}
+vvdd3  vdd3  dvss  {vdd3:.6f}
 """
 
 PORTS_DECK = HEAD + """\
@@ -179,7 +184,7 @@ vp3    p3    0  dc 0 ac 0 portnum 3 z0 50
 vp4    p4    0  dc 0 ac 0 portnum 4 z0 50
 cblk3  p3    op  1u
 cblk4  p4    on  1u
-xsec   ip in op on 0 vdd vreg rep vdd3 0  orcette_model_{name}
+xsec   ip in op on dvss dvdd vreg rep vdd3 dvss3  orcette_model_{name}
 .control
 set num_threads=1
 op
@@ -214,7 +219,7 @@ rdcn   zn    0   1g  noisy=0
 """
 
 NOISE_DECK = HEAD + TERMINATIONS + """\
-xsec   ip in op on 0 vdd vreg rep vdd3 0  orcette_model_{name}
+xsec   ip in op on dvss dvdd vreg rep vdd3 dvss3  orcette_model_{name}
 * KLU does not support .noise
 .options sparse
 .control
@@ -238,8 +243,8 @@ write {name}_ac_n.raw vout
 # products reach the swept section's inputs in common mode, as in the
 # whole circuit. Without them stage 3 read 10 dB too strong.
 SWEEP_DECK = HEAD + TERMINATIONS + """\
-xdrv   ip in mp mn 0 vdd vreg rep vdd3 0  orcette_model_{driver}
-xsec   mp mn op on 0 vdd vreg rep vdd3 0  orcette_model_{name}
+xdrv   ip in mp mn dvss dvdd vreg rep vdd3 dvss3  orcette_model_{driver}
+xsec   mp mn op on dvss dvdd vreg rep vdd3 dvss3  orcette_model_{name}
 .control
 set num_threads=1
 foreach level {levels}
@@ -277,9 +282,10 @@ class Corner:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.netlist_text = Path(self.netlist).read_text()
+        package = (ROOT / "bench" / "package.sp").read_text()
         self.top_text, self.package_text = sections.packaged(
-            (ROOT / "circuit" / "orcette.sp").read_text(),
-            (ROOT / "bench" / "package.sp").read_text())
+            (ROOT / "circuit" / "orcette.sp").read_text(), package)
+        self.bonds = sections.rail_bonds(package)
 
     def run(self, name, text):
         deck = self.folder / f"{name}.sp"
@@ -314,12 +320,8 @@ def sdd_at_f0(path):
 
 
 def section_text(corner, index):
-    """One section's subcircuits, with the package's definitions in front
-    of the section that holds the input bonds and pads."""
-    text = sections.section_netlist(corner.netlist_text, corner.top_text, index)
-    if sections.SECTIONS[index].name == "package":
-        return corner.package_text + text
-    return text
+    """One section's subcircuits."""
+    return sections.section_netlist(corner.netlist_text, corner.top_text, index)
 
 
 def section_s(corner, index, volts):
@@ -327,6 +329,7 @@ def section_s(corner, index, volts):
     section = sections.SECTIONS[index]
     corner.run(f"{section.name}_sp", PORTS_DECK.format(
         name=section.name, what="S-parameters", header=corner.header,
+        package=corner.package_text, bonds=corner.bonds,
         netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd,
         section=section_text(corner, index), vreg=volts["vreg"],
         rep=volts["rep"], vdd3=volts["vdd3"], bias_p=volts[section.inputs[0]],
@@ -368,6 +371,7 @@ def noise_factor_in_cascade(corner, index, volts, source_z, load_z):
     fields = terminations(zs, zl, [volts[n] for n in section.inputs])
     corner.run(f"{section.name}_noise", NOISE_DECK.format(
         name=section.name, what="noise in the cascade", header=corner.header,
+        package=corner.package_text, bonds=corner.bonds,
         netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd,
         section=section_text(corner, index), vreg=volts["vreg"],
         rep=volts["rep"], vdd3=volts["vdd3"], **fields))
@@ -382,6 +386,7 @@ def sweep(corner, index, volts, zs, zl, emfs):
     corner.run(f"{section.name}_sweep", SWEEP_DECK.format(
         name=section.name, driver=driver.name,
         what=f"power sweep behind {driver.name}", header=corner.header,
+        package=corner.package_text, bonds=corner.bonds,
         netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd,
         section=section_text(corner, index - 1) + section_text(corner, index),
         vreg=volts["vreg"], rep=volts["rep"], vdd3=volts["vdd3"], stop=f"{TRAN_STOP:.6g}",

@@ -49,8 +49,11 @@ BIAS = RAILS + ("iref", "trim3", "trim2", "trim1", "trim0", "ibias",
 INTERNAL_BIAS = {"xrep_src": "vss"}
 
 
-# The package's die pins on the top level's own rails and inputs
+# The package's die pins on the top level's own rails and inputs, and in
+# a section run on the die's rails behind the bonds to the bench's board
 PACKAGE_PINS = {"pin_vdd": "vdd", "pin_vss": "vss", "pin_vss3": "vss3"}
+BONDED = {"vdd": "vdd", "gnd": "0", "pin_vdd": "dvdd", "pin_vss": "dvss",
+          "pin_vss3": "dvss3"}
 TOP_INPUTS = {"inp": "pin_inp", "inn": "pin_inn"}
 
 
@@ -170,6 +173,19 @@ def packaged(top_text, package_text, top="orcette", package="orcette_package"):
     text = "\n".join([f".subckt {top} {' '.join(ports)}", *front, *body,
                       f".ends {top}"]) + "\n"
     return text, definitions(package_text, package)
+
+
+def rail_bonds(package_text, package="orcette_package"):
+    """The package's supply and ground bonds as element lines, from the
+    board's vdd and ground (node 0) to the die nodes dvdd, dvss and dvss3."""
+    _, package_elements = subcircuit(package_text, package, "package")
+    inputs = set(TOP_INPUTS) | set(TOP_INPUTS.values())
+    bonds = [renamed(e, BONDED) for e in package_elements
+             if not inputs & set(e.nets)]
+    for die in ("dvdd", "dvss", "dvss3"):
+        if not any(die in line.split() for line in bonds):
+            raise RawFileError(f"package: no bond to {die}")
+    return "\n".join(bonds) + "\n"
 
 
 def definitions(package_text, package):

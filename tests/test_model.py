@@ -193,6 +193,7 @@ xbinn inn pin_inn orcette_bond
 cpp pin_inp pin_vss 50f
 xbvdd1 vdd pin_vdd orcette_bond
 xbvss1 gnd pin_vss orcette_bond
+xbvss31 gnd pin_vss3 orcette_bond
 .ends orcette_package
 """
 
@@ -270,3 +271,13 @@ def test_a_package_without_input_bonds_is_refused():
                           .replace("cpp pin_inp", "cpp other"))
     with pytest.raises(RawFileError, match="no .ends"):
         sections.packaged(TOP, PACKAGE.replace(".ends orcette_package\n", ""))
+
+
+def test_the_rail_bonds_reach_the_die_grounds():
+    bonds = sections.rail_bonds(PACKAGE)
+    assert "xbvdd1 vdd dvdd orcette_bond" in bonds
+    assert "xbvss1 0 dvss orcette_bond" in bonds
+    assert "xbvss31 0 dvss3 orcette_bond" in bonds
+    assert "xbinp" not in bonds and "cpp" not in bonds
+    with pytest.raises(RawFileError, match="no bond to dvss3"):
+        sections.rail_bonds(PACKAGE.replace("xbvss31 gnd pin_vss3 orcette_bond\n", ""))
