@@ -15,6 +15,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import trimmed
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/orcette_crossings.toml"
 DOC = "doc/crossings.rst"
@@ -75,8 +77,9 @@ def read_values(path, corner, code, rows):
             if line["row"] not in rows:
                 continue
             where = dict(item.split("=", 1) for item in line["where"].split()[1:])
+            bond = where.pop("lbond", trimmed.nominal("lbond"))
             if (line["where"].split()[0] != corner or set(where) != {"code", "temp", "vdd"}
-                    or round(float(where["code"])) != code):
+                    or round(float(where["code"])) != code or bond != trimmed.nominal("lbond")):
                 raise RuntimeError(f"{path}: a {line['row']} value at '{line['where']}', "
                                    f"not at {corner}, code {code}")
             key = (line["row"], round(float(where["temp"])), round(float(where["vdd"]), 2))
@@ -135,7 +138,8 @@ def run_corner(config, runs, corner, rows):
     ends_out = Path(runs) / corner / "ends"
     signoff_sim(config, ends_out, ["sp", "noise"], corner, "--at", f"code={code}",
                 "--at", "temp=" + ",".join(str(t) for t in TEMPS),
-                "--at", "vdd=" + ",".join(f"{v:.2f}" for v in SUPPLIES))
+                "--at", "vdd=" + ",".join(f"{v:.2f}" for v in SUPPLIES),
+                "--at", f"lbond={trimmed.nominal('lbond')}")
     values = read_values(ROOT / ends_out / "spec" / "values.csv", corner, code, rows)
     cores = {}
     for bench in ("sp", "noise"):

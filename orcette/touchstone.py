@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from . import mixedmode
+from . import mixedmode, trimmed
 from .post import PORTS, only_plot
 from .rawfile import RawFileError
 
@@ -193,7 +193,8 @@ def command(corner):
     alone, which leaves out the rows that sweep the ends."""
     return ["signoff", "sim", CONFIG, "sp", "--corner", corner["name"], "-j", "2",
             "--out", str((RUNS / corner["name"]).relative_to(ROOT)),
-            "--at", f"temp={corner['temp']:g}", "--at", f"vdd={corner['vdd']:.2f}"]
+            "--at", f"temp={corner['temp']:g}", "--at", f"vdd={corner['vdd']:.2f}",
+            "--at", f"lbond={trimmed.nominal('lbond')}"]
 
 
 def simulate(corner):

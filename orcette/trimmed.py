@@ -21,6 +21,16 @@ FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.e]+$")
 PARAMETERS = ("lbond", "pin")
 
 
+def nominal(name):
+    """The value of .param NAME in bench/package.sp, for a run at the
+    nominal package where a row also sets NAME with `at`."""
+    found = re.findall(rf"^\.param {name}\s*=\s*(\S+)$",
+                       (ROOT / "bench" / "package.sp").read_text(), re.M)
+    if len(found) != 1:
+        raise RawFileError(f"bench/package.sp: no single '.param {name}' line")
+    return found[0]
+
+
 def deck(bench, code, folder):
     body = trim.inlined(ROOT / "bench" / f"{bench}.sp")
     if len(CODE_LINE.findall(body)) != 1:

@@ -130,3 +130,17 @@ def test_report_keeps_a_failed_corner_and_a_core_not_extracted():
     assert "These corners failed to run:" in text and "- fs: signoff sim failed" in text
     assert "The core is not the netlist that Magic extracts" in words(text)
     assert "Every value met" not in text
+
+
+def test_values_at_the_nominal_bond_are_taken(tmp_path):
+    (tmp_path / "values.csv").write_text(
+        VALUES.read_text().replace(" temp=", " lbond=1n temp="))
+    found = crossings.read_values(tmp_path / "values.csv", "sf", 7, ("s21", "nf"))
+    assert found["s21", -40, 1.62] == 15.41
+
+
+def test_values_at_another_bond_fail(tmp_path):
+    (tmp_path / "values.csv").write_text(
+        VALUES.read_text().replace(" temp=", " lbond=2n temp=", 1))
+    with pytest.raises(RuntimeError, match="not at"):
+        crossings.read_values(tmp_path / "values.csv", "sf", 7, ("s21",))

@@ -69,3 +69,9 @@ def test_deck_takes_the_tone_level_of_the_run(corner, monkeypatch, bench, nomina
     monkeypatch.setenv("SIGNOFF_PIN", "-25")
     text = trimmed.deck(bench, 5, corner).read_text()
     assert re.findall(r"^\.param pin += (\S+)$", text, re.M) == ["-25"]
+
+
+def test_the_nominal_bond_comes_from_the_package():
+    assert trimmed.nominal("lbond") == "1n"
+    with pytest.raises(RawFileError):
+        trimmed.nominal("no_such_parameter")
