@@ -372,3 +372,96 @@ After the neutralization fault was built and reverted, the extracted
 netlist under build/extracted still held the faulted core while the GDS was
 clean, and one comparison read it. The runs reported in the datasheet each
 extract their own netlist, and the crossed plates were checked in them.
+
+33. Stage 3 above its rating at 1.98 V
+======================================
+
+At ff, -40 C, 1.98 V a -22 dBm tone gave a peak drain-source voltage of
+2.08 V on both stage-3 devices, and the drains sat near the supply even
+without a tone, against the 1.95 V range of the kit's 1.8 V models. The
+stage-3 drains now return through Ld3 to vdd3, fed from VDD through four
+poly resistors and bypassed to vss (note 22), so they sit below the supply
+by the stage-3 current times the drop. 60 ohm left 1.899 V at ff on the
+package exploration netlist. 80 ohm (l = 4.4 um, about 0.12 mA/um in each
+resistor at tt) leaves 1.836 V there, and the drop keeps stage 3 at the
+replica's density because its gates do not move. Because the stage-3
+current rises under a strong tone and the drop with it, the peak stays
+within 8 mV from -34 to -22 dBm (stress bench at ff, package exploration
+netlist).
+
+34. The peak settles after the tone starts
+==========================================
+
+In the first 20 periods of the tone the peak drain-source voltage at ff
+was 1.946 V, and after 385 ns 1.899 V (stress bench, 60 ohm drop, package
+exploration netlist). Under the tone the stage-3 current rises and vdd3
+falls as slowly as the rail and the stage-1 gate bias settle. The bench
+holds the tone for 250 ns and prints what drift is left, and prints the
+peak over the whole run beside the settled one. No row holds that onset
+peak, which lies 60 to 75 mV above the settled value.
+
+35. Hand-run decks without the kit's start-up file
+==================================================
+
+A scan deck of every device's terminals, run by hand in a stress run's
+folder, put the stage-3 peak 23 mV above the bench's and VREG 28 mV low at
+ff, -40 C on the schematic. It ran without the ``.spiceinit`` that signoff
+gives each run, whose ``ngbehavior=hsa`` changes how the kit's W and nf are
+read (note 7). Run with ngspice pointed at the run's start-up file, the scan
+matched the bench to 0.1 mV.
+
+36. Common-mode drift grows with the drop
+=========================================
+
+With 80 ohm in place of 60 ohm the cm_ringing figure at ss, -40 C rose from
+0.47 to 0.62 mV (tran bench, package exploration netlist). About 90 % of it
+is a slow common-mode drift at the outputs, the stage-3 current still
+settling through the drop, and only 0.06 mV is ringing. A drop of 103 ohm
+would have brought ff to 1.765 V but ss near 0.8 mV of the 1 mV row, so
+80 ohm was kept.
+
+37. The trim DAC's logic across the whole supply
+================================================
+
+At 1.98 V every inverter and switch of the trim DAC saw 1.98 V between two
+terminals for some code: gate to source when on, drain to source or gate to
+drain when off (device scan of the stress run at the four corners, on the
+schematic). The inverters and pull-ups are now nfet_g5v0d10v5 and
+pfet_g5v0d10v5. A thick-oxide pass device did not turn on at ss, -40 C,
+1.62 V with the cascode bias at 0.65 V: with 10 mV across it the nfet
+passed 3 nA and the pfet 1 pA. The pass devices are native nfet_03v3_nvt,
+which pass 5 uA there. No 1.8 V device now sees more than 1.95 V, the noise
+figure is the same to four decimals, and start-up and both loops keep
+their margins.
+
+38. Tone level not taken from a row
+===================================
+
+The tone level of the tran bench could not be set with ``--at pin=-25``,
+because the deck aligns its line as ``.param pin  = -40`` and the bench
+builder matched only one space before the equals sign. It now accepts the
+aligned form, with tests.
+
+39. Model compression with ideal rails
+======================================
+
+After the package went in, the model gave an input compression point of
+-13.3 dBm at ss, -40 C and -16.5 dBm at ss, 85 C (model bench, extracted
+core), where the whole circuit compresses by 1.27 dB at -22 dBm (stress
+bench at 1.62 V). With the bonds at 0.01 nH the whole circuit's gain rises
+by 0.66 dB at -22 dBm instead, as the model's stage 3 did. The compression
+comes from the common-mode even-order currents of stages 2 and 3 through
+the ground bonds, which the section runs held ideal. Each section's grounds
+now reach the bench's ground through the package's bonds, with VREG, the
+replica node and vdd3 held on the die's vss, and the model gives -25.7 dBm
+at ss, -40 C.
+
+40. A gate-resistance slip no longer caught
+===========================================
+
+With the gates contacted at both ends the gate-resistance estimate is
+1.5 ohm, and the planted decimal slip to 15 ohm left the model's S21 at
+16.33 dB or more (``signoff run --only faults``): the trim search had codes
+enough to make up the loss. The model's planted fault is now the source
+inductors entered as 5 nH instead of 0.5 nH, which takes the model's S21
+to 11.6 dB at tt and 9.1 dB at ff with the code at 1111b.

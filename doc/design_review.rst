@@ -12,11 +12,14 @@ calculation. The first review gave findings R1 to R11. The second gave cases
 S1 to S4, each of which was then checked by the shortest simulation that
 would show it. B1 to B3 were found while the first cut was built and changed
 the plan. C1 to C3 come from the review of the first cut, before the core was
-drawn. Figures of rows R, S and B are from the ``signoff run
-signoff/orcette.toml`` of the first cut on the schematic, and figures of rows
-C from the ``signoff run`` of the drawn core, with the core extracted and the
-regulator, DAC and inductors from their schematics, unless a row names
-another run.
+drawn. D1 to D6 come from a review of the extracted circuit, which found
+that the benches judged it with an ideal ground, no input pad and no
+package. Figures of rows R, S and B are from the ``signoff run
+signoff/orcette.toml`` of the first cut on the schematic, figures of rows C
+from the ``signoff run`` of the first drawn core, and figures of rows D from
+the ``signoff run`` of commit d8c5482 with the package in every bench, the
+mirrored core extracted and the regulator, DAC and inductors from their
+schematics, unless a row names another run.
 
 1. Findings
 ===========
@@ -40,8 +43,8 @@ following table. Rows named in the last column are ``signoff`` rows of
      - serious
      - Sized from tables at VDS = VDD. L = 0.4 um, the shortest length with at
        most 5 % over 1.62 to 1.98 V at every corner (3.4 % at tt, 4.4 % at ff).
-       Its current is measured. The peak VDS at ff, 1.98 V is 1.988 V, above
-       the 1.95 V model range, and is recorded, not fixed.
+       Its current is measured. The peak VDS at ff, 1.98 V was above the
+       1.95 V model range until the stage-3 supply drop of D1.
      - rows power, gain_spread, stage3_supply; tran prints stage3_ma and
        stage3_vds_max_v
    * - R2
@@ -193,8 +196,77 @@ following table. Rows named in the last column are ``signoff`` rows of
      - moderate
      - The estimate moved to the top level in series with Lg, in the same
        loop, and was recomputed from the drawn array at 4.3 ohm a side
-       (design note 18).
+       (design note 18), and at 1.5 ohm a side once the gates were contacted
+       at both ends (D6).
      - LVS of ``signoff/orcette_core.toml``; rows nf, s11
+   * - D1
+     - At ff, -40 C, 1.98 V, code 1101b, a -22 dBm tone gave a peak VDS of
+       2.08 V on both stage-3 devices (1.99 V at -40 dBm), above the 1.95 V
+       of the kit's 1.8 V devices. The trim DAC's static inverters and
+       switches saw the whole 1.98 V supply between two terminals.
+     - serious
+     - The stage-3 drains return through Ld3 to vdd3, 80 ohm of poly below
+       VDD and bypassed to vss (design notes 33 and 34). Peak VDS 1.804 V and
+       drain to substrate 1.813 V at ff with a -22 dBm tone at 1.98 V, past
+       every corner's compression point. The DAC's static logic is
+       thick-oxide and native (design note 37). A scan of every device at
+       1.98 V found no 1.8 V device above 1.95 V.
+     - rows stage3_rating, stage3_body_rating (stress bench, every corner
+       at 1.98 V); device scan outside CI
+   * - D2
+     - Every tail, tail MIM, damper and both bypass banks returned to one
+       vss. With 0.2 nH and 0.1 ohm from vss to ground the common-mode mu
+       fell to 0.80 at 4.57 GHz at ss, 85 C, 1.62 V, and to about 0.6 with
+       0.5 nH on vss and vdd.
+     - serious
+     - Bonds of 1 nH and 0.1 ohm in every bench, four on each supply and
+       ground net. The stage-3 tail group returns to its own pin vss3; the
+       stage-3 supply bypass goes to vss, since to vss3 it oscillated
+       (design notes 21 and 22). Common-mode mu 1.022 or more with every
+       bond at 0.5 and 2 nH. The lowest mu below 10 GHz is printed beside
+       the sweep's, 1.0064 or more, in differential mode at 10 GHz.
+     - rows lna_stability, cm_stability_bonds; figure sp.mu_below_10g_min
+   * - D3
+     - The inputs had no pad or ESD load. 100 fF on each input took the worst
+       Sdd11 from -9.22 to -8.95 dB at ff, and 200 fF to -8.66 dB.
+     - serious
+     - A 50 fF pad and kit ESD diodes on each input (about 66 fF more at
+       tt), behind a 1 nH input bond. Ls 0.5 nH and Lg 13 nH (design note
+       24). Largest Sdd11 -10.34 dB at ff and -13.6 to -14.3 dB at the
+       other corners.
+     - rows s11, s11_stretch; ``doc/crossings.rst``
+   * - D4
+     - The two sides were drawn differently. Extracted p / n: output to vss
+       45.7 / 38.3 fF, stage-2 drain to stage-3 drain 9.7 / 14.0 fF,
+       stage-1 source to the opposite gate 3.5 / 0.4 fF. The least CMRR
+       sample fell from 36.5 dB on the schematic to 26.2 dB.
+     - serious
+     - The p and n halves are drawn as mirror images about one axis
+       (design notes 28 to 32). The largest p/n difference of a signal net's
+       wiring capacitance is 0.73 fF (0.59 %, at d1). The CMRR bench runs at
+       the trimmed code, and its least sample of 30 is 34.46 dB (ff).
+     - rows pn_symmetry (symmetry bench), cmrr_least, cmrr, cmrr_mixer
+   * - D5
+     - The gain rose 1.1 to 1.9 dB from -40 to 85 C at a held code, so -40 C
+       set the S21 margin, and crossings at the supply and passive ends
+       (ff with high passives and sf, both at -40 C and 1.62 V) lay within
+       0.2 dB of the 15 dB row.
+     - serious
+     - The reference is 80 % PTAT and 20 % constant (design note 26). The
+       tanks were tuned so that every passive corner fits the trim range
+       (design note 25). S21 is 16.28 dB or more at the 16 supply and
+       temperature ends of the four corners.
+     - row s21_ends; ``make crossings`` over 32 end crossings
+   * - D6
+     - The stage-1 gates were contacted at one end (4.3 ohm a side, 0.26 dB
+       of NF and 0.4 dB of S21), and Magic counted the met4 over each MIM
+       plate as wiring, so the tanks were tuned to capacitance that silicon
+       may not have.
+     - minor
+     - Gates contacted at both ends, 1.5 ohm a side. The plates' tops are
+       met4 straps, which cut Magic's count from about 4.5 % of each plate
+       to 1.4 to 1.9 %, most of it fringe at the straps' edges.
+     - LVS of ``signoff/orcette_core.toml``; rows nf, s21
 
 2. Operating points
 ===================
