@@ -294,3 +294,10 @@ DAC base cascode       100.0     1.085    0.737    0.099    1.544
 
 VREG is 0.7769 V against 0.7767 V at the replica, the stage-1 sources sit at
 4.8 mV and the outputs at 1.795 V.
+
+The table was not read again on the mirrored core. In the sp bench's run of
+the sign-off run of d8c5482, at tt, code 0100b, with the package and the
+extracted core, VREG is 0.7713 V against 0.7710 V at the replica, vdd3
+1.570 V, the outputs 1.566 V, the stage-1 sources 5.2 mV and the stage-3
+sources 4.2 mV, and the die's vss and vss3 lie within 0.12 mV of the
+board's ground.

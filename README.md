@@ -18,76 +18,87 @@ rejection. The tails of stages 1 and 3 are damped by resistors, and those of
 stages 2 and 3 are resonated by MIM capacitors.
 
 ```
-                VREG ─────────┬───────────────┬──────────────── VDD
-                 │            │               │                  │
-               Rbias      Ld1 ‖ R1        Ld2 ‖ R2           Ld3 ‖ R3
-                 │            │               │                  │
- inp ─ Lg ─ Cin ─┴─ M1 ─ d1 ──┴── M2 ─ d2 ────┴── M3 ─ out ──────┴── outp
-                    │   (Cn to the other side)│        │            (100 ohm
-                    Ls                        t2       t3            mixer)
-                    │                         │        │
-              t1 ── Lt1 ‖ Rt1           Lt2 ‖ Ct2   Lt3 ‖ Ct3 ‖ Rt3
-                    │                         │        │
-                   VSS                       VSS      VSS
+                VREG ─────────┬───────────────┬──────── vdd3 ─ Rd3 ─ VDD
+                 │            │               │          │
+               Rbias      Ld1 ‖ R1        Ld2 ‖ R2    Ld3 ‖ R3
+                 │            │               │          │
+ inp ─ Lg ─ Cin ─┴─ M1 ─ d1 ──┴── M2 ─ d2 ────┴── M3 ────┴──── outp
+                    │   (Cn to the other side)│    │            (100 ohm
+                    Ls                        t2   t3            mixer)
+                    │                         │    │
+              t1 ── Lt1 ‖ Rt1           Lt2 ‖ Ct2  Lt3 ‖ Ct3 ‖ Rt3
+                    │                         │    │
+                   VSS                       VSS  VSS3
 
  iref ─> trim DAC (trim[3:0]) ── Irep ─> replica + Rrs ── rep ─> regulator ─> VREG
 ```
 
 One side of the signal path is shown. The nodes t1 to t3 are shared by both
 sides, and the tank capacitors at d1, d2 and the outputs sit across the pair.
+Stage 3 drains to vdd3, 0.2 to 0.3 V below VDD behind the poly drop Rd3 and
+bypassed to VSS, which keeps its devices within their 1.95 V rating at
+1.98 V. Its tail group returns to VSS3, a ground pin of its own.
 
 ## Results
 
 The core (stages, replica, tanks, poly resistors and every MIM) is drawn in
-gdstk and passes DRC in KLayout and Magic and LVS in
-`signoff run signoff/orcette_core.toml`, on 85957 um2. The figures below come
-from one `signoff run signoff/orcette.toml` of commit 5db9d1c, which ended
-SIGNOFF PASS. In it the core is the netlist that Magic extracts from that
-layout, and the regulator, trim DAC and inductors are their schematics.
-Corners are tt at 27 C and 1.80 V; ss at -40 C and 1.62 V and ss at 85 C
-and 1.62 V, both with high resistors and capacitors; ff at -40 C and 1.98 V
-with low resistors and capacitors. The sp, noise, tran and model benches run
-at the code that the trim search chooses for the corner at 27 C and 1.80 V:
-0101b at tt, 0010b at ss and 1101b at ff. The CMRR bench runs at code 1000b.
-The model rows come from the cascade model of the four sections of the same
-netlist, the others from the whole circuit.
+gdstk as two mirror-image halves about one axis and passes DRC in KLayout
+and Magic and LVS in `signoff run signoff/orcette_core.toml`, on 60673 um2.
+Every bench holds the package of `bench/package.sp`: bonds of 1 nH and
+0.1 ohm (one on each input, four on each of vdd, vss and vss3), a 50 fF
+pad and the kit's ESD diodes on each input. The figures below come from one
+`signoff run signoff/orcette.toml` of commit d8c5482, which ended SIGNOFF
+PASS. In it the core is the netlist that Magic extracts from that layout,
+and the regulator, trim DAC and inductors are their schematics. Corners are
+tt at 27 C and 1.80 V; ss at -40 C and 1.62 V and ss at 85 C and 1.62 V,
+both with high resistors and capacitors; ff at -40 C and 1.98 V with low
+resistors and capacitors. Every bench runs at the code that the trim search
+chooses for the corner at 27 C and 1.80 V: 0100b at tt and ss and 1011b at
+ff. The model rows come from the cascade model of the five sections of the
+same netlist, the others from the whole circuit.
 
 | Figure | Specification | tt | Worst corner | Unit |
 |---|---|---|---|---|
-| Differential S21 at 2.44 GHz | at least 15 | 16.52 | 15.54 (ss, -40 C) | dB |
-| Noise figure at 2.44 GHz, ports at 290 K | at most 4.5 typical, 5 every corner | 3.21 | 3.72 (ss, 85 C) | dB |
-| Largest Sdd11, 2.40 to 2.48 GHz | at most -8 | -11.2 | -9.2 (ff) | dB |
-| CMRR at 2.44 GHz, 30 mismatch samples | at least 20 | 31.6 | 26.2 (ff, least sample) | dB |
-| Gain spread, code held from 27 C | at most 3 | 1.84 | 2.27 (ff) | dB |
-| Power | at most 22 at typical | 14.0 | | mW |
-| Transient gain, -40 dBm tone | at least 15 | 16.42 | 15.42 (ss, -40 C) | dB |
-| Smallest mu, differential and common mode | at least 1 | 1.0018 | 1.0013 (ss, 85 C) | |
-| Regulator phase margin | at least 45 | 104.5 | 102.9 (ss, 85 C) | deg |
-| Regulator gain margin | at least 10 | 33.1 | 32.4 (ff) | dB |
+| Differential S21 at 2.44 GHz | at least 15 | 16.64 | 16.39 (ss, 85 C) | dB |
+| S21 at the 16 supply and temperature ends, project row | at least 15.5 | 16.43 | 16.28 (ff, -40 C, 1.62 V) | dB |
+| Noise figure at 2.44 GHz, ports at 290 K | at most 4.5 typical, 5 every corner | 3.00 | 3.48 (ss, 85 C) | dB |
+| Largest Sdd11, 2.40 to 2.48 GHz | at most -8 | -13.6 | -10.3 (ff) | dB |
+| CMRR at 2.44 GHz, least of 30 mismatch samples | at least 20, 30 project row | 38.2 | 34.5 (ff) | dB |
+| Gain spread, code held from 27 C | at most 3 | 0.38 | 0.63 (ff) | dB |
+| Power | at most 22 at typical | 13.7 | | mW |
+| Transient gain, -40 dBm tone | at least 15 | 16.54 | 16.30 (ss, 85 C) | dB |
+| Smallest mu, differential and common mode | at least 1 | 1.0021 | 1.0015 (ss) | |
+| Common-mode mu, bonds at 0.5 and 2 nH, project row | at least 1 | 1.037 | 1.022 (ss, 85 C, 2 nH) | |
+| Stage-3 peak VDS, -22 dBm tone at 1.98 V, project row | at most 1.95 | 1.713 | 1.804 (ff) | V |
+| Largest p/n difference of a signal net's wiring capacitance, project row | within 5 % or 1 fF | 0.73 fF, 0.59 % (d1) | | |
+| Regulator phase margin | at least 45 | 104.2 | 102.9 (ss, 85 C) | deg |
+| Regulator gain margin | at least 10 | 33.3 | 32.6 (ff) | dB |
 | Trim DAC loop phase margin | at least 45 | 69.7 | 69.7 (tt) | deg |
 | Trim DAC loop gain margin | at least 10 | 12.5 | 12.4 (ss, 85 C) | dB |
-| Rail start-up after the supply reaches 90 % | at most 10 | 0.24 | 0.26 (ff) | us |
-| Model S21 against the whole circuit's | within 1 | 0.0007 | 0.0008 (ff) | dB |
-| Model S21 | at least 15 | 16.52 | 15.54 (ss, -40 C) | dB |
-| Input 1 dB compression point, model, stretch | at least -25 | -26.06, missed | -26.89 (ff), missed | dBm |
-| Noise figure, stretch | at most 3.5 at typical | 3.21 | | dB |
-| Largest Sdd11, stretch | at most -10 | -11.2 | -9.2 (ff), missed | dB |
-| Gain spread at code 1000b, stretch | at most 3 | 3.24 | 5.28 (ff), missed | dB |
+| Rail start-up after the supply reaches 90 % | at most 10 | 0.24 | 0.25 (ff) | us |
+| Model S21 against the whole circuit's | within 1 | 0.014 | 0.015 (ff) | dB |
+| Model S21 | at least 15 | 16.65 | 16.40 (ss, 85 C) | dB |
+| Input 1 dB compression point, model, stretch | at least -25 | -26.62, missed | -28.03 (ff), missed | dBm |
+| Noise figure, stretch | at most 3.5 at typical | 3.00 | | dB |
+| Largest Sdd11, stretch | at most -10 | -13.6 | -10.3 (ff) | dB |
+| Gain spread at code 1000b, stretch | at most 3 | 2.69 | 3.05 (ss), missed | dB |
 
 The compression point comes from the model. A transient power sweep of the
-whole circuit with the extracted core (`make p1db` at commit cf70155,
-outside CI) gives -25.07 dBm at tt, -26.21 dBm at ff and -24.66 dBm at
-ss, 85 C, within 1 dB of the model. The model's point meets the -27 dBm
-budget of "Orcette architecture", section 4, at every corner, and misses
-the -25 dBm stretch row at tt and ff.
+whole circuit in its package, with the extracted core (`make p1db`, outside
+CI, same circuit) gives -25.16 dBm at tt, -27.08 dBm at ff and -24.18 dBm
+at ss, 85 C, 0.6 to 1.5 dB above the model. `make crossings` ran the sp and
+noise benches at the four supply and temperature ends of eight process and
+passive corners, 32 crossings, with the package; every value met its row and
+S21 was at least 16.15 dB (`doc/crossings.rst`).
 
 Three planted faults are caught: a replica drawn one finger short (LVS of
 the core), the stage-1 neutralization plates wired to their own side
-(lna_stability) and a gate resistance entered ten times too large
-(model_gain). `signoff/pending` is empty. The datasheet,
-`doc/datasheet.rst`, gives every figure. `doc/design_review.rst` holds the
-reviews, `doc/design_notes.rst` the failures met while the design was
-built, and `doc/crossings.rst` the runs at the corner crossings.
+(lna_stability) and the source inductors entered as 5 nH instead of 0.5 nH
+(model_gain). `signoff/pending` lists the two stretch rows still missed,
+with their best figures. The datasheet, `doc/datasheet.rst`, gives every
+figure, the pins with their bonds and the package. `doc/design_review.rst`
+holds the reviews, `doc/design_notes.rst` the failures met while the design
+was built, and `doc/crossings.rst` the runs at the corner crossings.
 
 ## Set-up and use
 
@@ -109,19 +120,23 @@ make test
 
 `make sizing` prints every device, inductor, MIM and poly resistor from the
 gm/ID tables and fails where `circuit/` differs from it. `make layout`
-writes `build/layout/orcette_core.gds`. `make crossings` runs the sp and
-noise benches at eight corner crossings, outside CI, and rewrites
+writes `build/layout/orcette_core.gds`. `make crossings` searches the trim
+code at 27 C and 1.80 V for tt, ss and ff with high and with low passives
+and for sf and fs, runs the sp and noise benches at the four supply and
+temperature ends with that code (32 crossings, PARALLEL corners at once on
+two cores each, about 4 minutes at PARALLEL=2), outside CI, and rewrites
 `doc/crossings.rst`. `make p1db` steps a 2.44 GHz tone from -45 to
--19 dBm through the whole circuit, with the extracted core, at the typical
-corner, at ff_n40C_1v98 and at ss_85C_1v62, outside CI, and writes the input 1 dB compression
-points to `build/p1db/`. `python3 doc/plots.py` redraws the datasheet plots from
+-19 dBm through the whole circuit in its package, with the extracted core,
+at the typical corner, at ff_n40C_1v98 and at ss_85C_1v62, outside CI, and
+writes the input 1 dB compression points to `build/p1db/` (about 15
+minutes). `python3 doc/plots.py` redraws the datasheet plots from
 the last sign-off run and the layout, and `--help` lists its options. CI
 runs `.ci/run`, which calls both commands above.
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a file |
-| bench/ | ngspice testbenches |
+| bench/ | ngspice testbenches and the package model |
 | layout/ | gdstk drawing of the core: arrays, MIMs, poly resistors, floorplan and wiring |
 | crossings/ | configuration of the corner crossings |
 | p1db/ | configuration of the whole-circuit power sweep |
@@ -134,13 +149,16 @@ runs `.ci/run`, which calls both commands above.
 ## S-parameter files
 
 `make touchstone` runs the sp bench with `signoff sim` at each of the four
-corners and writes the wide sweep, 0.1 to 19.95 GHz in 231 points, to
+corners and writes the wide sweep, 0.1 to 19.95 GHz in 231 points, merged
+with 2.30 to 2.60 GHz every 5 MHz, 292 points in all, to
 `build/touchstone/orcette_CORNER.s4p`. Each run searches its own trim code
 first, so each file holds the four-port at the code chosen for its corner.
 The core is the netlist that Magic extracts from the layout, and the
 regulator, the trim DAC and the inductors are their schematics. The comment
 lines at the top of each file give the corner, the trim code, the commit, the
-source of each cell and the port order. The four runs take a little over two
+source of each cell, the package (the bonds on each net, the input pads and
+their ESD diodes) and the port order. Ports 1 and 2 sit on the board side of
+the input bonds and ports 3 and 4 on the die. The four runs take a little over two
 minutes. The files are built from the design and are not committed.
 
 The ports are single-ended and referred to 50 ohm, as listed below. Ports 3
