@@ -72,14 +72,15 @@ def read_values(path, corner, code, rows):
     """{(row, temp, vdd): value} from a values.csv of the ends of one corner
     at one code; every row must be there once at every end."""
     found = {}
+    nominal = trimmed.nominal("lbond")
     with open(path, newline="") as f:
         for line in csv.DictReader(f):
             if line["row"] not in rows:
                 continue
             where = dict(item.split("=", 1) for item in line["where"].split()[1:])
-            bond = where.pop("lbond", trimmed.nominal("lbond"))
+            bond = where.pop("lbond", nominal)
             if (line["where"].split()[0] != corner or set(where) != {"code", "temp", "vdd"}
-                    or round(float(where["code"])) != code or bond != trimmed.nominal("lbond")):
+                    or round(float(where["code"])) != code or bond != nominal):
                 raise RuntimeError(f"{path}: a {line['row']} value at '{line['where']}', "
                                    f"not at {corner}, code {code}")
             key = (line["row"], round(float(where["temp"])), round(float(where["vdd"]), 2))
