@@ -91,7 +91,7 @@ def noise(run=RUN, out=OUT):
 
 def trim_codes(run=RUN, out=OUT, corners=CORNERS):
     stem = trim.run_stem(*trim.TRIM_POINT)
-    codes = np.arange(16)
+    codes = np.arange(trim.LAST_CODE + 1)
     curves = []
     for corner in corners:
         folder = run / "trim" / corner
@@ -108,7 +108,7 @@ def trim_codes(run=RUN, out=OUT, corners=CORNERS):
     for k, (names, gains) in enumerate(curves):
         chosen = trim.nearest_code(dict(zip(codes, gains)), trim.TARGET_DB)
         ax.plot(codes, gains, ".-", color=f"C{k}",
-                label=f"{', '.join(names)}: {chosen:04b}b")
+                label=f"{', '.join(names)}: {trim.binary(chosen)}")
         ax.plot(chosen, gains[chosen], "o", color=f"C{k}", markersize=9,
                 markerfacecolor="none")
     ax.axhline(trim.TARGET_DB, color="k", linestyle="--", linewidth=1,

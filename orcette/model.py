@@ -141,7 +141,7 @@ def dbm(watts):
 # ----------------------------------------------------------------------------
 
 WHOLE = """\
-* orcette model: whole circuit, code {code:04b}b
+* orcette model: whole circuit, code {name}
 .include {header}
 .temp {temp}
 .param vdd = {vdd}
@@ -305,7 +305,7 @@ def whole_circuit(corner, code):
     nets = ["vreg", "rep", "vdd3"] + [n for s in sections.SECTIONS for n in s.inputs]
     corner.run("whole", WHOLE.format(
         header=corner.header, netlist=corner.netlist, temp=corner.temp,
-        vdd=corner.vdd, code=code, probes=" ".join(probe(n) for n in nets),
+        vdd=corner.vdd, code=code, name=trim.binary(code), probes=" ".join(probe(n) for n in nets),
         benches=trim.inlined(ROOT / "bench" / "supplies.sp")
         + trim.inlined(ROOT / "bench" / "ports.sp")))
     op = only_plot(corner.folder / "whole_op.raw")

@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .touchstone import cell_sources
+from .trim import binary
 from .worst import worst
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,7 +81,7 @@ def main(argv):
 
     header = ["Corner", "Code", "Gain (dB)", "IP1dB (dBm)", "OP1dB (dBm)",
               "Drift (dB)", "Core", "Run (min)"]
-    rows = [[corner, f"{int(found['code']):04b}b", f"{found['small_signal_gain_db']:.2f}",
+    rows = [[corner, binary(int(found['code'])), f"{found['small_signal_gain_db']:.2f}",
              f"{found['ip1db_dbm']:.2f}", f"{found['op1db_dbm']:.2f}",
              f"{found['drift_db']:.3f}", "extracted", f"{seconds / 60:.1f}"]
             for corner, (found, _, seconds) in results.items()]

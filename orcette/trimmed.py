@@ -47,7 +47,7 @@ def deck(bench, code, folder):
         if len(line.findall(rest)) != 1:
             raise RawFileError(f"bench/{bench}.sp: no single '.param {name}' line")
         rest = line.sub(lambda found: f"{found.group(1)}= {value}", rest)
-    text = (f"{title}, code {code:04b}b\n"
+    text = (f"{title}, code {trim.binary(code)}\n"
             f".include {os.environ['SIGNOFF_HEADER']}\n"
             f".temp {os.environ['SIGNOFF_TEMP']}\n"
             f".param vdd = {os.environ['SIGNOFF_VDD']}\n"
@@ -57,13 +57,17 @@ def deck(bench, code, folder):
     return path
 
 
-def chosen_code(folder):
-    """The code given with `signoff sim --at code=N`, or else the one that
-    the trim search at 27 C and 1.80 V chooses."""
+def searched(folder):
+    """The code given with `signoff sim --at code=N` and no gains, or else
+    the code that the trim search at 27 C and 1.80 V chooses and the gain
+    of every code that it ran."""
     if "SIGNOFF_CODE" in os.environ:
-        return round(float(os.environ["SIGNOFF_CODE"]))
-    gains = trim.s21_db(folder, *trim.TRIM_POINT, codes=range(16))
-    return trim.nearest_code(gains, trim.TARGET_DB)
+        return round(float(os.environ["SIGNOFF_CODE"])), None
+    return trim.search(folder)
+
+
+def chosen_code(folder):
+    return searched(folder)[0]
 
 
 def main(argv):
@@ -73,9 +77,13 @@ def main(argv):
     bench = argv[1]
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        code = chosen_code(folder)
+        code, gains = searched(folder)
         stdout = trim.ngspice(deck(bench, code, folder))
         post.figure("code", code)
+        if gains is not None:
+            post.figure("trimmed_s21_db", gains[code])
+            post.figure("held_s21_db", gains[trim.UNTRIMMED])
+            post.figure("headroom_codes", min(code, trim.LAST_CODE - code))
         for line in stdout.splitlines():
             if FIGURE_LINE.match(line):
                 print(line)

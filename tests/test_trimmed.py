@@ -21,7 +21,7 @@ def corner(monkeypatch, tmp_path):
 @pytest.mark.parametrize("bench", ["sp", "noise", "tran", "p1db", "cmrr", "stress"])
 def test_deck_holds_the_code_once_and_no_core_schematic(corner, bench):
     text = trimmed.deck(bench, 13, corner).read_text()
-    assert text.splitlines()[0].endswith("code 1101b")
+    assert text.splitlines()[0].endswith("code 01101b")
     assert re.findall(r"^\.param code = (\d+)$", text, re.M) == ["13"]
     assert not re.search(r"^\.include\s+\S*orcette_core\.sp", text, re.M)
     assert ".subckt orcette_core " not in text
