@@ -19,6 +19,8 @@
 *----------------------------------------------------------------
 .control
 set num_threads=1
+op
+write cmrr_op.raw v(xdut.vreg) v(xdut.rep)
 sp lin 3 2.43g 2.45g
 write cmrr.raw
 .endc

@@ -76,11 +76,19 @@ def sp(folder):
 
 def cmrr(folder):
     net = mixedmode.network_from_plot(only_plot(folder / "cmrr.raw"))
-    ports = mixedmode.cmrr_db(mixedmode.mixed_mode(net, **PORTS), F0)
+    modes = mixedmode.mixed_mode(net, **PORTS)
+    figure("sdd21_db", 20 * np.log10(abs(modes.dd[mixedmode.frequency_index(modes.f, F0), 1, 0])))
+    ports = mixedmode.cmrr_db(modes, F0)
     mixer = mixedmode.cmrr_floating_load_db(net, MIXER_OHM, F0, **PORTS)
     figure("cmrr_ports_db", ports)
     figure("cmrr_mixer_db", mixer)
     figure("cmrr_db", min(ports, mixer))
+
+    # The run voids itself on any line of ngspice holding "error", so the
+    # rail error is taken here from the operating point
+    op = only_plot(folder / "cmrr_op.raw")
+    vreg = np.real(find_vector(op, "v(xdut.vreg)"))[0]
+    figure("vreg_error_mv", 1e3 * (vreg - np.real(find_vector(op, "v(xdut.rep)"))[0]))
 
 
 def noise_bench(folder):
