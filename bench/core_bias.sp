@@ -5,7 +5,7 @@
 * The rail follows the replica gate through a bench amplifier, in place
 * of the regulator, so the core is judged alone.
 vdd    vdd   0     {vdd}
-irep   vdd   rep   120u
+irep   vdd   rep   480u
 erail  vreg  0     rep  0  1
 
 *----------------------------------------------------------------
@@ -39,9 +39,9 @@ xld3n  vdd3  outn  orcette_inductor l=2.0n
 .control
 set num_threads=1
 op
-let irep = 120u
-let stage1_ratio = (i(vd1p) + i(vd1n)) / (26 * irep)
-let stage2_ratio = (i(vd2p) + i(vd2n)) / (16 * irep)
+let irep = 480u
+let stage1_ratio = (i(vd1p) + i(vd1n)) / (6.5 * irep)
+let stage2_ratio = (i(vd2p) + i(vd2n)) / (4 * irep)
 print stage1_ratio stage2_ratio
 .endc
 .end

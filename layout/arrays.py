@@ -81,8 +81,8 @@ DRAIN_BUS_TOP = (3.95, 5.95)
 GATE_LIFT = 2.65        # lowest met3 of a gate link, clear of the source rail
 
 # Replica bands below stage 1
-REPLICA_FINGERS = 6
-INNER_GAP = 1.20        # replica island to each half
+REPLICA_FINGERS = 24
+INNER_GAP = 1.20        # replica dummy to each half
 REP_BAND = (-2.20, -1.55)
 SRC_BAND = (-3.40, -2.75)
 TAB_BOTTOM = -4.00
@@ -332,15 +332,16 @@ def pins_of(half_pins, shared=()):
 # ----------------------------------------------------------------------------
 # Stage 1 and the replica
 # ----------------------------------------------------------------------------
-# Each side is one island of 78 fingers. The replica unit sits on the axis
-# between them, so that its distance to the centroid of each side is equal.
+# Each side is one island of 78 fingers. The replica, four units in one
+# island, sits on the axis between them, so that its centroid is the common
+# centroid of the two sides.
 STAGE1_FINGERS = 78
 
 
 def stage1_array(lib):
     row = lib.new_cell("orcette_stage1_array")
     replica_width = Half.width(REPLICA_FINGERS, 0.15, END_STRIP)
-    right = -(replica_width / 2 + INNER_GAP)
+    right = -(replica_width / 2 + ISLAND_GAP + dummy_width(0.15) + INNER_GAP)
     half = Half(lib, "orcette_stage1", STAGE1_FINGERS, 0.15, right, END_STRIP, True,
                 OUTER_GAP, RING_TOP)
     cell = half.cell
@@ -378,13 +379,15 @@ def stage1_array(lib):
 
 
 def replica(row):
-    """Replica unit on the axis, diode-connected through its drains landing
+    """Replica on the axis, diode-connected through its drains landing
     on the gate li, with rep and src taken down on met3 tabs."""
     fingers = REPLICA_FINGERS
     width = Half.width(fingers, 0.15, END_STRIP)
     strips, gates, _ = island(row, -width / 2, fingers, 0.15)
     bar(row, gates[0], gates[-1] + 0.15, POLY_BAR, BAR_CUTS)
     box(row, NSDM, -width / 2 - IMPLANT, -IMPLANT, width / 2 + IMPLANT, FINGER + IMPLANT)
+    for left in (-width / 2 - ISLAND_GAP - dummy_width(0.15), width / 2 + ISLAND_GAP):
+        replica_dummy(row, left)
 
     sources, drains = strips[0::2], strips[1::2]
     reach = max(abs(x) for x in drains) + FINGER_METAL / 2
@@ -404,6 +407,18 @@ def replica(row):
     for x0, x1 in ((-SRC_TAB[1], -SRC_TAB[0]), SRC_TAB):
         tab = box(row, MET3, x0, TAB_BOTTOM, x1, SRC_BAND[1])
         via2(row, *overlap(tab, src))
+
+
+def replica_dummy(row, left):
+    """A dummy island beside the replica, tied to the ring's low band on
+    met1."""
+    strips, gates, _ = island(row, left, DUMMY_FINGERS, 0.15)
+    bar(row, gates[0], gates[-1] + 0.15, POLY_BAR, BAR_CUTS, BAR_METAL)
+    x0 = strips[0] - FINGER_METAL / 2
+    x1 = strips[-1] + FINGER_METAL / 2
+    box(row, MET1, x0, RING_LOW[0], x1, FINGER)
+    inset = (RING_LOW[1] - RING_LOW[0] - 0.17) / 2
+    cuts(row, MCON_CUT, x0 + 0.06, RING_LOW[0] + inset, x1 - 0.06, RING_LOW[1] - inset)
 
 
 # ----------------------------------------------------------------------------

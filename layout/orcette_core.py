@@ -275,11 +275,17 @@ def wire_core(core, b):
     m.stack((pin[0], pin[1], pin[2], pin[1] + 2.0), 1, 4)
     m.wire(4, pin[0], strip[1], pin[2], pin[1] + 2.0)
 
-    # Replica: src tabs down into the resistors' top pin, rep a stub
-    pin = b["rrep"].pin("src")
-    for _, tab in b["s1"].pins["src"]:
-        w(3, tab[0], pin[1] + 0.5, tab[2], tab[1])
-        stack(core, (tab[0], pin[1] + 0.5, tab[2], pin[3] - 0.3), 1, 3)
+    # Replica: src tabs down across the resistor rows into each row's top
+    # pin, rep a stub
+    for _, pin in b["rrep"].pins["src"]:
+        for _, tab in b["s1"].pins["src"]:
+            w(3, tab[0], pin[1] + 0.5, tab[2], tab[1])
+            stack(core, (tab[0], pin[1] + 0.5, tab[2], pin[3] - 0.3), 1, 3)
+
+    # Stage-1 gate lifts in to the neutralization plates
+    lift = b["s1"].pin("gp_top")
+    plate = b["cneut"].pin("gp")
+    m.wire(3, lift[0], lift[3] - 0.5, plate[0] + 0.5, plate[3])
 
     # Neutralization exits to tank 1's strips
     tank = b["tank1"]

@@ -213,6 +213,25 @@ def tail_damping(lib, tail, ground, count):
                         top=[ground] * count, bottom=[tail] * count)
 
 
-def orcette_rrep(lib):
-    return resistor_row(lib, "orcette_rrep", 5.73, 1.14,
-                        top=["src"] * 3, bottom=["vss"] * 3)
+def orcette_rrep(lib, rows=3, count=4):
+    """Rows of resistors stacked with their rings joined on met1 at both
+    edges, each row's src along its top."""
+    row, row_pins = resistor_row(lib, "orcette_rrep_row", 5.73, 1.14,
+                                 top=["src"] * count, bottom=["vss"] * count)
+    cell = lib.new_cell("orcette_rrep")
+    (_, _), (width, height) = row.bounding_box()
+    pitch = height + GAP
+    pins = {"src": []}
+    for k in range(rows):
+        cell.add(gdstk.Reference(row, (0, k * pitch)))
+        for *layer, (x0, y0, x1, y1) in row_pins["src"]:
+            pins["src"].append((*layer, (x0, snap(y0 + k * pitch), x1, snap(y1 + k * pitch))))
+
+    # Ring straps through the gaps
+    strap = RING_PSDM + RING
+    top = (rows - 1) * pitch + height
+    pins["vss"] = []
+    for x0, x1 in ((0, strap), (width - strap, width)):
+        box(cell, MET1, x0, 0, x1, top)
+        pins["vss"].append((*MET1, (snap(x0), 0.0, snap(x1), snap(top))))
+    return cell, pins

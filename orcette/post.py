@@ -20,6 +20,7 @@ PORTS = dict(inp=1, inn=2, outp=3, outn=4)
 MIXER_OHM = 100.0
 MU_BELOW_HZ = 10e9
 CODES = ("0000", "1000", "1111")
+REPLICA_UNITS = 4
 STEP_PERIODS = 20
 DRIFT_PERIODS = 100
 PEAK_PERIODS = 40
@@ -122,7 +123,7 @@ def tran(folder):
     figure("power_mw", -1e3 * settled(find_vector(plot, "v(vdd)")
                                      * find_vector(plot, "i(vdd)")))
 
-    irep = mean("rep_current")
+    irep = mean("rep_current") / REPLICA_UNITS
     for stage, units in (("stage1", 13), ("stage2", 8)):
         figure(f"{stage}_ratio", mean(f"{stage}_current") / (units * irep))
     i3 = mean("stage3_current")

@@ -29,7 +29,8 @@ FINGER = 2.0
 
 # Design choices
 REPLICA_DENSITY = 10e-6 / 1e-6       # A/m of width, so 10 uA/um
-IREP0 = 120e-6
+IREP0 = 120e-6                       # one replica unit at code 10000b
+REPLICA_UNITS = 4
 STAGE1_UNITS = 13
 STAGE2_TARGET = 0.9e-3
 STAGE3_TARGET = 1.55e-3
@@ -113,22 +114,23 @@ def size_chain(root):
     # Replica and stage 1 at one density
     w_unit = IREP0 / REPLICA_DENSITY / 1e-6
     vgs_rep = diode.vgs_at_density(REPLICA_DENSITY * 1e-6)
-    replica = diode.at_vgs(vgs_rep, w_unit)
+    replica = diode.at_vgs(vgs_rep, REPLICA_UNITS * w_unit)
     w1 = STAGE1_UNITS * w_unit
     i1 = STAGE1_UNITS * IREP0
     stage1 = diode.at_vgs(vgs_rep, w1)
     rrs = (series_r(INDUCTORS["ls"]) + 2 * parallel(series_r(INDUCTORS["lt1"]),
-                                                    poly(5.73, 0.51) / 4)) * STAGE1_UNITS
-    vreg = vgs_rep + IREP0 * rrs
-    out["devices"] += [mosfet("xmr", "nfet_01v8", w_unit, 0.15, replica),
-                       mosfet("xmd1", "nfet_01v8", FINGER, 0.15, diode.at_vgs(0, FINGER)),
-                       mosfet("xmd2", "nfet_01v8", FINGER, 0.15, diode.at_vgs(0, FINGER)),
+                                                    poly(5.73, 0.51) / 4)) \
+        * STAGE1_UNITS / REPLICA_UNITS
+    vreg = vgs_rep + REPLICA_UNITS * IREP0 * rrs
+    out["devices"] += [mosfet("xmr", "nfet_01v8", REPLICA_UNITS * w_unit, 0.15, replica),
+                       mosfet("xmd1", "nfet_01v8", 2 * FINGER, 0.15, diode.at_vgs(0, 2 * FINGER)),
+                       mosfet("xmd2", "nfet_01v8", 2 * FINGER, 0.15, diode.at_vgs(0, 2 * FINGER)),
                        mosfet("xm1p", "nfet_01v8", w1, 0.15, stage1),
                        mosfet("xm1n", "nfet_01v8", w1, 0.15, stage1)]
     out["notes"].append(f"replica density {REPLICA_DENSITY:g} uA/um at VGS "
                         f"{vgs_rep:.4f} V, VREG {vreg:.4f} V, Rrs {rrs:.1f} ohm "
-                        f"(three plates of {poly(5.73, 1.14):.1f} ohm give "
-                        f"{poly(5.73, 1.14) / 3:.1f})")
+                        f"(twelve plates of {poly(5.73, 1.14):.1f} ohm give "
+                        f"{poly(5.73, 1.14) / 12:.1f})")
 
     # Stage 2 at the gate bias left after Ld1 and its own tail drop
     w2, vgs2, stage2 = sized_width(
@@ -245,7 +247,7 @@ RESISTORS = [(r"xrb[pn]", 0.35, 19.1, 1, "stage-1 gate bias"),
              (r"xrt1[a-d]", 5.73, 0.51, 4, "stage-1 tail damping"),
              (r"xrt3[a-d]", 5.73, 0.51, 4, "stage-3 tail damping"),
              (r"xrd3[a-d]", 5.73, 4.4, 4, "stage-3 supply drop"),
-             (r"xrrs[1-3]", 5.73, 1.14, 3, "replica source resistor")]
+             (r"xrrs([1-9]|1[0-2])", 5.73, 1.14, 12, "replica source resistor")]
 
 
 # ----------------------------------------------------------------------------
