@@ -48,7 +48,7 @@ option numdgt=7
 * Overlap capacitances are kept apart from cgg and cgd in the kit's BSIM4
 * instances, so the tables add cgso and cgdo back in.
 foreach fingers 2 5
-foreach len 0.15 0.18 0.25 0.3 0.35 0.4 0.5 1 2
+foreach len 0.15 0.18 0.25 0.3 0.35 0.4 0.5 1 2 4
   alterparam nfx=$fingers
   alterparam lx=$len
   reset

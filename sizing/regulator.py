@@ -17,15 +17,19 @@ COLUMNS     = ("vgs", "id", "gm", "gds", "cgg", "cgd")
 # Design choices
 TAIL_LENGTH    = 1
 TAIL_GM_ID     = 19
-PAIR_LENGTH    = 2
-PAIR_GM_ID     = 19
+PAIR_LENGTH    = 4
+PAIR_WIDTH     = 80                 # for offset, not for gm/ID
+MIRROR_LENGTH  = 1
+MIRROR_WIDTH   = 80                 # for offset
+MIRROR_FINGER  = 5
 PMOS_LENGTH    = 0.35
+PASS_FINGER    = 5
 PASS_FINGERS   = 100
 FINGER_STEP    = 10
 MILLER_UNIT    = 1e-12
 NULLING_WIDTH  = 5.73
 
-# Rail load at tt, code 1000b, as the stand-in presents it
+# Rail load at tt, code 10000b, as the stand-in presents it
 RAIL_LOAD = {"gm1": 50e-3, "gm2": 39e-3, "rbias": 20e3, "cg1": 3.3e-12, "cout": 21e-12}
 
 # MIM and high-poly constants of the kit
@@ -105,7 +109,7 @@ def load_admittance(frequency, load):
     return load["gm2"] + load["gm1"] / (1 + s * tau) + s * load["cout"]
 
 
-def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, load=None,
+def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, top_current=8.0e-3, load=None,
                    vreg_headroom=0.81, vdd_min=1.62, vds_pair_min=0.2, body_shift=0.04,
                    crossover=3e6):
     load = load or RAIL_LOAD
@@ -123,14 +127,13 @@ def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, load=None,
     diode_point = diode_table.at_density(ibias / tail_w)
     tail_point = tail_table.at_density(ibias / tail_w)
 
-    # Input pair
+    # Input pair, its width set by offset
     pair_table = Table(table_root, TYPICAL, "nfet_01v8_lvt", "diode", PAIR_LENGTH)
-    pair_density = pair_table.at_gm_id(PAIR_GM_ID)["id"] / TABLE_WIDTH
-    pair_w = round_up(branch / pair_density, FINGER_STEP)
+    pair_w = PAIR_WIDTH
     pair_nf = int(pair_w / FINGER_STEP)
     pair_point = pair_table.at_density(branch / pair_w)
 
-    # Mirror and pass density from the cold headroom
+    # Mirror, its width set by offset, checked against the cold headroom
     # xm2 drain is the pass gate, so VSG of the mirror must leave
     # vds_pair_min across xm2 with the rail at its highest cold value.
     # The tables hold VSB = 0, and body_shift adds the threshold rise of
@@ -139,17 +142,19 @@ def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, load=None,
     pair_vgs_cold = pair_cold.at_density(branch * cold_scale / pair_w)["vgs"] + body_shift
     tail_cold = vreg_headroom - pair_vgs_cold
     vsg_max = vdd_min - tail_cold - vds_pair_min
-    pmos_cold = Table(table_root, HEADROOM, "pfet_01v8", "diode", PMOS_LENGTH)
-    current_cold = np.log(np.maximum(pmos_cold.id, 1e-30))
-    density_cold = float(np.exp(np.interp(vsg_max, pmos_cold.vgs, current_cold))) / TABLE_WIDTH
-    mirror_w = round_up(branch * cold_scale / density_cold, 1)
-    pmos_table = Table(table_root, TYPICAL, "pfet_01v8", "diode", PMOS_LENGTH)
-    mirror_point = pmos_table.at_density(branch / mirror_w)
+    mirror_w = MIRROR_WIDTH
+    mirror_cold = Table(table_root, HEADROOM, "pfet_01v8", "diode", MIRROR_LENGTH)
+    vsg_cold = mirror_cold.at_density(branch * cold_scale / mirror_w)["vgs"]
+    if vsg_cold > vsg_max:
+        raise ValueError(f"mirror VSG {vsg_cold:.3f} V at ss, -40 C is over {vsg_max:.3f} V")
+    mirror_table = Table(table_root, TYPICAL, "pfet_01v8", "diode", MIRROR_LENGTH)
+    mirror_point = mirror_table.at_density(branch / mirror_w)
 
-    # Pass device
-    # Instances of PASS_FINGERS mirror fingers, so the pass gate tracks the mirror.
-    pass_instances = round(rail_current / branch / PASS_FINGERS)
-    pass_w = mirror_w * PASS_FINGERS
+    # Pass device, in instances of PASS_FINGERS fingers that each carry the
+    # branch current at the rail current of the top code
+    pmos_table = Table(table_root, TYPICAL, "pfet_01v8", "diode", PMOS_LENGTH)
+    pass_instances = round(top_current / branch / PASS_FINGERS)
+    pass_w = PASS_FINGER * PASS_FINGERS
     pass_current = rail_current / pass_instances
     pass_point = pmos_table.at_density(pass_current / pass_w)
 
@@ -158,8 +163,10 @@ def size_regulator(table_root, ibias=20e-6, rail_current=6.1e-3, load=None,
         device("xm6", "nfet_01v8", tail_w, TAIL_LENGTH, tail_nf, tail_point, ibias),
         device("xm1", "nfet_01v8_lvt", pair_w, PAIR_LENGTH, pair_nf, pair_point, branch),
         device("xm2", "nfet_01v8_lvt", pair_w, PAIR_LENGTH, pair_nf, pair_point, branch),
-        device("xm3", "pfet_01v8", mirror_w, PMOS_LENGTH, 1, mirror_point, branch),
-        device("xm4", "pfet_01v8", mirror_w, PMOS_LENGTH, 1, mirror_point, branch),
+        device("xm3", "pfet_01v8", mirror_w, MIRROR_LENGTH, int(mirror_w / MIRROR_FINGER),
+               mirror_point, branch),
+        device("xm4", "pfet_01v8", mirror_w, MIRROR_LENGTH, int(mirror_w / MIRROR_FINGER),
+               mirror_point, branch),
     ]
     for index in range(pass_instances):
         devices.append(device(f"xmp{index + 1}", "pfet_01v8", pass_w, PMOS_LENGTH,
