@@ -2,7 +2,7 @@
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-.param code = 8
+.param code = 16
 
 *----------------------------------------------------------------
 * Supplies and references

@@ -27,7 +27,7 @@ rmix   outp  outn  100
 xpkg   inp inn vdd 0  pin_inp pin_inn pin_vdd pin_vss pin_vss3  orcette_package
 xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep pin_vdd pin_vss vdd3 pin_vss3  orcette_core
 xreg   pin_vdd pin_vss rep vreg sense ibias                                          orcette_regulator
-xdac   pin_vdd pin_vss iref trim3 trim2 trim1 trim0 rep ibias sense_dac dac_in      orcette_trim_dac
+xdac   pin_vdd pin_vss iref trim4 trim3 trim2 trim1 trim0 rep ibias sense_dac dac_in      orcette_trim_dac
 rgp    lgp   in1p  1.5
 rgn    lgn   in1n  1.5
 xlgp   pin_inp  lgp   orcette_inductor l=13n
@@ -60,18 +60,18 @@ idprobe 0       dac_in     dc 0 ac 0
 * -1 / (1 - 1 / (2 (Iv Vi - Vv Ii) + Vv + Ii)).
 .control
 set num_threads=1
-foreach trim 0 8 15
+foreach trim 0 16 31
   alterparam code = $trim
   reset
   op
   if $trim = 0
-    set code_name = "0000"
+    set code_name = "00000"
   end
-  if $trim = 8
-    set code_name = "1000"
+  if $trim = 16
+    set code_name = "10000"
   end
-  if $trim = 15
-    set code_name = "1111"
+  if $trim = 31
+    set code_name = "11111"
   end
 
   * Rail loop

@@ -2,7 +2,7 @@
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-.param code = 8
+.param code = 16
 .param fin  = 2.44g
 * Open-circuit differential EMF of a 100 ohm source that delivers p dBm
 .func emf(p) {sqrt(8*100*1e-3*10**(p/10))}
@@ -56,7 +56,7 @@ rmix   outp  outn  100
 .include ../circuit/orcette.sp
 .include ../circuit/orcette_core.sp
 xpkg  inp inn vdd 0  pin_inp pin_inn pin_vdd pin_vss pin_vss3  orcette_package
-xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim3 trim2 trim1 trim0  orcette
+xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim4 trim3 trim2 trim1 trim0  orcette
 
 *----------------------------------------------------------------
 * Analysis

@@ -1,7 +1,7 @@
 *----------------------------------------------------------------
 * references.sp   reference current and trim pins of the testbenches
 *----------------------------------------------------------------
-* A deck sets code (0 to 15) before including this file.
+* A deck sets code (0 to 31) before including this file.
 
 * Reference
 * 20 uA at 27 C pushed into the pin, 16 uA of it proportional to absolute
@@ -12,10 +12,12 @@
 biref  vdd     iref  i = {20u}*(1 + 0.8*(temper - 27)/300.15)*min(1, max(0, v(vdd)/{vdd}))
 
 * Trim pins, static CMOS levels through 1 kohm
-vtrim3 trim3s  0  {vdd*floor(code/8)}
+vtrim4 trim4s  0  {vdd*floor(code/16)}
+vtrim3 trim3s  0  {vdd*(floor(code/8)-2*floor(code/16))}
 vtrim2 trim2s  0  {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim1 trim1s  0  {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim0 trim0s  0  {vdd*(code-2*floor(code/2))}
+rtrim4 trim4s  trim4  1k
 rtrim3 trim3s  trim3  1k
 rtrim2 trim2s  trim2  1k
 rtrim1 trim1s  trim1  1k

@@ -25,7 +25,7 @@ rmix   outp  outn  100
 .include ../circuit/orcette.sp
 .include ../circuit/orcette_core.sp
 xpkg  inp inn vdd 0  pin_inp pin_inn pin_vdd pin_vss pin_vss3  orcette_package
-xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim3 trim2 trim1 trim0  orcette
+xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim4 trim3 trim2 trim1 trim0  orcette
 
 *----------------------------------------------------------------
 * Analyses
@@ -33,7 +33,7 @@ xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim3 trim2 trim1 
 * Every node starts at 0 V, so the run begins from a dead circuit.
 .control
 set num_threads=1
-foreach trim 0 8 15
+foreach trim 0 16 31
   alterparam code = $trim
   reset
   tran 2n 20u 0 2n uic
@@ -42,13 +42,13 @@ foreach trim 0 8 15
   let replica = v(xdut.rep)
   settype notype supply rail replica
   if $trim = 0
-    write startup_0000.raw supply rail replica
+    write startup_00000.raw supply rail replica
   end
-  if $trim = 8
-    write startup_1000.raw supply rail replica
+  if $trim = 16
+    write startup_10000.raw supply rail replica
   end
-  if $trim = 15
-    write startup_1111.raw supply rail replica
+  if $trim = 31
+    write startup_11111.raw supply rail replica
   end
 end
 .endc

@@ -2,7 +2,7 @@
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-.param code = 8
+.param code = 16
 .param fin  = 2.44g
 .param pin  = -40
 * Open-circuit differential EMF of a 100 ohm source that delivers pin
@@ -32,7 +32,7 @@ rmix   outp  outn  100
 .include ../circuit/orcette.sp
 .include ../circuit/orcette_core.sp
 xpkg  inp inn vdd 0  pin_inp pin_inn pin_vdd pin_vss pin_vss3  orcette_package
-xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim3 trim2 trim1 trim0  orcette
+xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim4 trim3 trim2 trim1 trim0  orcette
 
 *----------------------------------------------------------------
 * Analysis
@@ -60,7 +60,7 @@ save @m.xdut.xdac.xcasc_bit2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdac.xcasc_bit
 save @m.xdut.xdac.xcasc_bit0.msky130_fd_pr__pfet_01v8[id]
 save i(l.xdut.xlsp.l1) i(l.xdut.xlt2.l1) i(l.xdut.xlt3.l1)
 tran 2p 30n 0 5p
-let rep_current    = @m.xdut.xdac.xcasc_base.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit0.msky130_fd_pr__pfet_01v8[id]
+let rep_current    = @m.xdut.xdac.xcasc_base.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit4.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xdac.xcasc_bit0.msky130_fd_pr__pfet_01v8[id]
 let stage1_current = i(l.xdut.xlsp.l1)
 let stage2_current = i(l.xdut.xlt2.l1)/2
 let stage3_current = i(l.xdut.xlt3.l1)/2

@@ -91,29 +91,33 @@ def noise(run=RUN, out=OUT):
 
 def trim_codes(run=RUN, out=OUT, corners=CORNERS):
     stem = trim.run_stem(*trim.TRIM_POINT)
-    codes = np.arange(16)
     curves = []
     for corner in corners:
         folder = run / "trim" / corner
         extracted(folder)
+        # The search need not run every code, so the codes are read from the raw files
+        codes = np.array(sorted(int(path.stem.rsplit("_", 1)[1])
+                                for path in folder.glob(f"{stem}_*.raw")))
         gains = np.array([trim.sdd21_db(folder / f"{stem}_{code}.raw") for code in codes])
         # Corners of one process search alike, so equal curves share a line
-        same = [c for c in curves if np.array_equal(c[1], gains)]
+        same = [c for c in curves if np.array_equal(c[1], gains) and np.array_equal(c[2], codes)]
         if same:
             same[0][0].append(corner)
         else:
-            curves.append(([corner], gains))
+            curves.append(([corner], gains, codes))
 
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for k, (names, gains) in enumerate(curves):
+    shown = set()
+    for k, (names, gains, codes) in enumerate(curves):
         chosen = trim.nearest_code(dict(zip(codes, gains)), trim.TARGET_DB)
         ax.plot(codes, gains, ".-", color=f"C{k}",
-                label=f"{', '.join(names)}: {chosen:04b}b")
-        ax.plot(chosen, gains[chosen], "o", color=f"C{k}", markersize=9,
+                label=f"{', '.join(names)}: {chosen:05b}b")
+        ax.plot(chosen, gains[list(codes).index(chosen)], "o", color=f"C{k}", markersize=9,
                 markerfacecolor="none")
+        shown.update(int(code) for code in codes)
     ax.axhline(trim.TARGET_DB, color="k", linestyle="--", linewidth=1,
                label=f"target {trim.TARGET_DB} dB")
-    ax.set_xticks(codes)
+    ax.set_xticks(sorted(shown))
     ax.set_xlabel("trim code")
     ax.set_ylabel("Sdd21 at 2.44 GHz (dB)")
     ax.grid(True, color="0.85")

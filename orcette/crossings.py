@@ -194,21 +194,21 @@ def report(commit, corners, left_out, results, failures, rows, minutes):
             continue
         found = results[corner]
         code = found["code"]
-        trim_lines.append([corner, f"{code:04b}b", f"{found['trim']['trim_headroom']:.0f}",
+        trim_lines.append([corner, f"{code:05b}b", f"{found['trim']['trim_headroom']:.0f}",
                            f"{found['trim']['gain_spread']:.2f}", found["core"]])
         for name in TRIM_ROWS:
             if not met(rows[name], found["trim"][name]):
-                missed.append(f"{name} at {corner}, code {code:04b}b: "
+                missed.append(f"{name} at {corner}, code {code:05b}b: "
                               f"{found['trim'][name]:.3f} ({bound(rows[name])})")
         for temp, vdd in ENDS:
             value = {row: found["values"][row, temp, vdd] for row in ROWS}
-            end_lines.append([corner, f"{code:04b}b", f"{temp}", f"{vdd:.2f}",
+            end_lines.append([corner, f"{code:05b}b", f"{temp}", f"{vdd:.2f}",
                               f"{value['s21']:.2f}", f"{value['nf']:.2f}",
                               f"{value['s11']:.2f}", f"{value['lna_stability']:.4f}"])
             for row in ROWS:
                 if not met(rows[row], value[row]):
                     missed.append(f"{row} at {corner}, {temp} C, {vdd:.2f} V, code "
-                                  f"{code:04b}b: {value[row]:.3f} ({bound(rows[row])})")
+                                  f"{code:05b}b: {value[row]:.3f} ({bound(rows[row])})")
 
     cores = {found["core"] for found in results.values()}
     if cores == {"extracted"}:
@@ -288,7 +288,7 @@ def main(argv=None):
         for corner, job in jobs.items():
             try:
                 results[corner] = job.result()
-                print(f"{corner}: code {results[corner]['code']:04b}b, "
+                print(f"{corner}: code {results[corner]['code']:05b}b, "
                       f"{results[corner]['minutes']:.1f} min", file=sys.stderr)
             except (RuntimeError, KeyError, ValueError, OSError) as e:
                 failures.append((corner, str(e)))

@@ -141,7 +141,7 @@ def dbm(watts):
 # ----------------------------------------------------------------------------
 
 WHOLE = """\
-* orcette model: whole circuit, code {code:04b}b
+* orcette model: whole circuit, code {code:05b}b
 .include {header}
 .temp {temp}
 .param vdd = {vdd}

@@ -80,7 +80,7 @@ def main(argv):
 
     header = ["Corner", "Code", "Gain (dB)", "IP1dB (dBm)", "OP1dB (dBm)",
               "Drift (dB)", "Core", "Run (min)"]
-    rows = [[corner, f"{int(found['code']):04b}b", f"{found['small_signal_gain_db']:.2f}",
+    rows = [[corner, f"{int(found['code']):05b}b", f"{found['small_signal_gain_db']:.2f}",
              f"{found['ip1db_dbm']:.2f}", f"{found['op1db_dbm']:.2f}",
              f"{found['drift_db']:.3f}", "extracted", f"{seconds / 60:.1f}"]
             for corner, (found, _, seconds) in results.items()]

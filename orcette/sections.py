@@ -41,7 +41,7 @@ LINEAR = ("package", "input")
 
 # Rails and bias, held or unused in the section runs
 RAILS = ("vss", "vdd", "vreg", "rep", "vdd3", "vss3")
-BIAS = RAILS + ("iref", "trim3", "trim2", "trim1", "trim0", "ibias",
+BIAS = RAILS + ("iref", "trim4", "trim3", "trim2", "trim1", "trim0", "ibias",
                 "sense_dac")
 
 # The replica's source node is internal to the core. It couples under

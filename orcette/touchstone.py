@@ -230,7 +230,7 @@ def cell_sources(folder):
 def export(corner, commit):
     folder = simulate(corner)
     code = trim_code(folder)
-    notes = [f"Orcette LNA, corner {corner['name']}, trim code {code} ({code:04b}b)",
+    notes = [f"Orcette LNA, corner {corner['name']}, trim code {code} ({code:05b}b)",
              f"{' '.join(command(corner))}, commit {commit}",
              *(f"{name}: {source}" for name, source in cell_sources(folder).items()),
              *package_notes((folder / "sp.sp").read_text()),

@@ -15,23 +15,26 @@ TABLE_WIDTH = 10.0
 # Currents at 27 C
 REFERENCE = 20e-6
 PTAT_FRACTION = 0.8
-REPLICA = 6 * REFERENCE
+REPLICA_UNITS = 4
+REPLICA = REPLICA_UNITS * 6 * REFERENCE
 UNIT = REPLICA / 48
 NMOS_UNIT = REFERENCE / 4
-BASE_UNITS = 40
-BIT_UNITS = (1, 2, 4, 8)
-REFERENCE_UNITS = 8
-IBIAS_UNITS = 8
+BASE_UNITS = 32
+BIT_UNITS = (1, 2, 4, 8, 16)
+REFERENCE_UNITS = 2
+IBIAS_UNITS = 2
 
 # Design targets
 UNIT_LENGTH = 1.0
+UNIT_FINGERS = 4
 UNIT_GM_ID = 13.0
 CASCODE_LENGTH = 0.5
 CASCODE_GM_ID = 15.0
-NMOS_LENGTH = 2.0
+NMOS_LENGTH = 4.0
 NMOS_GM_ID = 13.0
 INPUT_LENGTH = 1.0
 INPUT_GM_ID = 22.0
+INPUT_FINGERS = 8
 BIAS_LENGTH = 2.0
 
 # The cascode's body effect takes about 0.1 V of this step, which leaves about
@@ -181,7 +184,8 @@ def size_trim_dac(tables=TABLES, corner=CORNER):
 
     # Unit source
     unit_density = at_gm_id(p_unit_sat, UNIT_GM_ID)["density"]
-    unit_width = grid_up(UNIT / unit_density, WIDTH_GRID)
+    finger_width = grid_up(UNIT / UNIT_FINGERS / unit_density, WIDTH_GRID)
+    unit_width = UNIT_FINGERS * finger_width
 
     # Mirror gate headroom at ss and -40 C
     cold = _with_gm_id(load_table(tables / HEADROOM_CORNER, "pfet_01v8", "sat", UNIT_LENGTH))
@@ -192,7 +196,7 @@ def size_trim_dac(tables=TABLES, corner=CORNER):
 
     # Cascode, per unit of current
     cascode_density = at_gm_id(p_cascode_sat, CASCODE_GM_ID)["density"]
-    cascode_width = grid_up(UNIT / cascode_density, WIDTH_GRID)
+    cascode_width = UNIT_FINGERS * grid_up(UNIT / UNIT_FINGERS / cascode_density, WIDTH_GRID)
     cascode_vsg = at_density(p_cascode_sat, UNIT / cascode_width)["vgs"]
 
     # Cascode bias diode, one NMOS unit of current
@@ -204,8 +208,11 @@ def size_trim_dac(tables=TABLES, corner=CORNER):
     nmos_width = grid_up(NMOS_UNIT / nmos_density, WIDTH_GRID)
 
     # OTA input pair, half the tail each
+    # Eight fingers of the gm/ID 22 width lower VGS by about 40 mV, which the
+    # tail sink needs at ss and -40 C.
     input_density = at_gm_id(lvt_sat, INPUT_GM_ID)["density"]
-    input_width = grid_up((NMOS_UNIT / 2) / input_density, WIDTH_GRID)
+    input_finger = grid_up((NMOS_UNIT / 2) / input_density, WIDTH_GRID)
+    input_width = INPUT_FINGERS * input_finger
 
     devices = []
     add = devices.append
@@ -219,11 +226,13 @@ def size_trim_dac(tables=TABLES, corner=CORNER):
     add(_device("xbias_sink", "nfet", nmos_width, NMOS_LENGTH, 1, NMOS_UNIT, n_sat))
 
     # Gate amplifier
-    input_sense = _device("xinput_sense", "lvt", input_width, INPUT_LENGTH, 1, NMOS_UNIT / 2, lvt_sat)
+    input_sense = _device("xinput_sense", "lvt", input_width, INPUT_LENGTH, INPUT_FINGERS,
+                          NMOS_UNIT / 2, lvt_sat)
     add(input_sense)
-    add(_device("xinput_ref", "lvt", input_width, INPUT_LENGTH, 1, NMOS_UNIT / 2, lvt_sat))
-    add(_device("xload_diode", "pfet", unit_width, UNIT_LENGTH, 1, NMOS_UNIT / 2, p_unit_sat))
-    add(_device("xload_out", "pfet", unit_width, UNIT_LENGTH, 1, NMOS_UNIT / 2, p_unit_sat))
+    add(_device("xinput_ref", "lvt", input_width, INPUT_LENGTH, INPUT_FINGERS, NMOS_UNIT / 2,
+                lvt_sat))
+    add(_device("xload_diode", "pfet", finger_width, UNIT_LENGTH, 1, NMOS_UNIT / 2, p_unit_sat))
+    add(_device("xload_out", "pfet", finger_width, UNIT_LENGTH, 1, NMOS_UNIT / 2, p_unit_sat))
 
     # Miller capacitor
     # Unity gain is placed POLE_RATIO below the pole of the loaded mirror gate.
@@ -240,18 +249,19 @@ def size_trim_dac(tables=TABLES, corner=CORNER):
     add(_device("xbias_diode", "pfet", bias_width, BIAS_LENGTH, 1, NMOS_UNIT, p_bias_diode))
 
     # Binary sources
-    groups = [("ref", REFERENCE_UNITS), ("base", BASE_UNITS), ("bit3", 8), ("bit2", 4),
-              ("bit1", 2), ("bit0", 1), ("ibias", IBIAS_UNITS)]
+    bits = [(f"bit{bit}", units) for bit, units in reversed(list(enumerate(BIT_UNITS)))]
+    groups = [("ref", REFERENCE_UNITS), ("base", BASE_UNITS), *bits, ("ibias", IBIAS_UNITS)]
     for group, units in groups:
         for i in range(units):
-            add(_device(f"x{group}_{i}", "pfet", unit_width, UNIT_LENGTH, 1, UNIT, p_unit_sat))
-        add(_device(f"xcasc_{group}", "pfet", cascode_width * units, CASCODE_LENGTH, units,
-                    UNIT * units, p_cascode_sat))
+            add(_device(f"x{group}_{i}", "pfet", unit_width, UNIT_LENGTH, UNIT_FINGERS, UNIT,
+                        p_unit_sat))
+        add(_device(f"xcasc_{group}", "pfet", cascode_width * units, CASCODE_LENGTH,
+                    UNIT_FINGERS * units, UNIT * units, p_cascode_sat))
 
     # Switches and drivers
     # The whole supply stands across them, so they are thick-oxide devices.
     # The pass device is native, to turn on at cascode_bias.
-    for bit in (3, 2, 1, 0):
+    for bit in reversed(range(len(BIT_UNITS))):
         add(_switch(f"xinv{bit}a_n", "thick_n", SWITCH_WIDTH))
         add(_switch(f"xinv{bit}a_p", "thick_p", INVERTER_P_WIDTH))
         add(_switch(f"xinv{bit}b_n", "thick_n", SWITCH_WIDTH))

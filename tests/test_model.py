@@ -172,7 +172,7 @@ C2 d1n xrep_src 0.1f
 """
 
 TOP = """\
-.subckt orcette inp inn outp outn vdd vss iref trim3 trim2 trim1 trim0
+.subckt orcette inp inn outp outn vdd vss iref trim4 trim3 trim2 trim1 trim0
 xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss  orcette_core
 rgp    lgp   in1p  4.3
 xlgp   inp   lgp   orcette_inductor l=12.5n

@@ -168,5 +168,5 @@ def test_loop_bench_repeats_the_top_level():
         if name == "xreg":
             fields[4] = "sense"
         if name == "xdac":
-            fields[10] = "dac_in"
+            fields[-2] = "dac_in"
         assert bench_lines.get(name) == fields, name

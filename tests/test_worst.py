@@ -10,8 +10,8 @@ import pytest
 
 from orcette.worst import worst
 
-PHASE_MARGIN = {"0000b": 52.0, "1000b": 47.5, "1111b": 61.0}
-SETTLING = {"0000b": 4.1, "1000b": 3.2, "1111b": 7.9}
+PHASE_MARGIN = {"00000b": 52.0, "10000b": 47.5, "11111b": 61.0}
+SETTLING = {"00000b": 4.1, "10000b": 3.2, "11111b": 7.9}
 
 
 def orders(figures):
@@ -20,12 +20,12 @@ def orders(figures):
 
 @pytest.mark.parametrize("figures", orders(PHASE_MARGIN))
 def test_smallest_is_worst_in_any_order(figures):
-    assert worst(figures, "smallest") == (47.5, "1000b")
+    assert worst(figures, "smallest") == (47.5, "10000b")
 
 
 @pytest.mark.parametrize("figures", orders(SETTLING))
 def test_largest_is_worst_in_any_order(figures):
-    assert worst(figures, "largest") == (7.9, "1111b")
+    assert worst(figures, "largest") == (7.9, "11111b")
 
 
 def test_numpy_values_are_taken():
@@ -41,8 +41,8 @@ def test_an_empty_set_fails():
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, None, "47",
                                  True, np.nan])
 def test_a_value_that_is_not_a_finite_number_fails(bad):
-    with pytest.raises(ValueError, match="figure '1111b'"):
-        worst({"0000b": 52.0, "1111b": bad}, "smallest")
+    with pytest.raises(ValueError, match="figure '11111b'"):
+        worst({"00000b": 52.0, "11111b": bad}, "smallest")
 
 
 def test_an_unknown_sense_fails():
