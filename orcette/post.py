@@ -19,7 +19,8 @@ BAND = (2.40e9, 2.48e9)
 PORTS = dict(inp=1, inn=2, outp=3, outn=4)
 MIXER_OHM = 100.0
 MU_BELOW_HZ = 10e9
-CODES = ("0000", "1000", "1111")
+CODES = ("00000", "10000", "11111")
+REPLICA_UNITS = 4
 STEP_PERIODS = 20
 DRIFT_PERIODS = 100
 PEAK_PERIODS = 40
@@ -76,11 +77,19 @@ def sp(folder):
 
 def cmrr(folder):
     net = mixedmode.network_from_plot(only_plot(folder / "cmrr.raw"))
-    ports = mixedmode.cmrr_db(mixedmode.mixed_mode(net, **PORTS), F0)
+    modes = mixedmode.mixed_mode(net, **PORTS)
+    figure("sdd21_db", 20 * np.log10(abs(modes.dd[mixedmode.frequency_index(modes.f, F0), 1, 0])))
+    ports = mixedmode.cmrr_db(modes, F0)
     mixer = mixedmode.cmrr_floating_load_db(net, MIXER_OHM, F0, **PORTS)
     figure("cmrr_ports_db", ports)
     figure("cmrr_mixer_db", mixer)
     figure("cmrr_db", min(ports, mixer))
+
+    # The run voids itself on any line of ngspice holding "error", so the
+    # rail error is taken here from the operating point
+    op = only_plot(folder / "cmrr_op.raw")
+    vreg = np.real(find_vector(op, "v(xdut.vreg)"))[0]
+    figure("vreg_error_mv", 1e3 * (vreg - np.real(find_vector(op, "v(xdut.rep)"))[0]))
 
 
 def noise_bench(folder):
@@ -114,7 +123,7 @@ def tran(folder):
     figure("power_mw", -1e3 * settled(find_vector(plot, "v(vdd)")
                                      * find_vector(plot, "i(vdd)")))
 
-    irep = mean("rep_current")
+    irep = mean("rep_current") / REPLICA_UNITS
     for stage, units in (("stage1", 13), ("stage2", 8)):
         figure(f"{stage}_ratio", mean(f"{stage}_current") / (units * irep))
     i3 = mean("stage3_current")
