@@ -465,3 +465,50 @@ With the gates contacted at both ends the gate-resistance estimate is
 enough to make up the loss. The model's planted fault is now the source
 inductors entered as 5 nH instead of 0.5 nH, which takes the model's S21
 to 11.6 dB at tt and 9.1 dB at ff with the code at 1111b.
+
+41. Mismatch used up the trim range
+===================================
+
+With 30 mismatch samples at code 1000b, S21 spread from 14.44 to 19.31 dB
+at tt and from 11.11 to 17.79 dB at ff, -40 C (cmrr bench, extracted core),
+against a DAC range of about 4.9 dB. The replica was one stage-1 unit (VGS
+sigma 3.0 mV against stage 1), and the regulator's 1.75 um2 mirror gave an
+offset sigma of 3.8 mV. The replica is now four units in one island on the
+axis of the stage-1 array, with a dummy at each end. The regulator's pair
+is 80/4 and its mirror 80/1. The DAC has five bits over a base of 32. At
+the midscale code 10000b, which draws the current that 1000b drew before,
+S21 now spreads from 16.41 to 18.82 dB at tt and from 13.79 to 17.02 dB at
+ff, and no sample needs a code outside 9 to 26 (cmrr bench with
+``--at code=16 --samples 30``, extracted core).
+
+42. A figure name voided its run
+================================
+
+A cmrr deck that printed ``vreg_error_mv`` failed every sample, because the
+bench runner voids any ngspice run whose output holds the word "error". The
+deck now writes the operating point to its own raw file, and the post
+prints the figure.
+
+43. Gate lifts off the neutralization plates
+============================================
+
+The wider replica moved each stage-1 half 5.35 um out. Its inner gate lift
+then missed the neutralization plate, and LVS reported gp and gn split. A
+met3 jog on each side joins the lift to the plate, mirrored about the axis.
+
+44. Pair headroom at the top code
+=================================
+
+With the 64-unit range the rail carries 8 mA at code 11111b. With a 160/2
+pair, xm2 kept only 0.077 V above VDSAT at ss, -40 C, 1.62 V. The pair is
+now 80/4, whose higher VGS lowers the tail, and the pass device has eight
+instances instead of six. xm2 now keeps 0.112 V. A mirror at L=2 was
+rejected, because its VSG there is 1.22 V.
+
+45. DAC amplifier tail at ss, -40 C
+===================================
+
+The DAC amplifier's tail sink sat 0.077 V above VDSAT at ss, -40 C,
+1.62 V. Its input pair is now eight fingers of the gm/ID 22 width, which
+lowers the pair's VGS by about 40 mV. The tail now keeps 0.117 V, and the
+DAC loop keeps at least 11.5 dB of gain margin.
