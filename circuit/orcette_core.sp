@@ -31,8 +31,11 @@ xc2b   d2n   d2p  sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
 * Output load
 * The resistors to vdd3 damp the output in common mode, where the floating
 * tank and mixer load leave only Ld3, and keep mu above one near 4 GHz.
-xr3p   vdd3  outp vss  sky130_fd_pr__res_high_po w=2.85 l=2.25         $ 400 ohm a side
-xr3n   vdd3  outn vss  sky130_fd_pr__res_high_po w=2.85 l=2.25
+* They also damp the common mode near 5.6 GHz that the output ports drive
+* through the die's bonds when these reach 3 nH. At 400 ohm a side that
+* mode kept common-mode mu at 0.96, at 300 ohm it is 1.03 (ss, 85 C).
+xr3p   vdd3  outp vss  sky130_fd_pr__res_high_po w=2.85 l=1.38         $ 300 ohm a side, 0.27 dB of S21
+xr3n   vdd3  outn vss  sky130_fd_pr__res_high_po w=2.85 l=1.38
 * Stage-3 supply drop
 * Ld3 returns to vdd3, which sits below VDD by the stage-3 current times
 * these resistors, so the stage-3 drains stay under the 1.95 V rating at
@@ -93,22 +96,58 @@ xcbr17  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbr18  vreg  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Supply bypass, unit plates of 25 x 25 um
-xcbd1   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 15.2 pF
-xcbd2   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd3   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd4   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd5   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd6   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd7   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd8   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd9   vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd10  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd11  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcbd12  vdd   vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* Each side's half bank sits behind poly resistors near the characteristic
+* impedance of the bonds against the plates, 5.7 ohm with 1 nH bonds. Bare
+* plates ring with the bonds near 1.7 GHz and lift supply ripple at the
+* outputs 6 dB over the board's. A lower resistance keeps more of the
+* common-mode rejection at ff, where the resistors cost about 2.5 dB.
+xcbd1   vdd_bank_p  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25                 $ 15.2 pF
+xcbd2   vdd_bank_p  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd3   vdd_bank_p  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd4   vdd_bank_p  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd5   vdd_bank_p  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd6   vdd_bank_p  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd7   vdd_bank_n  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd8   vdd_bank_n  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd9   vdd_bank_n  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd10  vdd_bank_n  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd11  vdd_bank_n  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbd12  vdd_bank_n  vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrbd1   vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51        $ 3.6 ohm for the 28
+xrbd2   vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd3   vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd4   vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd5   vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd6   vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd7   vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd8   vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd9   vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd10  vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd11  vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd12  vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd13  vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd14  vdd   vdd_bank_p  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd15  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd16  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd17  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd18  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd19  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd20  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd21  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd22  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd23  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd24  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd25  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd26  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd27  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrbd28  vdd   vdd_bank_n  vss  sky130_fd_pr__res_high_po w=5.73 l=0.51
+
 * Stage-3 supply bypass, to the stage-1 ground
 * Returned to vss3 instead, the plates close the stage-3 tail loop on
-* the die and it oscillates in common mode near 4.3 GHz.
-xcbd13  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25               $ 7.6 pF, CM ground of Ld3 for the mixer's floating load
+* the die and it oscillates in common mode near 4.3 GHz. Bare plates,
+* since with Ld3 they form the output's common-mode trap at 2.44 GHz,
+* and the mixer's rejection falls 3 dB for each ohm in series.
+xcbd13  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25                      $ 7.6 pF, CM ground of Ld3 for the mixer's floating load
 xcbd14  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbd15  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcbd16  vdd3  vss   sky130_fd_pr__cap_mim_m3_1 w=25 l=25

@@ -171,6 +171,7 @@ SPINE = (78.5, 81.5)    # vss spine on each side
 SIDE = 82.5             # inner edge of each side column
 BOTTOM_BAR = (-3.0, -1.0)
 RISER = 1.6             # width of the vreg riser to the stage-2 load
+STRAP = 5.0             # met4 strap from the upper damping row to its bank
 
 # Met3 on a gate bus stops short of the source rail just above it
 CLEAR_RAIL = 0.4
@@ -240,15 +241,23 @@ def place(lib, core):
     width, height = size_of(block)
     pair("rt3", block, tail3.x1 + 1.5, tail3.y1 - height)
 
-    # Side columns, bottom to top: rail bypass, supply bypass, supply drop,
-    # stage-3 supply bypass turned over so that its vdd3 strip meets the drop
+    # Side columns, bottom to top: rail bypass, supply bypass, supply drop
+    # beside two rows of the supply bank's damping, and the stage-3 supply
+    # bypass turned over so that its vdd3 strip meets the drop
     x = -SIDE - mims.bank_width(25, 3)
     vreg = pair("bypass_vreg", mims.bypass(lib, "orcette_bypass_vreg", 3, 3), x, 0,
                 {"top": "vreg", "bottom": "vss"}, {"top": "vreg", "bottom": "vss"})
     vdd = pair("bypass_vdd", mims.bypass(lib, "orcette_bypass_vdd", 3, 2), x, vreg.y1 + 0.9,
-               {"top": "vdd", "bottom": "vss"}, {"top": "vdd", "bottom": "vss"})
+               {"top": "vdd_bank_p", "bottom": "vss"}, {"top": "vdd_bank_n", "bottom": "vss"})
     rd3 = pair("rd3", resistors.orcette_rdrop(lib), x + 4.0, vdd.y1 + 1.0)
-    pair("bypass_vdd3", mims.bypass(lib, "orcette_bypass_vdd3", 3, 1), x, rd3.y1 + 1.0,
+    bank = {"vdd_bank_p": "vdd_bank_n"}
+    lower = pair("rvdd_lower", resistors.bank_damping(lib, "lower", "vdd", "vdd_bank_p"),
+                 rd3.x1 + 1.0, vdd.y1 + 1.0, None, bank)
+    upper = pair("rvdd_upper", resistors.bank_damping(lib, "upper", "vdd_bank_p", "vdd"),
+                 lower.x0, lower.y1 + 1.0, None, bank)
+    if upper.x1 > -SIDE - STRAP - 2.0:
+        raise ValueError(f"the bank damping reaches x = {upper.x1}, over its strap")
+    pair("bypass_vdd3", mims.bypass(lib, "orcette_bypass_vdd3", 3, 1), x, upper.y1 + 1.0,
          {"top": "vdd3", "bottom": "vss"}, {"top": "vdd3", "bottom": "vss"}, reflect=True)
     return b
 
@@ -351,16 +360,28 @@ def wire_core(core, b):
     cross = cross_bars(b["s2"], b["s3"])
     wire(core, 5, x, cross["vreg"][1], -x, cross["vreg"][3])
 
-    # Stage-3 supply: the drop resistors join both strips on met4, and a
-    # met5 rail runs in from the vdd3 strip to the output loads
-    drop = b["rd3_p"]
-    strip = b["bypass_vdd_p"].pin("vdd")
-    m.stack((strip[0] + 2.0, strip[1], strip[0] + 22.0, strip[3]), 4, 5)
-    m.wire(5, strip[0] + 2.0, strip[1], strip[0] + 22.0, cross["vdd"][3])
-    wire(core, 5, strip[0] + 2.0, cross["vdd"][1], -strip[0] - 2.0, cross["vdd"][3])
-    pin = drop.pin("vdd")
+    # Supplies: the vdd bar on met5 reaches over the drop and both damping
+    # rows, whose vdd pins meet on met5. The bank strip reaches the lower
+    # row on met4, and the upper row through a strap at the column's edge.
+    drop, lower, upper = b["rd3_p"], b["rvdd_lower_p"], b["rvdd_upper_p"]
+    strip = b["bypass_vdd_p"].pin("vdd_bank_p")
+    bar = wire(core, 5, strip[0] + 2.0, cross["vdd"][1], -strip[0] - 2.0, cross["vdd"][3])
+    m.stack(drop.pin("vdd"), 1, 5)
+    low, high = lower.pin("vdd"), upper.pin("vdd")
+    m.stack(low, 1, 5)
+    m.stack(high, 1, 5)
+    m.wire(5, low[0], low[1], low[2], high[3])
+    pin = lower.pin("vdd_bank_p")
     m.stack(pin, 1, 4)
     m.wire(4, pin[0], strip[1], pin[2], pin[3])
+    pin = upper.pin("vdd_bank_p")
+    edge = -SIDE - 1.0
+    m.stack(pin, 1, 4)
+    m.wire(4, pin[0], pin[1], edge, pin[3])
+    m.wire(4, edge - STRAP, strip[1], edge, pin[3])
+
+    # Stage-3 supply: the drop meets the bank strip on met4, and a met5 rail
+    # runs in from the strip to the output loads
     strip = b["bypass_vdd3_p"].pin("vdd3")
     pin = drop.pin("vdd3")
     m.stack(pin, 1, 4)
@@ -405,7 +426,7 @@ def wire_core(core, b):
         "t3": (4, b["tail3_p"].pin("t3")),
         "vreg": (4, vreg),
         "rep": (3, b["s1"].pin("rep")),
-        "vdd": (4, b["bypass_vdd_p"].pin("vdd")),
+        "vdd": (5, bar),
         "vss": (3, spine),
         "vdd3": (5, vdd3),
         "vss3": (3, vss3),

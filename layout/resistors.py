@@ -195,7 +195,7 @@ def orcette_rload2(lib):
 
 
 def orcette_rload3(lib):
-    return resistor_row(lib, "orcette_rload3", 2.85, 2.25, top=["vdd3"], bottom=["outp"])
+    return resistor_row(lib, "orcette_rload3", 2.85, 1.38, top=["vdd3"], bottom=["outp"])
 
 
 def orcette_rbias(lib):
@@ -211,6 +211,11 @@ def tail_damping(lib, tail, ground, count):
     # rule flags any body under 0.51 um long.
     return resistor_row(lib, f"orcette_r{tail}", 5.73, 0.51,
                         top=[ground] * count, bottom=[tail] * count)
+
+
+def bank_damping(lib, row, top, bottom):
+    return resistor_row(lib, f"orcette_rvdd_{row}", 5.73, 0.51,
+                        top=[top] * 7, bottom=[bottom] * 7)
 
 
 def orcette_rrep(lib):

@@ -241,10 +241,11 @@ MIMS = [(r"xcin[pn][1-4]", 20, 4, "input coupling, per side"),
 RESISTORS = [(r"xrb[pn]", 0.35, 19.1, 1, "stage-1 gate bias"),
              (r"xr1[pn]", 2.85, 1.12, 1, "stage-1 load, per side"),
              (r"xr2[pn]", 5.73, 1.0, 1, "stage-2 load, per side"),
-             (r"xr3[pn]", 2.85, 2.25, 1, "output damping, per side"),
+             (r"xr3[pn]", 2.85, 1.38, 1, "output damping, per side"),
              (r"xrt1[a-d]", 5.73, 0.51, 4, "stage-1 tail damping"),
              (r"xrt3[a-d]", 5.73, 0.51, 4, "stage-3 tail damping"),
              (r"xrd3[a-d]", 5.73, 4.4, 4, "stage-3 supply drop"),
+             (r"xrbd\d+", 5.73, 0.51, 28, "supply bypass damping"),
              (r"xrrs[1-3]", 5.73, 1.14, 3, "replica source resistor")]
 
 
