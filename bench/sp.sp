@@ -1,4 +1,4 @@
-* orcette sp: mixed-mode S-parameters and stability, 0.1 to 20 GHz
+* orcette sp: mixed-mode S-parameters, stability and supply ripple, 0.1 to 20 GHz
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
@@ -26,5 +26,13 @@ sp lin 61 2.30g 2.60g
 write sp_band.raw
 sp dec 100 0.1g 20g
 write sp_wide.raw
+
+* Supply ripple on the board's vdd to the output common mode, taken
+* against the output ports' return
+alter vp1 acmag = 0
+alter vdd acmag = 1
+ac dec 200 0.1g 20g
+let ripple_cm = (v(outp) + v(outn)) / 2 - v(ref)
+write ripple.raw ripple_cm
 .endc
 .end

@@ -73,6 +73,10 @@ def sp(folder):
     figure("mu_below_10g_min", low)
     figure("mu_below_10g_ghz", f_low / 1e9)
 
+    gain, f_peak = ripple_peak(only_plot(folder / "ripple.raw"))
+    figure("ripple_cm_db", gain)
+    figure("ripple_cm_ghz", f_peak / 1e9)
+
 
 def cmrr(folder):
     net = mixedmode.network_from_plot(only_plot(folder / "cmrr.raw"))
@@ -281,6 +285,30 @@ def noise_figure_sweep(folder):
         transfers.append(find_vector(ac, "vout"))
     return f, noise.noise_figure_db(noise.output_noise_psd(spectrum),
                                     [50.0, 50.0], transfers)
+
+
+def ripple_peak(plot):
+    """Largest gain (dB) from the supply ripple to the output common mode,
+    the vector ripple_cm of plot, and its frequency (Hz)."""
+    return peak_gain_db(np.real(find_vector(plot, "frequency")),
+                        find_vector(plot, "ripple_cm"), plot.path)
+
+
+def peak_gain_db(f, transfer, where):
+    """Largest |transfer| over the sweep in dB, and the frequency where
+    it falls."""
+    f = np.asarray(f, dtype=float)
+    magnitude = np.abs(np.asarray(transfer))
+    if f.ndim != 1 or f.shape != magnitude.shape or len(f) < 2:
+        raise RawFileError(f"{where}: {f.size} frequencies and "
+                           f"{magnitude.size} values, a sweep needs two at least")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(magnitude))):
+        raise RawFileError(f"{where}: a frequency or a value is not finite")
+    if np.any(np.diff(f) <= 0) or np.max(magnitude) <= 0:
+        raise RawFileError(f"{where}: the frequencies do not rise or the "
+                           f"transfer is zero")
+    k = int(np.argmax(magnitude))
+    return float(20 * np.log10(magnitude[k])), float(f[k])
 
 
 def tone_amplitude(t, v, start, stop):

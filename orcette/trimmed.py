@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CODE_LINE = re.compile(r"^\.param code = \d+$", re.M)
 FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.e]+$")
 # Bench parameters that a row may set with `at`, as SIGNOFF_NAME
-PARAMETERS = ("lbond", "pin")
+PARAMETERS = ("lbond", "pin", "outref")
 
 
 def nominal(name):

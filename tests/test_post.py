@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from orcette.post import (loop_margins, mean_over, off_harmonic_swing, settling,
-                          tone_amplitude)
-from orcette.rawfile import RawFileError
+from orcette.post import (loop_margins, mean_over, off_harmonic_swing, ripple_peak,
+                          settling, tone_amplitude)
+from orcette.rawfile import Plot, RawFileError
 from orcette.trim import nearest_code, spread_db
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,6 +44,46 @@ def test_off_harmonic_swing_leaves_out_the_tone_and_keeps_a_ring():
 def test_mean_over_a_ramp_is_its_midpoint():
     t = np.linspace(0, 1, 1001)
     assert mean_over(t, 3 * t, 0.2, 0.6) == pytest.approx(1.2, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Supply ripple
+# ----------------------------------------------------------------------------
+
+def ripple_plot(names, vectors):
+    return Plot(path="ripple.raw", title="ripple", name="AC Analysis",
+                flags=("complex",), names=tuple(names), kinds=("frequency",) +
+                ("voltage",) * (len(names) - 1), vectors=tuple(vectors))
+
+
+def resonance(f, f0, q):
+    s = 1j * f / f0
+    return 1 / (1 + s / q + s ** 2)
+
+
+def test_ripple_peak_of_a_resonance_matches_the_closed_form():
+    f = np.linspace(0.1e9, 20e9, 200001)
+    q = 2.0
+    plot = ripple_plot(("frequency", "ripple_cm"), (f + 0j, resonance(f, 4.7e9, q)))
+    gain, f_peak = ripple_peak(plot)
+    assert gain == pytest.approx(20 * math.log10(q / math.sqrt(1 - 1 / (4 * q ** 2))),
+                                 abs=1e-4)
+    assert f_peak == pytest.approx(4.7e9 * math.sqrt(1 - 1 / (2 * q ** 2)), rel=1e-4)
+
+
+def test_ripple_peak_below_one_stays_negative():
+    f = np.geomspace(0.1e9, 20e9, 461)
+    plot = ripple_plot(("frequency", "ripple_cm"), (f + 0j, 0.1 * resonance(f, 1.7e9, 3)))
+    gain, f_peak = ripple_peak(plot)
+    assert gain == pytest.approx(-20 + 20 * math.log10(3 / math.sqrt(1 - 1 / 36)), abs=0.05)
+    assert f_peak == pytest.approx(1.7e9 * math.sqrt(1 - 1 / 18), rel=0.02)
+
+
+def test_ripple_without_its_vector_fails():
+    f = np.geomspace(0.1e9, 20e9, 461)
+    plot = ripple_plot(("frequency", "v(outp)"), (f + 0j, resonance(f, 4.7e9, 2)))
+    with pytest.raises(RawFileError, match="ripple_cm"):
+        ripple_peak(plot)
 
 
 # ----------------------------------------------------------------------------
