@@ -48,6 +48,12 @@ BIAS = RAILS + ("iref", "trim3", "trim2", "trim1", "trim0", "ibias",
 # 2 fF to the signal nets and is taken as ground in the sections.
 INTERNAL_BIAS = {"xrep_src": "vss"}
 
+# The supply bank's plates sit behind their damping resistors on nets that
+# the extraction names by position, since the two halves match either way
+# round. A net of no section that only capacitance ties to anything but
+# the rails is taken as vdd in the sections.
+BANK_RAIL = "vdd"
+
 
 # The package's die pins on the top level's own rails and inputs, and in
 # a section run on the die's rails behind the bonds to the bench's board
@@ -116,10 +122,21 @@ def element(line, where):
 # Partition
 # ----------------------------------------------------------------------------
 
-def owner(nets, where):
+def internal_bias(elements):
+    """INTERNAL_BIAS and the bank nets among elements, each on its rail."""
+    known = set(BIAS) | set(INTERNAL_BIAS) | {n for s in SECTIONS for n in s.nets}
+    found = dict(INTERNAL_BIAS)
+    for net in sorted({n for e in elements for n in e.nets} - known):
+        ties = [e for e in elements if net in e.nets and not e.name.upper().startswith("C")]
+        if ties and all(set(e.nets) - {net} <= set(BIAS) for e in ties):
+            found[net] = BANK_RAIL
+    return found
+
+
+def owner(nets, where, internal=INTERNAL_BIAS):
     """The index of the section that an element on nets belongs to, or None
     for an element on the rails and bias alone."""
-    signal = [n for n in nets if n not in BIAS and n not in INTERNAL_BIAS]
+    signal = [n for n in nets if n not in BIAS and n not in internal]
     owners = set()
     for net in signal:
         found = [k for k, s in enumerate(SECTIONS) if net in s.nets]
@@ -141,8 +158,9 @@ def partition(elements, where):
     """The elements of each section, by index, and those of no section."""
     parts = {k: [] for k in range(len(SECTIONS))}
     rest = []
+    internal = internal_bias(elements)
     for e in elements:
-        k = owner(e.nets, f"{where}: {e.name}")
+        k = owner(e.nets, f"{where}: {e.name}", internal)
         (rest if k is None else parts[k]).append(e)
     return parts, rest
 
@@ -214,7 +232,8 @@ def section_netlist(netlist_text, top_text, index, core="orcette_core",
     _, top_elements = subcircuit(top_text, top, "top level")
     section = SECTIONS[index]
     parts, _ = partition(core_elements, f"core {core}")
-    inside = [renamed(e) for e in parts[index]]
+    internal = internal_bias(core_elements)
+    inside = [renamed(e, internal) for e in parts[index]]
     used = set().union(*(e.nets for e in parts[index]))
     ports = [p for p in core_ports if p in used]
 

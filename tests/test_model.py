@@ -227,6 +227,25 @@ def test_section_netlist_wires_the_core_and_top_level_parts():
     assert "rgp lgp in1p 4.3" in network and "xbinp" not in network
 
 
+def test_a_bank_behind_its_resistor_is_taken_as_the_supply():
+    core = CORE.replace("X4 vreg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25",
+                        "X4 net_91_795_141_025 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+                        "X6 vdd net_91_795_141_025 vss sky130_fd_pr__res_high_po_5p73 l=0.51\n"
+                        "C3 net_91_795_141_025 t3 0.2f")
+    _, elements = sections.subcircuit(core, "orcette_core", "test")
+    parts, rest = sections.partition(elements, "test")
+    assert sorted(e.name for e in parts[4]) == ["C1", "C3", "X2"]
+    assert {"X4", "X6"} <= {e.name for e in rest}
+    top, _ = sections.packaged(TOP, PACKAGE)
+    assert "C3 vdd t3 0.2f" in sections.section_netlist(core, top, 4)
+
+    # A net that a resistor ties to a signal net stays unknown
+    core = core.replace("X6 vdd net_91_795_141_025", "X6 t2 net_91_795_141_025")
+    _, elements = sections.subcircuit(core, "orcette_core", "test")
+    with pytest.raises(RawFileError, match="in no section"):
+        sections.partition(elements, "test")
+
+
 def test_the_unpackaged_top_level_is_refused():
     with pytest.raises(RawFileError, match="span sections"):
         sections.section_netlist(CORE, TOP, 1)
