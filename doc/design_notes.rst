@@ -512,3 +512,51 @@ The DAC amplifier's tail sink sat 0.077 V above VDSAT at ss, -40 C,
 1.62 V. Its input pair is now eight fingers of the gm/ID 22 width, which
 lowers the pair's VGS by about 40 mV. The tail now keeps 0.117 V, and the
 DAC loop keeps at least 11.5 dB of gain margin.
+
+46. Supply ripple through the bypass resonance
+==============================================
+
+The bare supply bank (15.2 pF, with 7.6 pF more behind Rd3) resonated with
+the vdd and vss bonds near 1.7 GHz. At 1 nH bonds the die's vdd rose 14 dB
+over a ripple on the board's supply at ss, 85 C, and the output common
+mode 6.3 dB. Each half of the bank now sits behind 14 poly units, 3.6 ohm
+for the bank, and the output common mode stays 6.6 dB or more below the
+board's ripple at every corner. The resistance is below the bonds' 5.7 ohm,
+because a resistor in this bank also lowers the common-mode rejection at
+ff: 2.6 dB at 3.6 ohm and 3.5 dB at 6.4 ohm.
+
+47. Common-mode mu with 3 nH bonds
+==================================
+
+Four coupled bonds act as four uncoupled bonds of 2.1 to 2.3 nH. At 3 nH,
+with the output ports on the board's ground, common-mode mu fell to 0.96
+at 5.6 GHz (ss, 85 C). The die, with vdd, vss, vreg and vdd3 tied by the
+MIM banks, moves on its eight bonds under the output ports' common-mode
+current, and the movement reaches the input common mode, which is almost
+lossless there. Snubbers from vdd or vdd3 to vss did not damp it (0.96
+and 0.997). Lowering the output resistors from 400 to 300 ohm a side lifts
+mu to 1.018 at ss, 85 C for 0.27 dB of S21, which the trim recovers.
+
+48. Damping in the stage-3 bypass costs the mixer's rejection
+=============================================================
+
+A resistor in series with the vdd3 bank damped the mode of note 47 best
+(6.4 ohm gave 1.18), but the bank and Ld3 form the output's common-mode
+trap at 2.44 GHz, and the least CMRR of 30 samples at ff fell to 26.5 dB.
+The vdd3 bank is left bare.
+
+49. A bench parameter through ngspice's .if
+===========================================
+
+The output ports' return was first chosen with ``.if`` in
+``bench/ports.sp``, and every kit parameter became undefined. Two
+resistors of 1 mohm and 1 Tohm, exchanged by the parameter ``outref``,
+choose it instead.
+
+50. Bank nets named by position
+===============================
+
+The two halves of the supply bank match either way round, so the
+extraction names their nets by position, and the model refused them as
+nets of no section. A net that only capacitance ties to anything but the
+rails is now taken as vdd in the sections.
