@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import mixedmode, noise
+from . import mixedmode, netlist, noise
 from .rawfile import RawFileError, find_plot, find_vector, read_raw
 from .worst import worst
 
@@ -30,6 +30,18 @@ STAGE3_TERMINALS = {
     "n": dict(d="v(outn)", g="v(xdut.d2n)", s="v(xdut.t3)", b="v(pin_vss)"),
 }
 TERMINAL_PAIRS = ("ds", "gd", "gs", "db", "sb", "gb")
+# Overload bench: device ratings, ESD diodes and the probe's gain windows
+RATING_V = 1.95
+RATED_1V8 = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
+             "sky130_fd_pr__pfet_01v8")
+HIGHER_RATED = {"sky130_fd_pr__nfet_g5v0d10v5": "thick_oxide",
+                "sky130_fd_pr__pfet_g5v0d10v5": "thick_oxide",
+                "sky130_fd_pr__nfet_03v3_nvt": "native"}
+ESD_DIODES = {"pw2nd": "sky130_fd_pr__diode_pw2nd_05v5",
+              "pd2nw": "sky130_fd_pr__diode_pd2nw_05v5"}
+PROBE_PERIODS = 20
+BEFORE_PERIODS = 40
+RECOVERY_DB = 0.5
 
 
 def figure(name, value):
@@ -213,6 +225,82 @@ def stress(folder):
     figure("stage3_vds_onset_v", worst(onset, "largest")[0])
 
 
+def overload(folder):
+    """Peak terminal voltages of every MOSFET of the simulated netlist, the
+    ESD diodes' peak conduction current, the probe's gain before, during
+    and after the strong tone, and the time the gain takes to come back
+    within RECOVERY_DB of its value before."""
+    plot = only_plot(folder / "overload.raw")
+    t = np.real(find_vector(plot, "time"))
+    node = lambda name: np.real(find_vector(plot, name))
+    devices = netlist.devices_of(folder / "overload.sp")
+
+    # Device peaks
+    rated = [d for d in devices if d.model in RATED_1V8]
+    apart = [d for d in devices if d.model in HIGHER_RATED]
+    unknown = sorted({d.model for d in devices if "fet" in d.model
+                      and d.model not in RATED_1V8 and d.model not in HIGHER_RATED})
+    if unknown:
+        raise RawFileError(f"no rating known for {', '.join(unknown)}")
+    if not rated:
+        raise RawFileError(f"{folder / 'overload.sp'}: no 1.8 V device found")
+    voltage = node_voltages(plot, [d.nodes for d in rated + apart])
+    peaks = device_peaks(t, voltage, rated + apart)
+
+    for label, group in (("1.8 V", rated), ("higher-rated", apart)):
+        for nodes, names in device_groups(group).items():
+            worst_pair = max(TERMINAL_PAIRS, key=lambda p: peaks[names[0]][p])
+            print(f"# {label} {names[0]}" + (f" and {len(names) - 1} more"
+                                              if len(names) > 1 else "")
+                  + f" ({group_model(group, names[0])}, d {nodes[0]}, g {nodes[1]},"
+                  f" s {nodes[2]}, b {nodes[3]}): " + ", ".join(
+                      f"V{p} {peaks[names[0]][p]:.3f}" for p in TERMINAL_PAIRS)
+                  + f" V, highest V{worst_pair}")
+
+    rated_peaks = {d.name: peaks[d.name] for d in rated}
+    figure("devices_1v8", len(rated))
+    for pair in TERMINAL_PAIRS:
+        figure(f"peak_v{pair}_v", worst({n: p[pair] for n, p in rated_peaks.items()},
+                                        "largest")[0])
+    name, pair, value = worst_terminal_pair(rated_peaks)
+    device = next(d for d in rated if d.name == name)
+    print(f"# worst 1.8 V device: {name} ({device.model}), V{pair} {value:.3f} V "
+          f"against {RATING_V} V, terminals d {device.nodes[0]}, g {device.nodes[1]}, "
+          f"s {device.nodes[2]}, b {device.nodes[3]}")
+    figure("peak_1v8_v", value)
+    figure("devices_over_rating", sum(max(p.values()) > RATING_V
+                                      for p in rated_peaks.values()))
+    for kind in sorted(set(HIGHER_RATED.values())):
+        group = {d.name: peaks[d.name] for d in apart if HIGHER_RATED[d.model] == kind}
+        if group:
+            figure(f"peak_{kind}_v", worst_terminal_pair(group)[2])
+
+    # ESD diodes
+    for kind, model in ESD_DIODES.items():
+        diodes = [d for d in devices if d.model == model]
+        if not diodes:
+            raise RawFileError(f"{folder / 'overload.sp'}: no {model} diode found")
+        currents = {d.name: float(np.max(esd_current(plot, d))) for d in diodes}
+        for name, current in currents.items():
+            print(f"# {name} ({model}): peak forward current {1e3 * current:.4g} mA")
+        figure(f"esd_{kind}_peak_ma", 1e3 * max(0.0, worst(currents, "largest")[0]))
+
+    # Probe gain
+    vout = node("v(outp)") - node("v(outn)")
+    vsrc = node("v(srcp)") - node("v(srcn)")
+    probe, strong, removed = overload_timing(t, node("v(env)"))
+    figure("strong_dbm", 10 * np.log10(strong[2] ** 2 / (8 * MIXER_OHM) / 1e-3))
+    figure("probe_dbm", 10 * np.log10(probe[2] ** 2 / (8 * MIXER_OHM) / 1e-3))
+    before = gain_in_window(t, vout, vsrc, probe[1] - BEFORE_PERIODS / F0, probe[1])
+    figure("gain_before_db", before)
+    figure("gain_strong_db", gain_in_window(
+        t, vout, vsrc, strong[1] - BEFORE_PERIODS / F0, strong[1]))
+    centres, gains = windowed_gains(t, vout, vsrc, removed, float(t[-1]), PROBE_PERIODS)
+    figure("gain_after_db", gains[-1])
+    figure("recovery_ns", 1e9 * recovery_time(centres, gains, before, removed,
+                                             RECOVERY_DB))
+
+
 def loop_margins_by_code(folder, stem, name):
     """Phase margin, gain margin, crossover and DC loop gain (dB) of the
     return ratio in STEM_CODE.raw for each code, printed as read."""
@@ -263,6 +351,145 @@ def startup(folder):
 # ----------------------------------------------------------------------------
 # Measures
 # ----------------------------------------------------------------------------
+
+def node_voltages(plot, node_lists):
+    """The voltage of every node named in node_lists, from plot; ground is
+    0. A node missing from the raw file is an error that names each one."""
+    names = sorted({n for nodes in node_lists for n in nodes} - {"0"})
+    missing = [n for n in names if f"v({n})" not in plot.names]
+    if missing:
+        raise RawFileError(f"{plot.path}: {len(missing)} device nets not saved: "
+                           f"{', '.join(missing)}")
+    voltage = {n: np.real(find_vector(plot, f"v({n})")) for n in names}
+    time = np.real(plot.vectors[0])
+    voltage["0"] = np.zeros_like(time)
+    return voltage
+
+
+def device_peaks(t, voltage, devices):
+    """For each MOSFET (drain, gate, source, body), the largest |Vab| over
+    the whole run for each of TERMINAL_PAIRS. Pairs of the same two nets
+    are taken once."""
+    done = {}
+    peaks = {}
+    for device in devices:
+        if len(device.nodes) != 4:
+            raise RawFileError(f"{device.name}: {len(device.nodes)} nodes, a "
+                               f"MOSFET has four")
+        terminals = dict(zip("dgsb", device.nodes))
+        peaks[device.name] = {}
+        for pair in TERMINAL_PAIRS:
+            key = tuple(sorted(terminals[x] for x in pair))
+            if key not in done:
+                done[key] = peak_voltage(t, voltage[key[0]], voltage[key[1]],
+                                         t[0], t[-1])
+            peaks[device.name][pair] = done[key]
+    return peaks
+
+
+def worst_terminal_pair(peaks):
+    """The device, terminal pair and voltage of the largest peak of peaks
+    (device name to pair to volts)."""
+    best = {f"{name} {pair}": value for name, pairs in peaks.items()
+            for pair, value in pairs.items()}
+    value, key = worst(best, "largest")
+    name, pair = key.rsplit(" ", 1)
+    return name, pair, value
+
+
+def device_groups(devices):
+    """Device names by their four nets, in the netlist's order."""
+    groups = {}
+    for device in devices:
+        groups.setdefault(device.nodes, []).append(device.name)
+    return groups
+
+
+def group_model(devices, name):
+    return next(d.model for d in devices if d.name == name)
+
+
+def esd_current(plot, diode):
+    """Junction current of a kit diode, anode to cathode: ngspice's [id]
+    holds the capacitive current too, which [capcur] gives apart."""
+    inner = f"@d.{diode.name}.d{diode.model}"
+    return (np.real(find_vector(plot, f"i({inner}[id])"))
+            - np.real(find_vector(plot, f"i({inner}[capcur])")))
+
+
+def overload_timing(t, level):
+    """The held probe step before the strong tone, the strong step and the
+    time at which the level is back at the probe's, each step as (start,
+    stop, level)."""
+    steps = held_steps(t, level, BEFORE_PERIODS / F0)
+    if len(steps) < 3:
+        raise RawFileError(f"{len(steps)} held source levels, a probe, the "
+                           f"strong tone and the probe again are needed")
+    strong = max(range(len(steps)), key=lambda k: steps[k][2])
+    if strong == 0 or strong == len(steps) - 1:
+        raise RawFileError("the strong tone is not held between two probe steps")
+    probe, after = steps[strong - 1], steps[-1]
+    if not (np.isclose(after[2], probe[2], rtol=1e-6)
+            and steps[strong][2] > 10 * probe[2]):
+        raise RawFileError(f"probe EMF {probe[2]:g} V before and {after[2]:g} V "
+                           f"after a strong tone of {steps[strong][2]:g} V")
+    return probe, steps[strong], after[0]
+
+
+def gain_in_window(t, vout, vsrc, start, stop):
+    """2 |Vout| / |Vs| in dB of the F0 tone over [start, stop], with each
+    signal's mean and slope fitted out so that a drifting output leaks
+    no tone."""
+    return float(20 * np.log10(2 * fitted_tone(t, vout, start, stop)
+                               / fitted_tone(t, vsrc, start, stop)))
+
+
+def fitted_tone(t, v, start, stop):
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 16:
+        raise RawFileError(f"too few points between {start:g} and {stop:g} s")
+    grid = np.linspace(start, stop, 2048)
+    u = np.interp(grid, t, v)
+    x = grid - (start + stop) / 2
+    basis = np.array([np.ones_like(x), x, np.cos(2 * np.pi * F0 * grid),
+                      np.sin(2 * np.pi * F0 * grid)]).T
+    fit = np.linalg.lstsq(basis, u, rcond=None)[0]
+    return float(np.hypot(fit[2], fit[3]))
+
+
+def windowed_gains(t, vout, vsrc, start, stop, periods):
+    """Centres and gains (dB) of windows of the given number of tone
+    periods, one period apart, from start to stop."""
+    width = periods / F0
+    count = int(np.floor((stop - start - width) * F0)) + 1
+    if count < 1:
+        raise RawFileError(f"{1e9 * (stop - start):.1f} ns from {start:g} s holds "
+                           f"no window of {periods} periods")
+    starts = start + np.arange(count) / F0
+    gains = [gain_in_window(t, vout, vsrc, a, a + width) for a in starts]
+    return starts + width / 2, np.array(gains)
+
+
+def recovery_time(centres, gains, reference, removed, within):
+    """Time from removed to the centre of the first window after which
+    every gain stays within `within` dB of reference."""
+    centres = np.asarray(centres, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if centres.ndim != 1 or centres.shape != gains.shape or len(centres) == 0:
+        raise ValueError("centres and gains must be two lists of equal length, "
+                         "not empty")
+    if not (np.all(np.isfinite(centres)) and np.all(np.isfinite(gains))
+            and np.isfinite(reference) and np.isfinite(removed)):
+        raise ValueError("a time or a gain is not a finite number")
+    if np.any(np.diff(centres) <= 0) or centres[0] < removed:
+        raise ValueError("the windows must follow the removal in rising time")
+    outside = np.flatnonzero(np.abs(gains - reference) > within)
+    if len(outside) and outside[-1] == len(gains) - 1:
+        raise ValueError(f"the gain ends {gains[-1] - reference:+.2f} dB from "
+                         f"{reference:.2f} dB, not back within {within} dB")
+    first = outside[-1] + 1 if len(outside) else 0
+    return float(centres[first] - removed)
+
 
 def noise_figure_sweep(folder):
     """Frequency (Hz) and noise figure (dB) over the sweep of the noise
@@ -427,7 +654,7 @@ def settling(t, vdd, vreg, vrep, where):
 # ----------------------------------------------------------------------------
 
 BENCHES = dict(sp=sp, cmrr=cmrr, noise=noise_bench, tran=tran, loop=loop,
-               startup=startup, p1db=p1db, stress=stress)
+               startup=startup, p1db=p1db, stress=stress, overload=overload)
 
 
 def main(argv):
