@@ -8,7 +8,7 @@ TABLES   := build/tables
 CORNERS  := tt_27C_1v80:tt:27 ss_n40C_1v62:ss:-40 ss_85C_1v62:ss:85 ff_n40C_1v98:ff:-40
 PARALLEL ?= 2
 
-.PHONY: all deps tables sizing layout test signoff crossings touchstone p1db clean
+.PHONY: all deps tables sizing layout test signoff crossings touchstone p1db overload clean
 
 all: signoff
 
@@ -59,6 +59,10 @@ touchstone: deps layout
 # Whole-circuit input compression point outside CI, in build/p1db
 p1db: deps layout
 	python3 -m orcette.p1db
+
+# Strong-tone survival outside CI, in build/overload
+overload: deps layout
+	python3 -m orcette.overload
 
 clean:
 	rm -rf build spec

@@ -285,6 +285,11 @@ def overload(folder):
             print(f"# {name} ({model}): peak forward current {1e3 * current:.4g} mA")
         figure(f"esd_{kind}_peak_ma", 1e3 * max(0.0, worst(currents, "largest")[0]))
 
+    # Input pins against the die's rails
+    pins = [node("v(pin_inp)"), node("v(pin_inn)")]
+    figure("input_below_vss_v", max(float(np.max(node("v(pin_vss)") - v)) for v in pins))
+    figure("input_above_vdd_v", max(float(np.max(v - node("v(pin_vdd)"))) for v in pins))
+
     # Probe gain
     vout = node("v(outp)") - node("v(outn)")
     vsrc = node("v(srcp)") - node("v(srcn)")
@@ -295,6 +300,10 @@ def overload(folder):
     figure("gain_before_db", before)
     figure("gain_strong_db", gain_in_window(
         t, vout, vsrc, strong[1] - BEFORE_PERIODS / F0, strong[1]))
+    rail = node("v(xdut.vreg)")
+    settled = mean_over(t, rail, probe[1] - BEFORE_PERIODS / F0, probe[1])
+    figure("rail_overshoot_mv", 1e3 * (period_mean_peak(t, rail, removed, float(t[-1]))
+                                       - settled))
     centres, gains = windowed_gains(t, vout, vsrc, removed, float(t[-1]), PROBE_PERIODS)
     figure("gain_after_db", gains[-1])
     figure("recovery_ns", 1e9 * recovery_time(centres, gains, before, removed,
@@ -413,8 +422,9 @@ def esd_current(plot, diode):
     """Junction current of a kit diode, anode to cathode: ngspice's [id]
     holds the capacitive current too, which [capcur] gives apart."""
     inner = f"@d.{diode.name}.d{diode.model}"
+    # ngspice types [id] as a current and [capcur] not
     return (np.real(find_vector(plot, f"i({inner}[id])"))
-            - np.real(find_vector(plot, f"i({inner}[capcur])")))
+            - np.real(find_vector(plot, f"{inner}[capcur]")))
 
 
 def overload_timing(t, level):
@@ -455,6 +465,15 @@ def fitted_tone(t, v, start, stop):
                       np.sin(2 * np.pi * F0 * grid)]).T
     fit = np.linalg.lstsq(basis, u, rcond=None)[0]
     return float(np.hypot(fit[2], fit[3]))
+
+
+def period_mean_peak(t, v, start, stop):
+    """Highest mean of v over one tone period, of the periods from start
+    to stop, so that the tone's ripple is left out."""
+    edges = start + np.arange(int(np.floor((stop - start) * F0)) + 1) / F0
+    if len(edges) < 2:
+        raise RawFileError(f"no whole period between {start:g} and {stop:g} s")
+    return max(mean_over(t, v, a, b) for a, b in zip(edges[:-1], edges[1:]))
 
 
 def windowed_gains(t, vout, vsrc, start, stop, periods):

@@ -59,14 +59,18 @@ def waves(t):
         "v(c)": 0.1 + 0.02 * np.cos(2 * w),
         "v(xdut.inner)": 2.1 + 0.1 * np.sin(w + 1),
         "v(pin_inp)": -0.3 * np.sin(w),
+        "v(pin_inn)": 0.2 + 0.2 * np.sin(w),
+        # The rail sits at 0.76 V and peaks 0.1 V higher 20 ns after the
+        # tone is removed, with a 30 mV ripple at the tone's frequency
+        "v(xdut.vreg)": 0.76 + 0.03 * np.sin(w) + 0.1 * np.exp(-((t - REMOVED - 20e-9) / 10e-9) ** 2),
         "v(pin_vss)": np.zeros_like(t),
         "v(pin_vdd)": np.full_like(t, 1.8),
         # Junction current: a 2 mA pulse under the strong tone, on top of
         # a 0.5 mA capacitive current
         f"i({PW2ND}[id])": 0.5e-3 * np.cos(w) + np.where(strong, 2e-3, 0) * np.clip(np.sin(w), 0, None),
-        f"i({PW2ND}[capcur])": 0.5e-3 * np.cos(w),
+        f"{PW2ND}[capcur]": 0.5e-3 * np.cos(w),
         f"i({PD2NW}[id])": 0.3e-3 * np.cos(w) - 1e-12,
-        f"i({PD2NW}[capcur])": 0.3e-3 * np.cos(w),
+        f"{PD2NW}[capcur]": 0.3e-3 * np.cos(w),
     }
 
 
@@ -208,6 +212,11 @@ def test_overload_figures_of_known_waveforms(run, capsys):
     assert figures["peak_thick_oxide_v"] == pytest.approx(fine_peak(inner), abs=2e-3)
     assert figures["esd_pw2nd_peak_ma"] == pytest.approx(2.0, abs=0.01)
     assert figures["esd_pd2nw_peak_ma"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["input_below_vss_v"] == pytest.approx(0.3, abs=1e-3)
+    # inp goes lowest, inn highest
+    assert figures["input_above_vdd_v"] == pytest.approx(0.4 - 1.8, abs=1e-3)
+    # One period's mean of the Gaussian bump, 0.41 ns wide, is within 0.1 %
+    assert figures["rail_overshoot_mv"] == pytest.approx(100, abs=0.5)
     assert figures["probe_dbm"] == pytest.approx(10 * np.log10(PROBE ** 2 / 800 / 1e-3))
     assert figures["gain_before_db"] == pytest.approx(20 * np.log10(GAIN), abs=0.01)
     assert figures["gain_strong_db"] == pytest.approx(20 * np.log10(GAIN_STRONG), abs=0.01)
