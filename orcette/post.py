@@ -235,6 +235,12 @@ def overload(folder):
     node = lambda name: np.real(find_vector(plot, name))
     devices = netlist.devices_of(folder / "overload.sp")
 
+    # A cell that the deck never defines would hide its devices
+    undefined = sorted({d.model for d in devices if not d.model.startswith("sky130_")})
+    if undefined:
+        raise RawFileError(f"{folder / 'overload.sp'}: {', '.join(undefined)} "
+                           f"not defined in the simulated netlist")
+
     # Device peaks
     rated = [d for d in devices if d.model in RATED_1V8]
     apart = [d for d in devices if d.model in HIGHER_RATED]

@@ -248,3 +248,11 @@ def test_an_overload_without_its_raw_file_fails(run, tmp_path):
     shutil.copy(run / "overload.sp", tmp_path / "overload.sp")
     with pytest.raises(RawFileError, match="overload.raw"):
         overload(tmp_path)
+
+
+def test_a_cell_left_undefined_fails(run, tmp_path):
+    shutil.copy(run / "overload.raw", tmp_path / "overload.raw")
+    (tmp_path / "overload.sp").write_text((run / "overload.sp").read_text().replace(
+        ".include overload_cells.spice", ""))
+    with pytest.raises(RawFileError, match="pads, top not defined"):
+        overload(tmp_path)
