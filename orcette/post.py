@@ -311,6 +311,7 @@ def overload(folder):
     figure("rail_overshoot_mv", 1e3 * (period_mean_peak(t, rail, removed, float(t[-1]))
                                        - settled))
     centres, gains = windowed_gains(t, vout, vsrc, removed, float(t[-1]), PROBE_PERIODS)
+    figure("gain_after_peak_db", float(np.max(gains)))
     figure("gain_after_db", gains[-1])
     figure("recovery_ns", 1e9 * recovery_time(centres, gains, before, removed,
                                              RECOVERY_DB))

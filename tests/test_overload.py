@@ -220,6 +220,9 @@ def test_overload_figures_of_known_waveforms(run, capsys):
     assert figures["probe_dbm"] == pytest.approx(10 * np.log10(PROBE ** 2 / 800 / 1e-3))
     assert figures["gain_before_db"] == pytest.approx(20 * np.log10(GAIN), abs=0.01)
     assert figures["gain_strong_db"] == pytest.approx(20 * np.log10(GAIN_STRONG), abs=0.01)
+    # The gain comes back from below, 0.03 dB short at the end
+    assert figures["gain_after_peak_db"] == pytest.approx(
+        20 * np.log10(GAIN) - DEFICIT_DB * np.exp(-(STOP - REMOVED) / TAU), abs=0.01)
     # 3 dB exp(-x / 40 ns) is 0.5 dB at x = 40 ns ln 6 = 71.7 ns
     assert figures["recovery_ns"] == pytest.approx(1e9 * TAU * np.log(6), abs=1.0)
 
