@@ -2,7 +2,7 @@
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-.param code = 8
+.param code = 16
 .param fin    = 2.44g
 .param pprobe = -40
 .param pin    = 0
@@ -44,7 +44,7 @@ rmix   outp  outn  100
 .include ../circuit/orcette.sp
 .include ../circuit/orcette_core.sp
 xpkg  inp inn vdd 0  pin_inp pin_inn pin_vdd pin_vss pin_vss3  orcette_package
-xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim3 trim2 trim1 trim0  orcette
+xdut  pin_inp pin_inn outp outn pin_vdd pin_vss pin_vss3 iref trim4 trim3 trim2 trim1 trim0  orcette
 
 *----------------------------------------------------------------
 * ESD sidewall capacitance
@@ -78,17 +78,17 @@ altermod xpkg.xpadp.xdp:pdiode cjsw = 0
 altermod xpkg.xpadn.xdp:pdiode cjsw = 0
 save v(env) v(srcp) v(srcn) v(outp) v(outn)
 save v(pin_inp) v(pin_inn) v(pin_vdd) v(pin_vss) v(pin_vss3) v(iref)
-save v(trim3) v(trim2) v(trim1) v(trim0)
+save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 save v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n) v(xdut.s1p) v(xdut.s1n)
 save v(xdut.t2) v(xdut.t3) v(xdut.vreg) v(xdut.rep) v(xdut.ibias) v(xdut.sense_dac)
 save v(xdut.xcore.xs1_gp) v(xdut.xcore.xs1_gn) v(xdut.xcore.xrep_src)
 save v(xdut.xreg.gate) v(xdut.xreg.mirror) v(xdut.xreg.tail)
 save v(xdut.xdac.tail) v(xdut.xdac.load) v(xdut.xdac.mirror_gate) v(xdut.xdac.cascode_bias)
 save v(xdut.xdac.ref_drain) v(xdut.xdac.base_drain) v(xdut.xdac.ibias_drain)
-save v(xdut.xdac.bit3_drain) v(xdut.xdac.bit2_drain) v(xdut.xdac.bit1_drain) v(xdut.xdac.bit0_drain)
-save v(xdut.xdac.cascode3) v(xdut.xdac.cascode2) v(xdut.xdac.cascode1) v(xdut.xdac.cascode0)
-save v(xdut.xdac.enable3) v(xdut.xdac.enable2) v(xdut.xdac.enable1) v(xdut.xdac.enable0)
-save v(xdut.xdac.trim3_n) v(xdut.xdac.trim2_n) v(xdut.xdac.trim1_n) v(xdut.xdac.trim0_n)
+save v(xdut.xdac.bit4_drain) v(xdut.xdac.bit3_drain) v(xdut.xdac.bit2_drain) v(xdut.xdac.bit1_drain) v(xdut.xdac.bit0_drain)
+save v(xdut.xdac.cascode4) v(xdut.xdac.cascode3) v(xdut.xdac.cascode2) v(xdut.xdac.cascode1) v(xdut.xdac.cascode0)
+save v(xdut.xdac.enable4) v(xdut.xdac.enable3) v(xdut.xdac.enable2) v(xdut.xdac.enable1) v(xdut.xdac.enable0)
+save v(xdut.xdac.trim4_n) v(xdut.xdac.trim3_n) v(xdut.xdac.trim2_n) v(xdut.xdac.trim1_n) v(xdut.xdac.trim0_n)
 save @d.xpkg.xpadp.xdn.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xpkg.xpadp.xdn.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
 save @d.xpkg.xpadn.xdn.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xpkg.xpadn.xdn.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
 save @d.xpkg.xpadp.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xpkg.xpadp.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
