@@ -560,3 +560,35 @@ The two halves of the supply bank match either way round, so the
 extraction names their nets by position, and the model refused them as
 nets of no section. A net that only capacitance ties to anything but the
 rails is now taken as vdd in the sections.
+
+51. Transient stopped by the input diodes' model
+================================================
+
+A 0 dBm tone at ff, -40 C, 1.98 V stopped the transient at 1.94 ns with
+"timestep too small" at iref. The reference current was not the cause. With
+its expression replaced by a constant source the run stopped at the same
+instant, and a 1 pF capacitor on iref or on vss only moved the named node to
+a trim pin or a bond. Without the pw2nd diodes of the input pads the run
+went through. A pw2nd diode alone, ramped through 10 ohm, stopped as its
+forward bias passed 0.1 V. In ngspice 45 the kit's pw2nd model steps its
+junction charge by 0.80 fC there (32 um2, 72 um of edge) while its
+capacitance stays continuous. The step grows with the perimeter and
+vanishes with cjsw = 0, and pd2nw steps by -0.26 fC at 0.37 V forward at
+27 C. No earlier bench drove an input pin 0.1 V below vss. The overload
+bench sets cjsw = 0 on the four diodes with ``altermod`` and puts their
+sidewall capacitance back as linear capacitors (2.2 fF for pw2nd at 0 V,
+4.6 fF for pd2nw at -1.8 V, at 27 C). The package and the other benches
+are unchanged.
+
+52. Stages 1 and 3 above their rating under a strong tone
+=========================================================
+
+A 0 dBm tone puts more than 1.95 V between the stage-1 gate and drain at
+both corners of ``make overload``, for as long as it lasts. The input match
+steps the source up about 2.2 times at the gates, and the gate rises as the
+drain falls. At -3 dBm the figure is 1.78 V. At ff, stage 3 is over the
+rating for a few ns as a tone starts, because the outputs idle at 1.81 V
+and vdd3 falls only as the stage-3 current rises. Its peak settles to 1.56
+to 1.72 V within 25 ns. Both need either a clamp at the input or a lower
+idle drain level, which moves gain, noise and the stage-3 rows, so neither
+was made, and both stand in ``signoff/pending`` with their figures.
