@@ -14,12 +14,16 @@ would show it. B1 to B3 were found while the first cut was built and changed
 the plan. C1 to C3 come from the review of the first cut, before the core was
 drawn. D1 to D6 come from a review of the extracted circuit, which found
 that the benches judged it with an ideal ground, no input pad and no
-package. Figures of rows R, S and B are from the ``signoff run
-signoff/orcette.toml`` of the first cut on the schematic, figures of rows C
-from the ``signoff run`` of the first drawn core, and figures of rows D from
-the ``signoff run`` of commit d8c5482 with the package in every bench, the
-mirrored core extracted and the regulator, DAC and inductors from their
-schematics, unless a row names another run.
+package. F1 to F3 come from a review of the packaged circuit, which found
+that the rows judged mismatch, the bonds and strong signals at nominal
+devices, uncoupled bonds and small tones. Figures of rows R, S and B are
+from the ``signoff run signoff/orcette.toml`` of the first cut on the
+schematic, figures of rows C from the ``signoff run`` of the first drawn
+core, figures of rows D from the ``signoff run`` of commit d8c5482 with the
+package in every bench, the mirrored core extracted and the regulator, DAC
+and inductors from their schematics, and figures of rows F from the
+``signoff run`` of commit f731bb0, built the same way, unless a row names
+another run.
 
 1. Findings
 ===========
@@ -267,6 +271,48 @@ following table. Rows named in the last column are ``signoff`` rows of
        met4 straps, which cut Magic's count from about 4.5 % of each plate
        to 1.4 to 1.9 %, most of it fringe at the straps' edges.
      - LVS of ``signoff/orcette_core.toml``; rows nf, s21
+   * - F1
+     - Mismatch used up the trim range. With 30 samples at code 1000b, S21
+       spread from 14.44 to 19.31 dB at tt and from 12.19 to 17.51 dB at
+       ff, against a DAC range of about 4.9 dB, and 4 to 6 samples of 30
+       ended at code 0000b or 1111b at every corner. At ff one sample
+       stopped at 1111b with S21 14.37 dB. In it the replica's gate sat
+       12 mV low and the regulator added 4.8 mV of offset.
+     - serious
+     - The replica is four stage-1 units on the array's axis with
+       dummies, the regulator's pair and mirror are 80/4 and 80/1, and the
+       DAC has five bits over a base of 32 (design notes 41 to 45). The
+       sigma of VREG error fell from 4.99 to 2.19 mV. Each sample is
+       trimmed by successive approximation. Over 120 samples the trimmed
+       S21 is 16.454 to 16.746 dB, at least 6 codes are left at either
+       end, and VREG lies within -1.84 to 2.81 mV of the replica's gate.
+     - rows trimmed_s21, trim_codes_left, rail_offset, trim_search; the
+       stretch row held_code_spread prints the spread at 10000b
+   * - F2
+     - Common-mode stability rested on the bonds. The four bonds of a net
+       couple (k about 0.49, 0.35 and 0.28), so each acts as 2.1 to 2.3 nH
+       uncoupled. With 3 nH bonds common-mode mu was 0.96 at 5.6 GHz (ss,
+       85 C, ports on the board's ground), and a supply ripple reached the
+       output common mode with up to +6.3 dB of gain at the bypass
+       resonance near 1.7 GHz.
+     - serious
+     - The supply bypass bank sits behind 3.6 ohm of poly and the output
+       resistors are 300 ohm a side (design notes 46 to 48). Common-mode
+       mu is at least 1.019 with the output ports on the board's ground
+       and 1.097 on the die's vss, with every bond at 0.5 and 3 nH, and
+       the largest ripple gain is -5.73 dB (ff). The datasheet's bond
+       order interleaves vdd and vss.
+     - rows cm_stability_bonds, cm_stability_die_ground, supply_ripple
+   * - F3
+     - Strong signals were not known. A 0 dBm tone at ff, -40 C, 1.98 V
+       stopped the transient at 1.95 ns with "timestep too small".
+     - serious
+     - The stop came from a charge step in the kit's ESD diode model
+       (design note 51), which the overload bench works round. With the
+       tone, the stage-1 gate to drain and the stage-3 drain at its onset
+       exceed 1.95 V (design note 52). No clamp was added, and both stand
+       as open items with their figures.
+     - ``make overload`` outside CI; ``signoff/pending``
 
 2. Operating points
 ===================
