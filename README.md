@@ -10,10 +10,13 @@ lines, and a rail regulated to a replica replaces the shared 700 mV rail.
 
 The three stages are DC-coupled: the drains of stages 1 and 2 return through
 small inductors to the regulated rail VREG, and the gates of stages 2 and 3
-are wired straight to the previous drains. A trim DAC pushes its current into
-a diode-connected copy of one stage-1 unit device, and the regulator holds
-VREG at that replica's gate, so stages 1 and 2 run at the replica's current
-density at every corner. Each tail has an inductor for common-mode
+are wired straight to the previous drains. A 5-bit trim DAC pushes its
+current into a diode-connected replica of four stage-1 unit devices, placed
+on the axis of the stage-1 array, and the regulator holds VREG at that
+replica's gate, so stages 1 and 2 run at the replica's current density at
+every corner. The replica, the regulator's input pair and its mirror are
+sized so that the DAC's range covers process, passive corners and mismatch
+with codes to spare. Each tail has an inductor for common-mode
 rejection. The tails of stages 1 and 3 are damped by resistors, and those of
 stages 2 and 3 are resonated by MIM capacitors.
 
@@ -30,7 +33,7 @@ stages 2 and 3 are resonated by MIM capacitors.
                     │                         │    │
                    VSS                       VSS  VSS3
 
- iref ─> trim DAC (trim[3:0]) ── Irep ─> replica + Rrs ── rep ─> regulator ─> VREG
+ iref ─> trim DAC (trim[4:0]) ── Irep ─> replica + Rrs ── rep ─> regulator ─> VREG
 ```
 
 One side of the signal path is shown. The nodes t1 to t3 are shared by both
@@ -43,62 +46,78 @@ bypassed to VSS, which keeps its devices within their 1.95 V rating at
 
 The core (stages, replica, tanks, poly resistors and every MIM) is drawn in
 gdstk as two mirror-image halves about one axis and passes DRC in KLayout
-and Magic and LVS in `signoff run signoff/orcette_core.toml`, on 60673 um2.
+and Magic and LVS in `signoff run signoff/orcette_core.toml`, on 60926 um2.
 Every bench holds the package of `bench/package.sp`: bonds of 1 nH and
 0.1 ohm (one on each input, four on each of vdd, vss and vss3), a 50 fF
 pad and the kit's ESD diodes on each input. The figures below come from one
-`signoff run signoff/orcette.toml` of commit d8c5482, which ended SIGNOFF
+`signoff run signoff/orcette.toml` of commit f731bb0, which ended SIGNOFF
 PASS. In it the core is the netlist that Magic extracts from that layout,
 and the regulator, trim DAC and inductors are their schematics. Corners are
 tt at 27 C and 1.80 V; ss at -40 C and 1.62 V and ss at 85 C and 1.62 V,
 both with high resistors and capacitors; ff at -40 C and 1.98 V with low
 resistors and capacitors. Every bench runs at the code that the trim search
-chooses for the corner at 27 C and 1.80 V: 0100b at tt and ss and 1011b at
-ff. The model rows come from the cascade model of the five sections of the
-same netlist, the others from the whole circuit.
+chooses for the corner, or for each mismatch sample, at 27 C and 1.80 V:
+01101b at tt and ss and 10100b at ff. The search is a successive
+approximation over the five bits. The model rows come from the cascade
+model of the five sections of the same netlist, the others from the whole
+circuit.
 
 | Figure | Specification | tt | Worst corner | Unit |
 |---|---|---|---|---|
-| Differential S21 at 2.44 GHz | at least 15 | 16.64 | 16.39 (ss, 85 C) | dB |
-| S21 at the 16 supply and temperature ends, project row | at least 15.5 | 16.43 | 16.28 (ff, -40 C, 1.62 V) | dB |
-| Noise figure at 2.44 GHz, ports at 290 K | at most 4.5 typical, 5 every corner | 3.00 | 3.48 (ss, 85 C) | dB |
-| Largest Sdd11, 2.40 to 2.48 GHz | at most -8 | -13.6 | -10.3 (ff) | dB |
-| CMRR at 2.44 GHz, least of 30 mismatch samples | at least 20, 30 project row | 38.2 | 34.5 (ff) | dB |
-| Gain spread, code held from 27 C | at most 3 | 0.38 | 0.63 (ff) | dB |
-| Power | at most 22 at typical | 13.7 | | mW |
-| Transient gain, -40 dBm tone | at least 15 | 16.54 | 16.30 (ss, 85 C) | dB |
-| Smallest mu, differential and common mode | at least 1 | 1.0021 | 1.0015 (ss) | |
-| Common-mode mu, bonds at 0.5 and 2 nH, project row | at least 1 | 1.037 | 1.022 (ss, 85 C, 2 nH) | |
-| Stage-3 peak VDS, -22 dBm tone at 1.98 V, project row | at most 1.95 | 1.713 | 1.804 (ff) | V |
-| Largest p/n difference of a signal net's wiring capacitance, project row | within 5 % or 1 fF | 0.73 fF, 0.59 % (d1) | | |
-| Regulator phase margin | at least 45 | 104.2 | 102.9 (ss, 85 C) | deg |
-| Regulator gain margin | at least 10 | 33.3 | 32.6 (ff) | dB |
-| Trim DAC loop phase margin | at least 45 | 69.7 | 69.7 (tt) | deg |
-| Trim DAC loop gain margin | at least 10 | 12.5 | 12.4 (ss, 85 C) | dB |
-| Rail start-up after the supply reaches 90 % | at most 10 | 0.24 | 0.25 (ff) | us |
-| Model S21 against the whole circuit's | within 1 | 0.014 | 0.015 (ff) | dB |
-| Model S21 | at least 15 | 16.65 | 16.40 (ss, 85 C) | dB |
-| Input 1 dB compression point, model, stretch | at least -25 | -26.62, missed | -28.03 (ff), missed | dBm |
-| Noise figure, stretch | at most 3.5 at typical | 3.00 | | dB |
-| Largest Sdd11, stretch | at most -10 | -13.6 | -10.3 (ff) | dB |
-| Gain spread at code 1000b, stretch | at most 3 | 2.69 | 3.05 (ss), missed | dB |
+| Differential S21 at 2.44 GHz | at least 15 | 16.63 | 16.42 (ss, 85 C) | dB |
+| S21 at the 16 supply and temperature ends, project row | at least 15.5 | 16.47 | 16.24 (ff, -40 C, 1.62 V) | dB |
+| Noise figure at 2.44 GHz, ports at 290 K | at most 4.5 typical, 5 every corner | 2.97 | 3.45 (ss, 85 C) | dB |
+| Largest Sdd11, 2.40 to 2.48 GHz | at most -8 | -13.65 | -10.39 (ff) | dB |
+| CMRR at 2.44 GHz, least of 30 mismatch samples | at least 20, 30 project row | 36.85 | 33.35 (ff) | dB |
+| Trimmed S21 of 30 mismatch samples, project row | 16.1 to 17.1 | 16.45 to 16.74 | 16.45 to 16.75 (ss) | dB |
+| Codes left at either end, 30 mismatch samples, project row | at least 1 | 10 | 6 (ff) | codes |
+| VREG against the replica's gate, 30 mismatch samples, project row | within 3 | -1.68 to 2.66 | 2.81 (ff) | mV |
+| Gain spread, code held from 27 C | at most 3 | 0.35 | 0.73 (ff) | dB |
+| Power | at most 22 at typical | 14.56 | | mW |
+| Transient gain, -40 dBm tone | at least 15 | 16.52 | 16.32 (ss, 85 C) | dB |
+| Smallest mu, differential and common mode | at least 1 | 1.0026 | 1.0018 (ss, 85 C) | |
+| Common-mode mu, bonds at 0.5 and 3 nH, ports on the board's ground, project row | at least 1 | 1.024 | 1.019 (ss, 85 C, 3 nH) | |
+| Common-mode mu, bonds at 0.5 and 3 nH, ports on the die's vss, project row | at least 1 | 1.147 | 1.097 (ss, 85 C, 0.5 nH) | |
+| Supply ripple to output common mode, 0.1 to 20 GHz, project row | at most 0 | -6.19 at 1.86 GHz | -5.73 at 1.86 GHz (ff) | dB |
+| Stage-3 peak VDS, -22 dBm tone at 1.98 V, project row | at most 1.95 | 1.702 | 1.793 (ff) | V |
+| Largest p/n difference of a signal net's wiring capacitance, project row | within 5 % or 1 fF | 0.72 fF, 0.59 % (d1) | | |
+| Regulator phase margin | at least 45 | 99.0 | 96.7 (ss, 85 C) | deg |
+| Regulator gain margin | at least 10 | 23.4 | 22.8 (ss, -40 C) | dB |
+| Trim DAC loop phase margin | at least 45 | 67.1 | 66.8 (ff) | deg |
+| Trim DAC loop gain margin | at least 10 | 11.5 | 11.5 (tt) | dB |
+| Rail start-up after the supply reaches 90 % | at most 10 | 0.57 | 2.09 (ss, -40 C) | us |
+| Model S21 against the whole circuit's | within 1 | 0.015 | 0.016 (ff) | dB |
+| Model S21 | at least 15 | 16.64 | 16.43 (ss, 85 C) | dB |
+| Input 1 dB compression point, model, stretch | at least -25 | -26.71, missed | -28.09 (ff), missed | dBm |
+| Noise figure, stretch | at most 3.5 at typical | 2.97 | | dB |
+| Largest Sdd11, stretch | at most -10 | -13.65 | -10.39 (ff) | dB |
+| Gain spread at code 10000b, stretch | at most 3 | 2.08 | 3.03 (ff), missed | dB |
+| S21 at 10000b within 1.5 dB of the target, 30 samples, stretch | 15.1 to 18.1 | 16.32 to 18.24, missed | 14.22 to 16.31 (ff), missed | dB |
 
-The compression point comes from the model. A transient power sweep of the
-whole circuit in its package, with the extracted core (`make p1db`, outside
-CI, same circuit) gives -25.16 dBm at tt, -27.08 dBm at ff and -24.18 dBm
-at ss, 85 C, 0.6 to 1.5 dB above the model. `make crossings` ran the sp and
-noise benches at the four supply and temperature ends of eight process and
-passive corners, 32 crossings, with the package; every value met its row and
-S21 was at least 16.15 dB (`doc/crossings.rst`).
+Over the 120 mismatch samples the search chooses codes 10 to 17 at tt, 11
+to 17 at ss and 17 to 25 at ff. The compression point comes from the
+model. `make p1db` and `make crossings` were not run again on this design.
+On the design of commit d8c5482, with the one-unit replica, the 4-bit DAC
+and the undamped supply bank, the transient power sweep gave -25.16 dBm at
+tt, -27.08 dBm at ff and -24.18 dBm at ss, 85 C, 0.6 to 1.5 dB above the
+model, and the 32 crossings all met their rows (`doc/crossings.rst`).
+
+`make overload` drives the whole circuit in its package with a 0 dBm tone
+for 200 ns at ff, -40 C, 1.98 V and at ss, 85 C, 1.62 V. The tone puts more
+than the 1.95 V rating between the stage-1 gates and drains at both corners,
+and across the stage-3 drains and sources at ff for a few ns as it starts.
+The ESD diodes stay off, and the gain comes back within 0.5 dB in 316 to
+330 ns. Both ratings stand as open items (datasheet, section Overload).
 
 Three planted faults are caught: a replica drawn one finger short (LVS of
 the core), the stage-1 neutralization plates wired to their own side
 (lna_stability) and the source inductors entered as 5 nH instead of 0.5 nH
-(model_gain). `signoff/pending` lists the two stretch rows still missed,
-with their best figures. The datasheet, `doc/datasheet.rst`, gives every
-figure, the pins with their bonds and the package. `doc/design_review.rst`
-holds the reviews, `doc/design_notes.rst` the failures met while the design
-was built, and `doc/crossings.rst` the runs at the corner crossings.
+(model_gain). `signoff/pending` lists the three stretch rows still missed,
+with their best figures, and the two ratings exceeded under a 0 dBm tone.
+The datasheet, `doc/datasheet.rst`, gives every figure, the pins with their
+bonds and the package. `doc/design_review.rst` holds the reviews,
+`doc/design_notes.rst` the failures met while the design was built, and
+`doc/crossings.rst` the runs at the corner crossings.
 
 ## Set-up and use
 
@@ -129,7 +148,11 @@ two cores each, about 4 minutes at PARALLEL=2), outside CI, and rewrites
 -19 dBm through the whole circuit in its package, with the extracted core,
 at the typical corner, at ff_n40C_1v98 and at ss_85C_1v62, outside CI, and
 writes the input 1 dB compression points to `build/p1db/` (about 15
-minutes). `python3 doc/plots.py` redraws the datasheet plots from
+minutes). `make overload` runs a 0 dBm 2.44 GHz tone for 200 ns between
+-40 dBm probe stretches through the whole circuit in its package, with the
+extracted core, at ff_n40C_1v98 and ss_85C_1v62, outside CI, and writes each
+device's peak terminal voltages, the ESD currents and the gain recovery to
+`build/overload/` (about 20 minutes). `python3 doc/plots.py` redraws the datasheet plots from
 the last sign-off run and the layout, and `--help` lists its options. CI
 runs `.ci/run`, which calls both commands above.
 
@@ -140,6 +163,7 @@ runs `.ci/run`, which calls both commands above.
 | layout/ | gdstk drawing of the core: arrays, MIMs, poly resistors, floorplan and wiring |
 | crossings/ | configuration of the corner crossings |
 | p1db/ | configuration of the whole-circuit power sweep |
+| overload/ | configuration of the strong-tone runs |
 | orcette/ | raw-file reader, mixed-mode S-parameters, noise figure, bench posts, trim search, cascade model and its sections, crossings, Touchstone export, whole-circuit power sweep |
 | sizing/ | gm/ID sweep deck and the sizing scripts |
 | signoff/ | configurations of the whole circuit and of the drawn core, the locked limits copy, pending list |
