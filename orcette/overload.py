@@ -7,16 +7,14 @@ build/overload/summary.txt. The corners are the fast one at the highest
 supply, where the devices see the largest swings, and the slow one at
 85 C, where the bias settles slowest."""
 
-import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .p1db import figures_of
+from .p1db import bench_at_corner
 from .post import RATING_V
-from .touchstone import cell_sources
+from .trim import binary
 from .worst import worst
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,37 +29,7 @@ JOBS = 2
 
 
 def run_corner(corner):
-    """Runs the overload bench at one corner, with the extracted core, and
-    returns its figures, its comment lines and its run time."""
-    out = OUT / corner / "signoff"
-    begun = time.monotonic()
-    run = subprocess.run(["signoff", "sim", CONFIG, "overload", "--corner", corner,
-                          "--out", str(out), "-j", "1"],
-                         cwd=ROOT, capture_output=True, text=True)
-    seconds = time.monotonic() - begun
-    (OUT / corner).mkdir(parents=True, exist_ok=True)
-    (OUT / corner / "signoff.log").write_text(run.stdout + run.stderr)
-
-    result = re.findall(rf"^overload {corner}: (.*)$", run.stdout, re.M)
-    if len(result) != 1:
-        raise RuntimeError(f"overload at {corner}: no result line, see "
-                           f"{OUT / corner / 'signoff.log'}")
-    found = figures_of(result[0])
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise RuntimeError(f"overload at {corner}: {', '.join(missing)} not "
-                           f"measured, see {OUT / corner / 'signoff.log'}")
-
-    folders = list((out / "spec" / "overload").glob(f"{corner}*"))
-    if len(folders) != 1:
-        raise RuntimeError(f"overload at {corner}: {len(folders)} run folders under {out}")
-    folder = folders[0]
-    if not (folder / "overload.raw").is_file():
-        raise RuntimeError(f"overload at {corner}: no overload.raw in {folder}")
-    cell_sources(folder)   # fails unless the core is the extracted netlist
-    comments = [line for line in (folder / "command.log").read_text().splitlines()
-                if line.startswith("#") or re.match(r"^[a-z][a-z0-9_]* = ", line)]
-    return found, comments, seconds
+    return bench_at_corner(CONFIG, "overload", corner, OUT, FIGURES, ("-j", "1"))
 
 
 def main(argv):
@@ -80,7 +48,7 @@ def main(argv):
     header = ["Corner", "Code", "Peak 1.8 V (V)", "Over rating", "pw2nd (mA)",
               "pd2nw (mA)", "Pin below vss (V)", "Gain before (dB)",
               "Gain at 0 dBm (dB)", "Rail overshoot (mV)", "Recovery (ns)", "Run (min)"]
-    rows = [[corner, f"{int(found['code']):04b}b", f"{found['peak_1v8_v']:.3f}",
+    rows = [[corner, binary(int(found['code'])), f"{found['peak_1v8_v']:.3f}",
              f"{int(found['devices_over_rating'])} of {int(found['devices_1v8'])}",
              f"{found['esd_pw2nd_peak_ma']:.3g}", f"{found['esd_pd2nw_peak_ma']:.3g}",
              f"{found['input_below_vss_v']:.3f}", f"{found['gain_before_db']:.2f}",

@@ -33,37 +33,44 @@ def figures_of(line):
             re.findall(r"([a-z][a-z0-9_]*)=([-+0-9.e]+)", line)}
 
 
-def run_corner(corner):
-    """Runs the p1db bench at one corner, with the extracted core, and
-    returns its figures, its comment lines and its run time."""
-    out = OUT / corner / "signoff"
+def bench_at_corner(config, bench, corner, out, figures, options=()):
+    """Runs one bench of config at one corner with signoff sim, with the
+    extracted core, into out/CORNER, and returns its figures (every name
+    of figures must be there), its comment and figure lines and its run
+    time in seconds."""
+    folder_out = out / corner / "signoff"
     begun = time.monotonic()
-    run = subprocess.run(["signoff", "sim", CONFIG, "p1db", "--corner", corner,
-                          "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    run = subprocess.run(["signoff", "sim", config, bench, "--corner", corner,
+                          "--out", str(folder_out), *options],
+                         cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - begun
-    (OUT / corner).mkdir(parents=True, exist_ok=True)
-    (OUT / corner / "signoff.log").write_text(run.stdout + run.stderr)
+    (out / corner).mkdir(parents=True, exist_ok=True)
+    log = out / corner / "signoff.log"
+    log.write_text(run.stdout + run.stderr)
 
-    result = re.findall(rf"^p1db {corner}: (.*)$", run.stdout, re.M)
+    result = re.findall(rf"^{bench} {corner}: (.*)$", run.stdout, re.M)
     if len(result) != 1:
-        raise RuntimeError(f"p1db at {corner}: no result line, see "
-                           f"{OUT / corner / 'signoff.log'}")
+        raise RuntimeError(f"{bench} at {corner}: no result line, see {log}")
     found = figures_of(result[0])
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in figures if name not in found]
     if missing:
-        raise RuntimeError(f"p1db at {corner}: {', '.join(missing)} not measured, "
-                           f"see {OUT / corner / 'signoff.log'}")
+        raise RuntimeError(f"{bench} at {corner}: {', '.join(missing)} not "
+                           f"measured, see {log}")
 
-    folders = list((out / "spec" / "p1db").glob(f"{corner}*"))
+    folders = list((folder_out / "spec" / bench).glob(f"{corner}*"))
     if len(folders) != 1:
-        raise RuntimeError(f"p1db at {corner}: {len(folders)} run folders under {out}")
+        raise RuntimeError(f"{bench} at {corner}: {len(folders)} run folders under {folder_out}")
     folder = folders[0]
-    if not (folder / "p1db.raw").is_file():
-        raise RuntimeError(f"p1db at {corner}: no p1db.raw in {folder}")
+    if not (folder / f"{bench}.raw").is_file():
+        raise RuntimeError(f"{bench} at {corner}: no {bench}.raw in {folder}")
     cell_sources(folder)   # fails unless the core is the extracted netlist
     comments = [line for line in (folder / "command.log").read_text().splitlines()
                 if line.startswith("#") or re.match(r"^[a-z][a-z0-9_]* = ", line)]
     return found, comments, seconds
+
+
+def run_corner(corner):
+    return bench_at_corner(CONFIG, "p1db", corner, OUT, FIGURES)
 
 
 def main(argv):
