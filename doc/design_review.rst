@@ -347,3 +347,22 @@ extracted core, VREG is 0.7713 V against 0.7710 V at the replica, vdd3
 1.570 V, the outputs 1.566 V, the stage-1 sources 5.2 mV and the stage-3
 sources 4.2 mV, and the die's vss and vss3 lie within 0.12 mV of the
 board's ground.
+
+After the replica, regulator and DAC were resized, the operating point of
+the tran bench's deck of the sign-off run of f731bb0 was read once at tt,
+code 01101b (extracted core, regulator and DAC from their schematics).
+VREG is 0.7726 V against 0.7727 V at the replica and vdd3 1.567 V. Every
+regulator and DAC device listed is in saturation.
+
+=========================  ========  =======  =======  =======
+Device                     ID (uA)   VGS (V)  VDS (V)  VDSAT
+=========================  ========  =======  =======  =======
+Regulator pair, xm1        9.52      0.510    0.528    0.071
+Regulator mirror, xm3      9.52      1.009    1.009    0.073
+Regulator tail, xm6        19.0      0.615    0.262    0.075
+Pass device, one of 8      578.7     1.020    1.027    0.114
+DAC base unit              10.0      1.107    0.285    0.123
+DAC base cascode           320.0     1.088    0.742    0.098
+DAC reference sink         5.0       0.675    0.675    0.135
+DAC amplifier tail         4.86      0.675    0.253    0.135
+=========================  ========  =======  =======  =======
