@@ -10,17 +10,17 @@ Orcette: 2.4 GHz fully differential LNA on SKY130
 Orcette amplifies 2.40 to 2.48 GHz from a 100 ohm differential source into
 the floating 100 ohm input of a mixer on the same die, from 1.62 to 1.98 V
 and -40 to 85 C, in a package with bond wires. It gives 16.6 dB of gain at a
-noise figure of 3.0 dB and draws 13.7 mW at typical.
+noise figure of 3.0 dB and draws 14.6 mW at typical.
 
 Unless a table says otherwise, every figure in this datasheet comes from one
-``signoff run signoff/orcette.toml`` of commit d8c5482, which ended SIGNOFF
+``signoff run signoff/orcette.toml`` of commit f731bb0, which ended SIGNOFF
 PASS, called the sign-off run below. In that run every bench holds the
 package of section 4, the core is the netlist that Magic extracts from
 ``build/layout/orcette_core.gds``, and the regulator, the trim DAC and the
 inductors are simulated from their schematics. The figures of the circuit
 are marked "extracted" for that reason, and the figures of the cascade model
-"model". The commits after d8c5482 change the documents and the scripts of
-the make targets only.
+"model". The same commit passes ``signoff run signoff/orcette_core.toml``
+(DRC, LVS, extraction, the core's own rows and its planted fault).
 
 1. Design
 =========
@@ -34,12 +34,16 @@ biased from VREG through 20 kohm high-poly resistors, and each side has a
 degeneration inductor Ls of 0.5 nH. Cross-coupled MIMs of 38 fF neutralize
 76 % of the stage-1 Cgd and its wiring. Stage 3 drains through Ld3 to vdd3,
 which sits 0.2 to 0.3 V below VDD behind 80 ohm of poly resistors, into the
-mixer.
+mixer. The outputs are also loaded by 300 ohm a side to vdd3, which damps
+their common mode.
 
-VREG is set by a replica: the trim DAC pushes Irep into one diode-connected
-stage-1 unit device with a source resistor Rrs, and a two-stage regulator
-with a PMOS pass device holds VREG at the replica's gate. Stages 1 and 2
-therefore run at the replica's density of 10 uA/um at every corner.
+VREG is set by a replica of four stage-1 units (nfet_01v8, w=48, nf=24),
+drawn as one island on the axis of the stage-1 array with a dummy at each
+end. The trim DAC pushes Irep into the diode-connected replica through a
+source resistor Rrs of twelve poly units (11.5 ohm), and a two-stage
+regulator with a PMOS pass device holds VREG at the replica's gate. Stages 1
+and 2 therefore run at the replica's density, near 10 uA/um, at every
+corner.
 
 All 13 inductors are lumped models outside the drawn core, L in series with
 R = 2 pi 2.44 GHz L / 10, and each carries at most 5.2 mV of DC drop. The
@@ -51,8 +55,8 @@ common-mode rejection, and the stage-3 tail group returns to a ground pin
 of its own.
 
 The core (stages, replica, tanks, poly resistors and every MIM) is drawn in
-gdstk as two mirror-image halves about one axis, on 320 x 189 um
-(60673 um2), and passes DRC in KLayout and Magic and LVS in ``signoff run
+gdstk as two mirror-image halves about one axis, on 320 x 190 um
+(60926 um2), and passes DRC in KLayout and Magic and LVS in ``signoff run
 signoff/orcette_core.toml``. The stage-1 fingers are contacted at both ends.
 
 2. Changes from the reference design
@@ -69,7 +73,7 @@ Change                         Reason
 60 GHz band moved to           The transit frequency of the kit's 1.8 V devices lies far
 2.40 to 2.48 GHz               below 60 GHz.
 Four stages become three       Three stages reach 15 dB at 2.44 GHz within the 22 mW budget
-                               (13.7 mW at typical).
+                               (14.6 mW at typical).
 Shielded coplanar lines        A quarter-wave line at 2.44 GHz is about 15 mm long on chip.
 become lumped inductors,       The inductors are ports of the drawn core.
 Q = 10
@@ -109,35 +113,47 @@ vss                ground     4      stages 1 and 2, bias, both bypass banks,
 vss3               ground     4      stage-3 tail inductor, tail MIMs and dampers
 iref               input      1      20 uA at 27 C pushed into the pin (0.70 V),
                                      16 uA of it PTAT and 4 uA constant
-trim3 to trim0     input      1      static trim code, CMOS levels
+trim4 to trim0     input      1      static 5-bit trim code, CMOS levels, untrimmed
+                                     midscale 10000b
 =================  =========  =====  ==============================================
 
 The reference current rises by +2665 ppm/K, from 16.4 uA at -40 C to
-23.1 uA at 85 C. It is mirrored by the 4-bit DAC, which gives
-Irep = 120 uA x (40 + code) / 48 at 27 C. The DAC's inverters and switches
-are thick-oxide and native devices, since they sit across the whole supply.
-The regulator holds VREG at the replica's gate: 0.771 V at tt and the
-trimmed code, 0.763 to 0.828 V over the corners, with 22.8 pF of MIM bypass
-in the core. The supply is bypassed by 15.2 pF to vss, and vdd3 by 7.6 pF
-to vss.
+23.1 uA at 85 C. It is mirrored by the 5-bit DAC, which gives
+Irep = 10 uA x (32 + code) at 27 C, 320 to 630 uA over codes 0 to 31. Every
+10 uA unit is a pfet of w=20 and l=1 on its own line, so that each draws its
+own mismatch. The midscale code 10000b draws the current that 1000b drew in
+the 4-bit DAC that this one replaced. The DAC's inverters and switches are
+thick-oxide and native devices, since they sit across the whole supply. The
+regulator holds VREG at the replica's gate: 0.773 V at tt and the trimmed
+code, 0.764 to 0.829 V over the corners, with 22.8 pF of MIM bypass in the
+core. The supply is bypassed by 15.2 pF to vss behind 3.6 ohm of poly, and
+vdd3 by 7.6 pF of bare MIM to vss.
+
+The error of VREG against the gate voltage that stage 1 needs was budgeted
+from mismatch runs of each block alone at tt, 30 seeds each. The replica
+against stage 1 gives 1.69 mV sigma, the regulator 0.82 mV and the DAC
+mirrors 1.12 mV (1.49 % of Irep), 2.19 mV in root sum. S21 moves about 0.2
+dB per mV of VREG, so three sigma is +-1.3 dB of S21, which the trim takes
+up (section 8).
 
 No start-up circuit is needed. The startup bench ramps VDD in 1 us from a
-dead circuit at codes 0000b, 1000b and 1111b. VREG settles within 1 % of
-the replica's voltage 0.21 to 0.25 us after VDD reaches 90 % and ends within
-0.53 mV of it at every corner.
+dead circuit at codes 00000b, 10000b and 11111b. VREG settles within 1 % of
+the replica's voltage 0.36 to 2.09 us after VDD reaches 90 %, the slowest
+at ss, -40 C, and ends within 0.45 mV of it at every corner.
 
 4. Package
 ==========
 
 Every bench that drives the whole circuit holds ``bench/package.sp``, whose
 parts are listed in the following table. The input ports and the supply sit
-on the board, the output ports on the die at the mixer.
+on the board, the output ports on the die at the mixer unless a row says
+otherwise.
 
 ======================  ==========================================================
 Part                    Model
 ======================  ==========================================================
-Bond wire               1 nH in series with 0.1 ohm, one element for each bond, with
-                        no coupling between bonds
+Bond wire               1 nH in series with 0.1 ohm, one element for each bond,
+                        uncoupled. The stability rows also run 0.5 and 3 nH.
 Bonds                   1 on each input, 4 on each of vdd, vss and vss3, all to the
                         board's ground or supply
 Input pad               50 fF from each input to the substrate (vss)
@@ -146,14 +162,43 @@ ESD diodes              on each input, diode_pw2nd_05v5 to vss and diode_pd2nw_0
                         66 fF together at the input's operating point at tt
 ======================  ==========================================================
 
+The supply and ground bonds leave one die edge at 100 um pitch in the order
+given in the following table.
+
+=====  ======  =====  ======  =====  ======
+Bond   Pin     Bond   Pin     Bond   Pin
+=====  ======  =====  ======  =====  ======
+1      vss3    5      vdd     9      vdd
+2      vss3    6      vss     10     vss
+3      vdd     7      vdd     11     vss3
+4      vss     8      vss     12     vss3
+=====  ======  =====  ======  =====  ======
+
+Bonds 1 mm long at 100 um pitch couple by k = 0.49, 0.35 and 0.28 at one,
+two and three pitches. Four bonds of one net carry current the same way, so
+each acts as 1 nH (1 + sum of k), 2.1 to 2.3 nH. The rows
+cm_stability_bonds and cm_stability_die_ground therefore run every bond at
+3 nH and at 0.5 nH, with the output ports on the board's ground and on the
+die's vss. With K elements coupling the four bonds of each net in the bench
+(a check outside CI, on the design before the replica and DAC changes),
+common-mode mu is 1.032 at ss, 85 C, against 1.018 for uncoupled 3 nH bonds.
+Each vdd bond lies next to a vss bond, whose return current flows the other
+way, and their coupling lowers the supply loop's inductance.
+
+A ripple on the board's vdd, ahead of the bonds, reaches the output common
+mode at -5.73 dB or less over 0.1 to 20 GHz (row supply_ripple), with the
+peak at 1.84 to 1.89 GHz. Without the 3.6 ohm in front of it, the supply
+bank rang with the bonds near 1.7 GHz and the output common mode rose 6.3 dB
+over the board's ripple ("Orcette design notes", note 46). The vdd3 bank
+stays bare, because with Ld3 it is the output's common-mode trap at 2.44
+GHz, and a resistor in series with it lowered the least CMRR at ff to 26.5
+dB (note 48).
+
 A 1 kV HBM discharge peaks at 0.67 A through 1.5 kohm. The diodes are sized
 so that this current is under 10 mA per um of junction edge in forward
 conduction to either rail. The discharge itself was not simulated, and the
 clamp between the supply and the grounds that a positive discharge to
-ground needs is the chip's and is not in the benches. Mutual inductance
-between neighbouring bonds would raise each net's inductance, and the
-stability row cm_stability_bonds runs every bond at 0.5 and at 2 nH for
-that reason.
+ground needs is the chip's and is not in the benches.
 
 The stage-3 tail group returns to vss3 so that its common-mode current does
 not flow in the bonds of stage 1: with one shared ground the common-mode mu
@@ -168,46 +213,51 @@ The part is trimmed at test (section 8), and the sp, noise, cmrr, tran,
 stress and model benches run at the code that the trim search chooses for
 the corner. Min and max are taken over the four corners, typical is tt at
 27 C and 1.80 V. The CMRR is the least of 30 fixed-seed mismatch samples at
-each corner, each trimmed on its own. The characteristics are listed in the
-following table.
+each corner, each trimmed on its own, and the other rows on those samples
+are given in section 8. The characteristics are listed in the following
+table.
 
 ==============================================  =========  =======  =======  =======  ====  =========
 Figure                                          Limit      Min      Typ      Max      Unit  Source
 ==============================================  =========  =======  =======  =======  ====  =========
-Differential S21 at 2.44 GHz                    >= 15      16.39    16.64    16.69    dB    extracted
-S21 at the 16 supply and temperature ends       >= 15.5    16.28    16.43    16.91    dB    extracted
-Noise figure at 2.44 GHz, ports at 290 K        <= 4.5 tt  2.37     3.00     3.48     dB    extracted
+Differential S21 at 2.44 GHz                    >= 15      16.42    16.63    16.72    dB    extracted
+S21 at the 16 supply and temperature ends       >= 15.5    16.24    16.43    16.95    dB    extracted
+Noise figure at 2.44 GHz, ports at 290 K        <= 4.5 tt  2.35     2.97     3.45     dB    extracted
                                                 <= 5
-Largest Sdd11 over 2.40 to 2.48 GHz             <= -8      -14.27   -13.60   -10.34   dB    extracted
-CMRR at 2.44 GHz, least of 30 samples           >= 30      34.46    38.20    39.48    dB    extracted
-Gain spread, code held from 27 C                <= 3       0.38     0.38     0.63     dB    extracted
-Gain spread at code 1000b (stretch)             <= 3       2.35     2.69     3.05     dB    extracted
-Total power                                     <= 22 tt   11.15    13.74    14.49    mW    extracted
-Transient gain, -40 dBm tone                    >= 15      16.30    16.54    16.56    dB    extracted
-Smallest mu, differential and common mode       >= 1       1.0015   1.0021   1.0031         extracted
-Common-mode mu, bonds at 0.5 and 2 nH           >= 1       1.022    1.037    1.166          extracted
-Stage-3 peak VDS, -22 dBm at 1.98 V             <= 1.95    1.616    1.713    1.804    V     extracted
-Stage-3 peak drain to substrate, same run       <= 1.95    1.620    1.721    1.813    V     extracted
-Regulator phase margin                          >= 45      102.9    104.2    104.5    deg   extracted
-Regulator gain margin                           >= 10      32.6     33.3     33.8     dB    extracted
-Trim DAC loop phase margin                      >= 45      69.7     69.7     71.6     deg   extracted
-Trim DAC loop gain margin                       >= 10      12.4     12.5     13.1     dB    extracted
-Start-up after VDD reaches 90 %                 <= 10      0.21     0.24     0.25     us    extracted
-Largest p/n difference of wiring capacitance    <= 5 %     0.73 fF, 0.59 %, at d1             extracted
+Largest Sdd11 over 2.40 to 2.48 GHz             <= -8      -14.21   -13.65   -10.39   dB    extracted
+CMRR at 2.44 GHz, least of 30 samples           >= 30      33.35    36.85    39.89    dB    extracted
+Gain spread, code held from 27 C                <= 3       0.35     0.35     0.73     dB    extracted
+Gain spread at code 10000b (stretch)            <= 3       2.08     2.08     3.03     dB    extracted
+Total power                                     <= 22 tt   11.76    14.56    15.34    mW    extracted
+Transient gain, -40 dBm tone                    >= 15      16.32    16.52    16.58    dB    extracted
+Output common mode after a 20 mV kick           <= 1       0.66     0.73     0.99     mV    extracted
+Smallest mu, differential and common mode       >= 1       1.0018   1.0026   1.0039         extracted
+Common-mode mu, bonds at 0.5 and 3 nH           >= 1       1.019    1.024    1.273          extracted
+Same, output ports on the die's vss             >= 1       1.097    1.147    1.254          extracted
+Gain from board vdd to output common mode       <= 0       -6.82    -6.19    -5.73    dB    extracted
+Stage-3 peak VDS, -22 dBm at 1.98 V             <= 1.95    1.604    1.702    1.793    V     extracted
+Stage-3 peak drain to substrate, same run       <= 1.95    1.608    1.711    1.801    V     extracted
+Regulator phase margin                          >= 45      96.7     99.0     100.2    deg   extracted
+Regulator gain margin                           >= 10      22.8     23.4     23.7     dB    extracted
+Trim DAC loop phase margin                      >= 45      66.8     67.1     68.7     deg   extracted
+Trim DAC loop gain margin                       >= 10      11.5     11.5     11.9     dB    extracted
+Start-up after VDD reaches 90 %                 <= 10      0.36     0.57     2.09     us    extracted
+Largest p/n wiring capacitance difference       <= 5 %              0.72              fF    extracted
                                                 or 1 fF
-Model S21 at 2.44 GHz                           >= 15      16.40    16.65    16.70    dB    model
-Model S21 error against the whole circuit       <= 1       0.0143   0.0143   0.0150   dB    model
-Model noise figure at 2.44 GHz                             2.37     3.00     3.48     dB    model
-Input 1 dB compression point at 2.44 GHz        >= -25     -28.03   -26.62   -24.77   dBm   model
-(stretch)
+Model S21 at 2.44 GHz                           >= 15      16.43    16.64    16.73    dB    model
+Model S21 error against the whole circuit       <= 1       0.0152   0.0152   0.0161   dB    model
+Model noise figure at 2.44 GHz                             2.35     2.97     3.45     dB    model
+Input 1 dB compression point (stretch)          >= -25     -28.09   -26.71   -24.90   dBm   model
 ==============================================  =========  =======  =======  =======  ====  =========
 
-The CMRR row of the specification asks for 20 dB; the 30 dB row is the
-project's own. The stretch rows gate nothing: the noise figure meets its
-3.5 dB stretch at typical, the -10 dB S11 stretch is met at every corner
-(-10.34 dB at ff, -40 C), the 3 dB spread at code 1000b is missed at both
-ss corners (3.05 dB), and the -25 dBm compression point is missed at tt,
-ss, -40 C and ff, -40 C (section 6). Both misses are listed in
+The largest p/n difference of wiring capacitance is at d1, 0.59 % of the
+net, from the symmetry bench at tt. The CMRR row of the specification asks
+for 20 dB, and the 30 dB row is the project's own. The stretch rows gate
+nothing. The noise figure meets its 3.5 dB stretch at typical, and the -10
+dB S11 stretch is met at every corner (-10.39 dB at ff, -40 C). The 3 dB
+spread at code 10000b is missed at ff, -40 C (3.03 dB), and the -25 dBm
+compression point is missed at tt, ss, -40 C and ff, -40 C (section 6).
+These misses, and that of the held-code row of section 8, are listed in
 ``signoff/pending``.
 
 The figures at each corner are given in the following table.
@@ -216,59 +266,55 @@ The figures at each corner are given in the following table.
 Figure                         tt 27 C   ss -40 C      ss 85 C      ff -40 C
                                1.80 V    1.62 V        1.62 V       1.98 V
 =============================  ========  ============  ===========  ============
-Trim code                      0100b     0100b         0100b        1011b
-S21 (dB)                       16.64     16.69         16.39        16.57
-Least S21 at the four ends     16.43     16.39         16.39        16.28
-Largest Sdd11 (dB)             -13.60    -14.27        -14.10       -10.34
-Noise figure (dB)              3.00      2.53          3.48         2.37
-2 Vd1 / Vs (dB)                20.34     19.67         20.08        20.30
-Transient gain (dB)            16.54     16.56         16.30        16.43
-Power (mW)                     13.74     11.15         14.49        13.55
-VREG (V)                       0.771     0.828         0.793        0.763
-Stage-3 current a side (mA)    1.35      1.39          1.61         1.11
-Stage-3 peak VDS, 1.98 V (V)   1.713     1.644         1.616        1.804
-Smallest mu                    1.0021    1.0015        1.0015       1.0031
-Lowest mu below 10 GHz         1.0092    1.0068        1.0064       1.0138
-Common-mode mu, 0.5 / 2 nH     1.096 /   1.062 /       1.054 /      1.166 /
-                               1.037     1.027         1.022        1.049
-Least CMRR, 30 samples (dB)    38.20     36.60         39.48        34.46
-Model S21 (dB)                 16.65     16.70         16.40        16.59
-Model noise figure (dB)        3.00      2.53          3.48         2.37
-Input P1dB, model (dBm)        -26.62    -25.74        -24.77       -28.03
+Trim code                      01101b    01101b        01101b       10100b
+S21 (dB)                       16.63     16.72         16.42        16.51
+Least S21 at the four ends     16.43     16.42         16.42        16.24
+Largest Sdd11 (dB)             -13.65    -14.21        -14.03       -10.39
+Noise figure (dB)              2.97      2.51          3.45         2.35
+2 Vd1 / Vs (dB)                20.43     19.78         20.18        20.37
+Transient gain (dB)            16.52     16.58         16.32        16.36
+Power (mW)                     14.56     11.76         15.34        14.39
+VREG (V)                       0.773     0.829         0.794        0.764
+Stage-3 current a side (mA)    1.37      1.41          1.63         1.13
+Stage-3 peak VDS, 1.98 V (V)   1.702     1.628         1.604        1.793
+Smallest mu                    1.0026    1.0019        1.0018       1.0039
+Lowest mu below 10 GHz         1.0115    1.0084        1.0080       1.0173
+Common-mode mu, 0.5 / 3 nH     1.175 /   1.127 /       1.114 /      1.273 /
+                               1.024     1.021         1.019        1.032
+Same, ports on the die's vss   1.147 /   1.104 /       1.097 /      1.220 /
+                               1.181     1.140         1.144        1.254
+Supply ripple gain (dB)        -6.19     -6.82         -6.75        -5.73
+Least CMRR, 30 samples (dB)    36.85     39.27         39.89        33.35
+Model S21 (dB)                 16.64     16.73         16.43        16.53
+Model noise figure (dB)        2.97      2.50          3.45         2.35
+Input P1dB, model (dBm)        -26.71    -25.88        -24.90       -28.09
 =============================  ========  ============  ===========  ============
 
-The smallest mu is reached near 20 GHz in differential mode, where the
-outputs are nearly lossless and mu tends to 1 / |Sdd22|, so the lowest
-point below 10 GHz is given beside it; it lies at 10 GHz, also in
-differential mode. The stage-1 gain row (20 dB at typical) is held at tt
-only; at ss, -40 C it is 19.67 dB. The largest inductor drop is 4.34 mV at
-tt and 5.13 mV at ss, 85 C, where no row holds it.
+The smallest mu is reached at the top of the sweep, near 20 GHz, in
+differential mode, where the outputs are nearly lossless and mu tends to
+1 / abs(Sdd22). The lowest point below 10 GHz is therefore given beside it,
+and it lies at 10 GHz. The stage-1 gain row (20 dB at typical) is held at tt
+only, and at ss, -40 C the figure is 19.78 dB. The largest inductor drop is
+4.42 mV at tt and 5.19 mV at ss, 85 C, where no row holds it.
 
 The stage-3 drains return to vdd3, which sits below VDD by the stage-3
 current through 80 ohm of poly resistors (67 to 94 ohm over the corners).
 Because the stage-3 current rises under a strong tone, the drain peak stays
 nearly flat with the input level. The stress bench holds a -22 dBm tone,
 past the compression point of every corner, at 1.98 V for 250 ns and reads
-the last 40 periods. Peak gate to drain is at most 1.28 V and gate to
-source 0.97 V. For a few tens of ns after the tone starts, before vdd3
-settles, the peak reaches 1.897 V at ff (printed as stage3_vds_onset_v and
-held by no row). A scan of every device's terminals at 1.98 V with the
-tone, run once outside CI on the schematic at the four corners, found no
-1.8 V device above 1.95 V once the DAC's static logic was thick-oxide
-("Orcette design notes", note 37).
+the last 40 periods. Peak gate to drain is at most 1.27 V and gate to
+source 0.98 V. For a few tens of ns after the tone starts, before vdd3
+settles, the peak reaches 1.906 V at ff (printed as stage3_vds_onset_v and
+held by no row). Section 10 gives every device's voltages under a 0 dBm
+tone.
 
 Stage 3 is sized at VDS = VDD with L = 0.4 um, the shortest length whose
-current moves by at most 5 % from 1.62 to 1.98 V at every corner (3.6 % at
-typical, 4.3 % at ff, -40 C). At tt stage 1 runs at 1.002 times its
-replica-scaled current and stage 2 at 0.969 times. The kit's models have no
+current moves by at most 5 % from 1.62 to 1.98 V at every corner (3.5 % at
+typical, 4.2 % at ff, -40 C). At tt stage 1 runs at 0.996 times its
+replica-scaled current and stage 2 at 0.962 times. The kit's models have no
 gate resistance: the drawn stage-1 fingers are contacted at both ends,
 which gives 1.5 ohm a side, and the estimate sits at the top level in
 series with Lg because the drawn core can hold no ideal element.
-
-On the extracted core at tt (the sp bench's run of the sign-off run), VREG
-is 0.7713 V against 0.7710 V at the replica, vdd3 1.570 V, the outputs
-1.566 V, the stage-1 sources 5.2 mV and the stage-3 sources 4.2 mV, and the
-die's grounds lie within 0.12 mV of the board's.
 
 6. Compression point
 ====================
@@ -286,10 +332,10 @@ as LNA input power.
 ==================  =================  =================  =================  ==========
 Corner              Stage 1 (dBm)      Stage 2 (dBm)      Stage 3 (dBm)      LNA (dBm)
 ==================  =================  =================  =================  ==========
-tt 27 C 1.80 V      -11.85             -11.79             -26.32             -26.62
-ss -40 C 1.62 V     -8.81              -9.34              -25.55             -25.74
-ss 85 C 1.62 V      -12.26             -12.64             -24.23             -24.77
-ff -40 C 1.98 V     -12.06             -11.20             -27.82             -28.03
+tt 27 C 1.80 V      -12.03             -12.03             -26.41             -26.71
+ss -40 C 1.62 V     -9.00              -9.59              -25.68             -25.88
+ss 85 C 1.62 V      -12.44             -12.90             -24.35             -24.90
+ff -40 C 1.98 V     -12.24             -11.39             -27.88             -28.09
 ==================  =================  =================  =================  ==========
 
 Stage 3 sets the point at every corner. Its input swing is the largest of
@@ -298,21 +344,24 @@ through the ground bonds and move its sources with the swing. With the
 section grounds held ideal the model read -13.3 dBm at ss, -40 C, and the
 whole circuit's gain at that corner rises with the tone instead of falling
 when the bonds are taken to 0.01 nH ("Orcette design notes", note 39). The
-point misses the -25 dBm stretch row at tt, ss, -40 C and ff, -40 C; the
-stretch row gates nothing. "Orcette architecture", section 4 (Budgets),
-budgets -27 dBm for this figure, which ff, -40 C misses by 1.0 dB.
+point misses the -25 dBm stretch row at tt, ss, -40 C and ff, -40 C, and
+the stretch row gates nothing. "Orcette architecture", section 4 (Budgets),
+budgets -27 dBm for this figure, which ff, -40 C misses by 1.1 dB.
 
-The model's point is checked against a transient of the whole circuit in
-its package, with the extracted core, outside CI (``make p1db``, run on the
-circuit of the sign-off run and finished at commit 356b965). A 2.44 GHz tone
-steps from -45 to -19 dBm from the 100 ohm source into the 100 ohm mixer
-load, and each step's gain is read over its last 20 periods after the rail
-and the gate bias have settled (drift at most 0.027 dB over the last 41 ns
-of the steps around the point). The check is run at tt, at ff, -40 C, where
-the model's point is lowest, and at ss, 85 C, as listed below.
+The model's point was checked against a transient of the whole circuit in
+its package, with the extracted core, outside CI (``make p1db``). That check
+was run on the design of commit d8c5482, with the one-unit replica, the
+4-bit DAC and the supply bank without its damping resistors, and was not
+run again on the present design. Its codes and its model column are
+therefore those of d8c5482. A 2.44 GHz tone steps from -45 to -19 dBm from
+the 100 ohm source into the 100 ohm mixer load, and each step's gain is
+read over its last 20 periods after the rail and the gate bias have settled
+(drift at most 0.027 dB over the last 41 ns of the steps around the point).
+The check was run at tt, at ff, -40 C, where the model's point is lowest,
+and at ss, 85 C, as listed below.
 
 ==================  ======  ==============  ===========  ===========  ==========
-Corner              Code    Gain (dB)       Transient    Model        Model -
+Corner, d8c5482     Code    Gain (dB)       Transient    Model        Model -
                                             (dBm)        (dBm)        transient
 ==================  ======  ==============  ===========  ===========  ==========
 tt 27 C 1.80 V      0100b   16.59           -25.16       -26.62       -1.46 dB
@@ -320,12 +369,12 @@ ff -40 C 1.98 V     1011b   16.56           -27.08       -28.03       -0.95 dB
 ss 85 C 1.62 V      0100b   16.27           -24.18       -24.77       -0.59 dB
 ==================  ======  ==============  ===========  ===========  ==========
 
-The model lies 0.6 to 1.5 dB below the transient at the three corners. The
-cascade formula assumes that the stages compress alike and in phase, and
-each section run sees the bond drop of its own currents only, where the
-whole circuit's vss carries those of stages 1 and 2 together; the rest of
-the difference was not traced further. The transient misses the -25 dBm
-stretch row at ff, -40 C only.
+On that design the model lay 0.6 to 1.5 dB below the transient at the three
+corners. The cascade formula assumes that the stages compress alike and in
+phase, and each section run sees the bond drop of its own currents only,
+where the whole circuit's vss carries those of stages 1 and 2 together. The
+rest of the difference was not traced further. The transient missed the
+-25 dBm stretch row at ff, -40 C only.
 
 7. Cascade model
 ================
@@ -339,7 +388,7 @@ inductors are the same lossy L and R networks as in the whole circuit. Each
 section runs alone at the corner and trimmed code. Its grounds reach the
 bench's ground through the package's supply and ground bonds, and VREG, the
 replica node and vdd3 are held at the whole circuit's operating point on
-the die's vss:
+the die's vss. The figures are found as follows:
 
 - an S-parameter run between 50 ohm ports gives its differential two-port
   at 2.44 GHz, and scikit-rf cascades the five;
@@ -353,67 +402,164 @@ the die's vss:
 - the noise figure is cascaded by Friis's formula with available gains.
 
 The same bench simulates the whole circuit's S21. The model's S21 agrees
-with it within 0.015 dB at every corner, and its noise figure with the
+with it within 0.017 dB at every corner, and its noise figure with the
 noise bench within 0.01 dB. The section figures at tt are listed below.
 
 ==========  ======================  ===================  ==========  ==========
 Section     Source (ohm)            Load (ohm)           Ga (dB)     NF (dB)
 ==========  ======================  ===================  ==========  ==========
-package     100                     72.4 - j10.9         -0.01       0.01
-input       105.0 + j21.9           36.1 - j452.4        -1.49       1.53
-stage 1     181.5 + j459.2          21.9 - j877.3        12.43       0.87
-stage 2     233.7 + j6.6            2.1 - j203.6         1.08        4.56
-stage 3     111.9 + j75.0           100                  6.04        4.29
+package     100                     72.5 - j11.1         -0.01       0.01
+input       105.0 + j21.9           36.3 - j453.2        -1.49       1.53
+stage 1     181.9 + j459.7          21.8 - j875.1        12.51       0.86
+stage 2     233.5 + j7.6            2.0 - j203.8         1.19        4.51
+stage 3     111.9 + j74.9           100                  5.56        4.32
 ==========  ======================  ===================  ==========  ==========
 
 At ff, -40 C the stage-2 gates show a small negative resistance to stage 1
-(-14.0 ohm against a reactance of 862 ohm), because their Miller feedback
+(-14.3 ohm against a reactance of 860 ohm), because their Miller feedback
 sees an inductive load below resonance. A bench load cannot hold it, so the
 stage-1 noise and compression runs there take its real part as zero.
 
 8. Trim
 =======
 
-The trim search runs at 27 C and 1.80 V at each process corner. It
-simulates S21 at 2.44 GHz at all 16 codes and takes the code whose S21 is
-nearest 16.6 dB, the lower of two equally near. A part is trimmed the same
-way at test, and the code is held across supply and temperature. At 27 C
-and 1.80 V code 2 of every corner lies below 16.04 dB and code 13 above
-17.24 dB, and the target sits between. The codes and gains found are listed
-below.
+The trim search runs at 27 C and 1.80 V at each process corner, in one
+ngspice session. It finds the code by successive approximation over the
+five bits. Starting from the top bit, each sp run sets one bit, which is
+kept while S21 at 2.44 GHz stays at or below the 16.6 dB target. The code
+taken is the nearer to the target of the last code kept and the one above
+it. A search takes at most six runs. A part is trimmed the same way at
+test, and the code is held across supply and temperature. The trim bench
+also sweeps all 32 codes and checks that the search picks the code nearest
+the target (row trim_search), which it does at every corner.
+
+At 27 C and 1.80 V the sweep runs from 11.7 dB at code 00000b to 21.0 dB at
+11111b at tt, from 11.7 to 20.9 dB at ss and from 9.4 to 19.2 dB at ff. Each
+code adds 0.26 to 0.31 dB near the codes chosen. The codes and gains found
+are listed below.
 
 ==============  ======  ==============  =================  ===============
 Process         Code    27 C, 1.80 V    Least of the four  Most of the four
 ==============  ======  ==============  =================  ===============
-tt              0100b   16.64 dB        16.43 dB           16.79 dB
-ss              0100b   16.55 dB        16.39 dB           16.91 dB
-ff              1011b   16.69 dB        16.28 dB           16.90 dB
+tt              01101b  16.63 dB        16.43 dB           16.77 dB
+ss              01101b  16.58 dB        16.42 dB           16.95 dB
+ff              10100b  16.62 dB        16.24 dB           16.82 dB
 ==============  ======  ==============  =================  ===============
 
 The last two columns are the four crossings of 1.62 and 1.98 V with -40 and
-85 C. The gain moves by -0.30 to +0.31 dB from -40 to 85 C with the code
-held. Every process keeps four codes at each end of the range at its
-corner. The gain against code at each corner is plotted in section 11, and
-``doc/crossings.rst`` gives the codes and ends of every process and passive
-corner.
+85 C. The gain moves by -0.34 to +0.38 dB from -40 to 85 C with the code
+held. At its corner, tt and ss keep 13 codes and ff keeps 11 codes to the
+nearer end of the range (row trim_headroom). The gain against code at each
+corner is plotted in section 12.
+
+Each of the 30 mismatch samples of the cmrr bench at each corner is trimmed
+by the same search before its CMRR is read. The rows on those samples are
+listed in the following table as the range over the samples at each corner.
+S21 is read at 27 C and 1.80 V, so the two ss corners share their codes and
+gains.
+
+================================  ============  ==============  ==============  ==============  ==============
+Row                               Limit         tt 27 C         ss -40 C        ss 85 C         ff -40 C
+                                                1.80 V          1.62 V          1.62 V          1.98 V
+================================  ============  ==============  ==============  ==============  ==============
+Code chosen                                     10 to 17        11 to 17        11 to 17        17 to 25
+S21 at the chosen code (dB)       16.1 to 17.1  16.45 to 16.74  16.46 to 16.75  16.46 to 16.75  16.47 to 16.72
+Codes left, least                 >= 1          10              11              11              6
+VREG against replica gate (mV)    -3 to 3       -1.68 to 2.66   -1.84 to 2.66   -1.75 to 2.58   -1.72 to 2.81
+S21 at code 10000b (dB, stretch)  15.1 to 18.1  16.32 to 18.24  16.31 to 18.14  16.31 to 18.14  14.22 to 16.31
+================================  ============  ==============  ==============  ==============  ==============
+
+Over the 120 samples the trimmed S21 lies between 16.454 and 16.746 dB,
+within 0.15 dB of the target, and at least 6 codes are left at either
+end. The last row is a stretch row that prints the spread the trim
+takes up. It is missed by 17 of the 120 samples, 14 of them at ff, where
+code 10000b gives 15.50 dB without mismatch. ``doc/crossings.rst`` gives the
+codes and ends of every process and passive corner, from ``make crossings``
+on the design of commit d8c5482 with its 4-bit DAC, which was not run again
+on the present design.
 
 9. Rail regulator
 =================
 
 The rail is loaded by stages 1 and 2 like a diode, about 60 mS at DC, with
-22.8 pF of MIM bypass. The regulator is an NMOS LVT pair with a PMOS mirror
-driving a 3000 um PMOS pass device, compensated by 3 pF and 112 ohm from the
-pass gate to the rail, and senses the rail on its own pin. The loop bench
-breaks it at that pin by Tian's method at codes 0000b, 1000b and 1111b. At
-tt the phase margin is 104.2 deg, the gain margin 33.3 dB, the crossover
-3.3 MHz and the DC loop gain 34.9 dB. Over the corners the crossover stays
-at or below 3.4 MHz and the DC loop gain at or above 33.5 dB.
+22.8 pF of MIM bypass. The regulator is an NMOS LVT pair (80/4, nf=8) with a
+PMOS mirror (80/1, nf=16) driving a PMOS pass device of eight instances
+(4000 um). It is compensated by 2 x 1 pF of MIM and a 146 ohm nulling
+resistor from the pass gate to the rail, and senses the rail on its own
+pin. The pair and the mirror are sized for an offset of about 1 mV sigma.
+The loop bench breaks the loop at the sense pin by Tian's method at codes
+00000b, 10000b and 11111b, and each figure below is the worst of the three.
+At tt the phase margin is 99.0 deg, the gain margin 23.4 dB, the crossover
+3.8 MHz and the DC loop gain 45.4 dB. Over the corners the crossover stays
+at or below 4.1 MHz and the DC loop gain at or above 41.8 dB.
 
 The trim DAC holds the drain of its reference copy at the diode's voltage
 with a gate amplifier, which is a loop of its own. The loop bench breaks it
 at the amplifier's sense input with a second probe at the same three codes.
+Over the corners its phase margin is 66.8 to 68.7 deg, its gain margin 11.5
+to 11.9 dB and its crossover 0.62 to 0.79 MHz.
 
-10. Verification
+10. Overload
+============
+
+The overload test drives the whole circuit in its package, with the core
+extracted by Magic, from the 100 ohm differential source at 2.44 GHz into
+the 100 ohm mixer load (``make overload``, outside CI). A -40 dBm probe
+runs for 60 ns. A 0 dBm tone then holds for 200 ns, with 5 ns ramps at each
+end, and the probe runs on to 700 ns. Every MOSFET of the simulated netlist
+is checked, and the largest voltage between each pair of its terminals is
+compared with the 1.95 V rating of the 1.8 V devices. The probe gain before
+the tone is read over 40 periods. After the tone it is read in 20-period
+windows, one period apart. The recovery time runs from the end of the down
+ramp until every later window is within 0.5 dB of the gain before. Each
+corner runs at its trimmed code.
+
+The kit's pw2nd diode model steps its sidewall charge as an input goes
+0.1 V below vss, which stops ngspice 45's transient. The bench therefore
+sets cjsw to zero on the four input diodes and puts their sidewall
+capacitance back as linear capacitors (2.2 fF for pw2nd, 4.6 fF for pd2nw,
+"Orcette design notes", note 51). The other benches keep the kit's models.
+
+The figures of one run of ``make overload`` at commit e2dcd10, whose
+circuit is that of the sign-off run, are listed in the following table.
+
+==================================================  =============  =============
+Figure                                              ff -40 C       ss 85 C
+                                                    1.98 V         1.62 V
+==================================================  =============  =============
+Trim code                                           10100b         01101b
+Probe gain before the tone (dB)                     16.41          16.34
+Gain under the 0 dBm tone (dB)                      4.47           0.95
+Highest 1.8 V voltage, stage-1 gate to drain (V)    2.282          2.106
+Stage-1 drain to source (V)                         2.021          1.849
+Stage-3 drain to source (V)                         2.140          1.638
+1.8 V devices above 1.95 V                          372 of 612     156 of 612
+Input pin below vss (V)                             0.200          0.231
+Peak forward current of the pw2nd diodes            0.2 pA         14 nA
+VREG overshoot after the tone (mV)                  194            200
+Highest probe gain after the tone (dB)              37.83          31.68
+Recovery within 0.5 dB (ns)                         322            304
+==================================================  =============  =============
+
+A 0 dBm tone exceeds the rating of the stage-1 pair at both corners,
+between gate and drain, for as long as it lasts. The input match steps the
+source up about 2.2 times at the gates, and the gate rises as the drain
+falls (1.78 V at -3 dBm, "Orcette design notes", note 52). At ff, -40 C,
+1.98 V the stage-1 drain to source and the stage-3 drain also exceed it. The
+stage-3 drain does so as a tone starts, because the outputs idle close to
+the rating and the drains swing above it until vdd3 falls with the rising
+stage-3 current. The stress bench of the sign-off run puts that onset peak
+at 1.906 V for -22 dBm, and stress runs on the design of commit 8309f8a gave
+2.062 V at -10 dBm and 1.976 V at -16 dBm. Both ratings are listed as open
+items in ``signoff/pending``.
+
+The input pins stay within 0.24 V of vss and well below vdd, and the pd2nw
+diodes never conduct forward, so the ESD diodes stay off. After the tone
+VREG rises about 200 mV as the regulator's load falls. The gain of stages 2
+and 3 then exceeds its normal value by up to 21.4 dB, and it returns within
+0.5 dB in 304 to 322 ns as the rail loop settles.
+
+11. Verification
 ================
 
 The benches and the figures they print are listed below. Every bench prints
@@ -422,31 +568,38 @@ its figures at the four corners, and each holds the package.
 ==========  ===================================================  ==============================
 Bench       Analysis                                             Figures
 ==========  ===================================================  ==============================
-sp          trim search, then four 50 ohm ports, 2.30 to         code, sdd21_db, sdd11_db,
-            2.60 GHz every 5 MHz and 0.1 to 20 GHz, outputs      mu_min, mu_cc_min,
-            through DC blocks; also at the 16 supply and         mu_below_10g_min
-            temperature ends, and with the bonds at 0.5 and
-            2 nH
+sp          trim search, then four 50 ohm ports, 2.30 to         code, vreg_v, sdd21_db,
+            2.60 GHz every 5 MHz and 0.1 to 20 GHz, outputs      sdd11_db, sdd22_db, scc21_db,
+            through DC blocks, and a ripple on the board's vdd   mu_min, mu_cc_min,
+            over 0.1 to 20 GHz; also at the 16 supply and        mu_below_10g_min,
+            temperature ends, and with the bonds at 0.5 and      ripple_cm_db, ripple_cm_ghz
+            3 nH and the output ports on either ground
+            (outref)
 noise       trim search, then .noise from 2.04 to 2.84 GHz,      code, nf_db, stage1_gain_db
             noiseless source resistors and load, 4 k 290 K R
             added from the AC transfer
-cmrr        trim search of each mismatch sample, then four       cmrr_db, cmrr_mixer_db
-            ports at 2.44 GHz, 30 samples
+cmrr        trim search of each mismatch sample, then four       cmrr_db, cmrr_mixer_db,
+            ports at 2.44 GHz and the operating point, 30        trimmed_s21_db,
+            samples                                              headroom_codes,
+                                                                 vreg_error_mv, held_s21_db
 tran        trim search, then a -40 dBm tone for 30 ns into the  code, gain_db, power_mw, stage
-            floating 100 ohm load, with a 20 mV common-mode      ratios, stage-3 current, drops
-            kick at 2 ns
+            floating 100 ohm load, with a 20 mV common-mode      ratios, stage3_ma,
+            kick at 2 ns                                         cm_residue_mv,
+                                                                 inductor_drop_mv
 stress      trim search, then a -22 dBm tone for 250 ns at       stage3_vds_peak_v,
-            1.98 V                                               stage3_vdb_peak_v and the
+            1.98 V                                               stage3_vdb_peak_v,
+                                                                 stage3_vds_onset_v and the
                                                                  other terminal pairs
 loop        Tian's probes at the regulator's sense pin and at    phase_margin_deg,
             the DAC amplifier's sense input, three codes         gain_margin_db,
+                                                                 crossover_mhz, dc_gain_db,
                                                                  dac_phase_margin_deg,
                                                                  dac_gain_margin_db
 startup     1 us supply ramp from a dead circuit, 20 us, three   settle_us, vreg_error_mv
             codes
-trim        command: S21 at 2.44 GHz at 27 C over 16 codes,      code, headroom_codes,
-            then at the four crossings                           spread_db,
-                                                                 spread_untrimmed_db
+trim        command: successive approximation at 27 C, a sweep   code, search_miss_codes,
+            of all 32 codes, then the chosen code at the four    headroom_codes, spread_db,
+            crossings                                            spread_untrimmed_db
 model       command: trim search, whole-circuit S21, then each   s21_db, nf_db, ip1db_dbm,
             section's S-parameters and noise, and each stage's   s21_error_db
             power sweep behind the section ahead
@@ -454,11 +607,16 @@ symmetry    command: sums each signal net's extracted wiring     worst_ff, worst
             capacitance and compares the p and n nets            worst_ratio
 ==========  ===================================================  ==============================
 
+The rows on the mismatch samples (trimmed_s21, trim_codes_left, rail_offset
+and the stretch row held_code_spread) read the cmrr bench, and trim_search
+reads the trim bench. The rows cm_stability_bonds, cm_stability_die_ground
+and supply_ripple read the sp bench.
+
 The drawn core is judged by ``signoff run signoff/orcette_core.toml`` at tt
-and the two extremes: DRC in KLayout and Magic, LVS, extraction, a bias bench
-(core_bias, the stage-1 current against 26 replica currents with the rail
-held at the replica's gate, 0.970 to 0.999) and the area. The CMRR is the
-smaller of two terminations of the same four-port data: the ports, which
+and the two extremes: DRC in KLayout and Magic, LVS, extraction, a bias
+bench (core_bias, the stage-1 current against 26/4 replica currents with the
+rail held at the replica's gate, 0.970 to 0.999) and the area. The CMRR is
+the smaller of two terminations of the same four-port data: the ports, which
 load the common mode with 25 ohm, and the floating 100 ohm mixer input,
 which does not load it.
 
@@ -475,18 +633,18 @@ source_inductance_decade            source inductors entered as 5 nH a side     
                                     instead of 0.5 nH                             (every corner)
 ==================================  ============================================  ==================
 
-With the neutralization plates on their own side, mu falls to -1.59 to
--1.68 at every corner (``signoff run --only faults`` of commit 19b3e5d, the
-same circuit). With the source inductors at 5 nH the trim search runs out
-of codes at 1111b and the model's S21 falls to 11.6 dB at tt and 9.1 dB at
-ff (model bench on a patched copy, outside the sign-off run).
+With the neutralization plates on their own side, mu falls to -1.69 to
+-1.77 at every corner. With the source inductors at 5 nH the trim search
+runs out of codes at 11111b, and the model's S21 falls to 12.7 dB at tt and
+10.4 dB at ff. Both figures come from the fault runs of the sign-off run.
 
 The corner crossings are recorded in ``doc/crossings.rst``: eight process
 and passive corners at the four supply and temperature ends, 32 crossings
-in all. The regulator, the trim DAC and the inductors are not drawn and are
-simulated from their schematics.
+in all. They come from ``make crossings`` on the design of commit d8c5482
+and were not run again on the present design. The regulator, the trim DAC
+and the inductors are not drawn and are simulated from their schematics.
 
-11. Plots
+12. Plots
 =========
 
 The plots below are drawn by ``doc/plots.py`` from the sign-off run, at
