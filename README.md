@@ -65,7 +65,7 @@ circuit.
 | Figure | Specification | tt | Worst corner | Unit |
 |---|---|---|---|---|
 | Differential S21 at 2.44 GHz | at least 15 | 16.63 | 16.42 (ss, 85 C) | dB |
-| S21 at the 16 supply and temperature ends, project row | at least 15.5 | 16.47 | 16.24 (ff, -40 C, 1.62 V) | dB |
+| S21 at the 16 supply and temperature ends, project row | at least 15.5 | 16.43 | 16.24 (ff, -40 C, 1.62 V) | dB |
 | Noise figure at 2.44 GHz, ports at 290 K | at most 4.5 typical, 5 every corner | 2.97 | 3.45 (ss, 85 C) | dB |
 | Largest Sdd11, 2.40 to 2.48 GHz | at most -8 | -13.65 | -10.39 (ff) | dB |
 | CMRR at 2.44 GHz, least of 30 mismatch samples | at least 20, 30 project row | 36.85 | 33.35 (ff) | dB |
