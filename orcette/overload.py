@@ -7,12 +7,10 @@ build/overload/summary.txt. The corners are the fast one at the highest
 supply, where the devices see the largest swings, and the slow one at
 85 C, where the bias settles slowest."""
 
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .p1db import bench_at_corner
+from .p1db import aligned, bench_at_corner, corners_run
 from .post import RATING_V
 from .trim import binary
 from .worst import worst
@@ -24,8 +22,6 @@ OUT = ROOT / "build" / "overload"
 FIGURES = ("code", "devices_1v8", "peak_1v8_v", "devices_over_rating",
            "esd_pw2nd_peak_ma", "esd_pd2nw_peak_ma", "input_below_vss_v",
            "gain_before_db", "gain_strong_db", "rail_overshoot_mv", "recovery_ns")
-# Two ngspice runs at once at most
-JOBS = 2
 
 
 def run_corner(corner):
@@ -33,17 +29,7 @@ def run_corner(corner):
 
 
 def main(argv):
-    corners = argv[1:] or list(CORNERS)
-    OUT.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = dict(zip(corners, pool.map(run_corner, corners)))
-
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
-    for corner, (found, comments, seconds) in results.items():
-        (OUT / f"{corner}.txt").write_text(
-            f"# overload at {corner}, commit {commit}, extracted core, "
-            f"{seconds / 60:.1f} min\n" + "\n".join(comments) + "\n")
+    results, commit = corners_run("overload", argv[1:] or list(CORNERS), run_corner, OUT)
 
     header = ["Corner", "Code", "Peak 1.8 V (V)", "Over rating", "pw2nd (mA)",
               "pd2nw (mA)", "Pin below vss (V)", "Gain before (dB)",
@@ -55,9 +41,7 @@ def main(argv):
              f"{found['gain_strong_db']:.2f}", f"{found['rail_overshoot_mv']:.0f}",
              f"{found['recovery_ns']:.1f}", f"{seconds / 60:.1f}"]
             for corner, (found, _, seconds) in results.items()]
-    widths = [max(len(r[i]) for r in rows + [header]) for i in range(len(header))]
-    table = ["  ".join(c.ljust(w) for c, w in zip(r, widths)).rstrip()
-             for r in [header] + rows]
+    table = aligned(header, rows)
     highest, at = worst({c: r[0]["peak_1v8_v"] for c, r in results.items()}, "largest")
     slowest, late = worst({c: r[0]["recovery_ns"] for c, r in results.items()}, "largest")
     text = [f"Strong-tone runs of bench/overload.sp, commit {commit}, extracted core.",

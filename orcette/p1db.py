@@ -73,18 +73,32 @@ def run_corner(corner):
     return bench_at_corner(CONFIG, "p1db", corner, OUT, FIGURES)
 
 
-def main(argv):
-    corners = argv[1:] or list(CORNERS)
-    OUT.mkdir(parents=True, exist_ok=True)
+def corners_run(bench, corners, run, out):
+    """Runs run(corner) for each corner, JOBS at once, and writes each
+    corner's comment and figure lines to out/CORNER.txt. Returns the
+    results by corner and the commit."""
+    out.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = dict(zip(corners, pool.map(run_corner, corners)))
+        results = dict(zip(corners, pool.map(run, corners)))
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
-    for corner, (found, comments, seconds) in results.items():
-        (OUT / f"{corner}.txt").write_text(
-            f"# p1db at {corner}, commit {commit}, extracted core, "
+    for corner, (_, comments, seconds) in results.items():
+        (out / f"{corner}.txt").write_text(
+            f"# {bench} at {corner}, commit {commit}, extracted core, "
             f"{seconds / 60:.1f} min\n" + "\n".join(comments) + "\n")
+    return results, commit
+
+
+def aligned(header, rows):
+    """The header and rows as lines of left-aligned columns."""
+    widths = [max(len(r[i]) for r in rows + [header]) for i in range(len(header))]
+    return ["  ".join(c.ljust(w) for c, w in zip(r, widths)).rstrip()
+            for r in [header] + rows]
+
+
+def main(argv):
+    results, commit = corners_run("p1db", argv[1:] or list(CORNERS), run_corner, OUT)
 
     header = ["Corner", "Code", "Gain (dB)", "IP1dB (dBm)", "OP1dB (dBm)",
               "Drift (dB)", "Core", "Run (min)"]
@@ -92,9 +106,7 @@ def main(argv):
              f"{found['ip1db_dbm']:.2f}", f"{found['op1db_dbm']:.2f}",
              f"{found['drift_db']:.3f}", "extracted", f"{seconds / 60:.1f}"]
             for corner, (found, _, seconds) in results.items()]
-    widths = [max(len(r[i]) for r in rows + [header]) for i in range(len(header))]
-    table = ["  ".join(c.ljust(w) for c, w in zip(r, widths)).rstrip()
-             for r in [header] + rows]
+    table = aligned(header, rows)
     lowest, at = worst({c: r[0]["ip1db_dbm"] for c, r in results.items()}, "smallest")
     text = [f"Whole-circuit power sweep of bench/p1db.sp, commit {commit}.", "",
             *table, "", f"Lowest input 1 dB compression point: {lowest:.2f} dBm at {at}."]

@@ -154,11 +154,14 @@ def owner(nets, where, internal=INTERNAL_BIAS):
     return k
 
 
-def partition(elements, where):
-    """The elements of each section, by index, and those of no section."""
+def partition(elements, where, internal=None):
+    """The elements of each section, by index, and those of no section;
+    internal gives the nets taken as rails, by default internal_bias of
+    the elements."""
     parts = {k: [] for k in range(len(SECTIONS))}
     rest = []
-    internal = internal_bias(elements)
+    if internal is None:
+        internal = internal_bias(elements)
     for e in elements:
         k = owner(e.nets, f"{where}: {e.name}", internal)
         (rest if k is None else parts[k]).append(e)
@@ -231,8 +234,8 @@ def section_netlist(netlist_text, top_text, index, core="orcette_core",
     core_ports, core_elements = subcircuit(netlist_text, core, "netlist")
     _, top_elements = subcircuit(top_text, top, "top level")
     section = SECTIONS[index]
-    parts, _ = partition(core_elements, f"core {core}")
     internal = internal_bias(core_elements)
+    parts, _ = partition(core_elements, f"core {core}", internal)
     inside = [renamed(e, internal) for e in parts[index]]
     used = set().union(*(e.nets for e in parts[index]))
     ports = [p for p in core_ports if p in used]
