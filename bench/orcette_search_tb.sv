@@ -67,8 +67,8 @@ module orcette_search_tb;
 
     // Comparator
     // q goes unknown when latch rises and is valid COMPARE_DELAY later, so a
-    // search that reads q in any other cycle than the one after the latch
-    // spreads x into code.
+    // search that reads it before the comparator has decided spreads x into
+    // code.
     logic [4:0] compared;
 
     always @(posedge latch) begin
@@ -84,12 +84,14 @@ module orcette_search_tb;
                            code, done, en, az, swap, latch));
 
     // Checks
-    task automatic expect_outputs(input string where, input logic [4:0] c,
-                                  input logic d, e, a, s, l);
+    task automatic expect_outputs(input string where, input logic [4:0] want_code,
+                                  input logic want_done, want_en, want_az, want_swap, want_latch);
         @(negedge clk);
-        if ({code, done, en, az, swap, latch} !== {c, d, e, a, s, l})
+        if ({code, done, en, az, swap, latch} !==
+            {want_code, want_done, want_en, want_az, want_swap, want_latch})
             fail($sformatf("%s: code=%b done=%b en=%b az=%b swap=%b latch=%b, expected %b %b %b %b %b %b",
-                           where, code, done, en, az, swap, latch, c, d, e, a, s, l));
+                           where, code, done, en, az, swap, latch,
+                           want_code, want_done, want_en, want_az, want_swap, want_latch));
     endtask
 
     task automatic pulse_start();
@@ -105,10 +107,10 @@ module orcette_search_tb;
     endtask
 
     task automatic expect_phase(input string name, input int count, input logic [4:0] trial,
-                                input logic a, s, l);
+                                input logic want_az, want_swap, want_latch);
         for (int i = 0; i < count; i++)
             expect_outputs($sformatf("%s %0d of %0d, trial %b", name, i + 1, count, trial),
-                           trial, 1'b0, 1'b1, a, s, l);
+                           trial, 1'b0, 1'b1, want_az, want_swap, want_latch);
     endtask
 
     // One whole search from the start pulse, checked cycle by cycle
@@ -131,7 +133,7 @@ module orcette_search_tb;
         search_cycles = cycles - start_cycle;
     endtask
 
-    task automatic settle_idle(input int edges);
+    task automatic wait_edges(input int edges);
         repeat (edges) @(posedge clk);
     endtask
 
@@ -147,9 +149,9 @@ module orcette_search_tb;
             fail($sformatf("reset state code=%b done=%b en=%b", code, done, en));
 
         clock_on = 1'b1;
-        settle_idle(3);
+        wait_edges(3);
         #(SKEW) rst_n = 1'b1;
-        settle_idle(4);
+        wait_edges(4);
         expect_outputs("idle after reset", 5'b10000, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
 
         // Every code
@@ -173,11 +175,11 @@ module orcette_search_tb;
 
         // Pins
         #(SKEW) mode = 1'b0;
-        settle_idle(4);
+        wait_edges(4);
         for (int p = 0; p < 32; p++) begin
             @(posedge clk);
             #(SKEW) pins = 5'(p);
-            settle_idle(1);
+            wait_edges(1);
             expect_outputs($sformatf("pins %0d", p), 5'(p), 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
         end
 
@@ -187,7 +189,7 @@ module orcette_search_tb;
 
         // Back to the search keeps its result
         #(SKEW) mode = 1'b1;
-        settle_idle(4);
+        wait_edges(4);
         expect_outputs("search result after pins", 5'd26, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
 
         // Pins in mid-search
@@ -197,10 +199,10 @@ module orcette_search_tb;
         if (!en) fail("no search to leave for the pins");
         pins = 5'd3;
         #(SKEW) mode = 1'b0;
-        settle_idle(3);
+        wait_edges(3);
         expect_outputs("pins in mid-search", 5'd3, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
         #(SKEW) mode = 1'b1;
-        settle_idle(4);
+        wait_edges(4);
         expect_outputs("abandoned search", 5'd26, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
 
         // Reset in mid-search
@@ -213,9 +215,9 @@ module orcette_search_tb;
             fail("unknown output in reset during a search");
         if ({code, done, en, az, swap, latch} !== {5'b10000, 5'b00000})
             fail($sformatf("reset in mid-search: code=%b done=%b en=%b", code, done, en));
-        settle_idle(2);
+        wait_edges(2);
         #(SKEW) rst_n = 1'b1;
-        settle_idle(4);
+        wait_edges(4);
         expect_outputs("idle after the second reset", 5'b10000, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
 
         // A search after reset
