@@ -146,7 +146,8 @@ module orcette_search_tb;
         if (^{code, done, en, az, swap, latch} === 1'bx)
             fail("unknown output in reset before any clock edge");
         if ({code, done, en, az, swap, latch} !== {5'b10000, 5'b00000})
-            fail($sformatf("reset state code=%b done=%b en=%b", code, done, en));
+            fail($sformatf("reset state code=%b done=%b en=%b az=%b swap=%b latch=%b",
+                           code, done, en, az, swap, latch));
 
         clock_on = 1'b1;
         wait_edges(3);
@@ -214,7 +215,8 @@ module orcette_search_tb;
         if (^{code, done, en, az, swap, latch} === 1'bx)
             fail("unknown output in reset during a search");
         if ({code, done, en, az, swap, latch} !== {5'b10000, 5'b00000})
-            fail($sformatf("reset in mid-search: code=%b done=%b en=%b", code, done, en));
+            fail($sformatf("reset in mid-search: code=%b done=%b en=%b az=%b swap=%b latch=%b",
+                           code, done, en, az, swap, latch));
         wait_edges(2);
         #(SKEW) rst_n = 1'b1;
         wait_edges(4);
