@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 ORCETTE_ROOT ?= $(abspath $(dir $(DESIGN_CONFIG))/..)
+PDK_ROOT     ?= /opt/pdk
 LIB_DIR      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Design
@@ -14,11 +15,11 @@ export SDC_FILE           = $(ORCETTE_ROOT)/flow/orcette_search.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Corners
-# The slow view is the kit's 100 C one at 1.60 V, a little beyond the
-# LNA's slow corners (1.62 V, 85 C), and the fast view the -40 C one at
-# 1.95 V, the nearest to its fast corner (1.98 V, -40 C).
+# The slow view is the kit's -40 C one at 1.60 V, which is slower here than
+# its 100 C one, and stands for the LNA's ss corners at 1.62 V. The fast
+# view at -40 C and 1.95 V is the nearest to its ff corner (1.98 V, -40 C).
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan

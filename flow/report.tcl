@@ -7,9 +7,11 @@ set results $::env(RESULTS_DIR)
 # Design and views
 read_db $results/6_final.odb
 define_corners slow fast
-read_liberty -corner slow $::env(SLOW_LIB)
-read_liberty -corner fast $::env(FAST_LIB)
+foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
+foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
 read_sdc $results/6_final.sdc
+# Both corners take the flow's one extraction, because the platform's RCX
+# rules hold a single, nominal set of wire parasitics.
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
 set_propagated_clock [all_clocks]

@@ -18,9 +18,7 @@ CONFIG   = ROOT / "flow" / "config.mk"
 REPORT   = ROOT / "flow" / "report.tcl"
 DESIGN   = "orcette_search"
 PLATFORM = "sky130hd"
-LIB_DIR  = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-SLOW_LIB = "sky130_fd_sc_hd__ss_100C_1v60.lib"
-FAST_LIB = "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+VIEWS    = ("SLOW_LIB_FILES", "FAST_LIB_FILES")
 
 SLACKS  = tuple(f"{check}_slack_{corner}_ns"
                 for corner in ("slow", "fast") for check in ("setup", "hold"))
@@ -68,29 +66,42 @@ def drc_violations(text):
     return len(entries)
 
 
-def run_flow(folder):
-    environment = dict(os.environ)
-    flow_home = environment.get("FLOW_HOME")
+def make(folder, *targets, **options):
+    flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={folder}", f"NUM_CORES={cores()}"]
+               f"WORK_HOME={folder}", f"NUM_CORES={cores()}", *targets]
+    return subprocess.run(command, **options)
+
+
+def run_flow(folder):
     with open(folder / "flow.log", "w") as log:
-        finished = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT,
-                                  env=environment)
+        finished = make(folder, stdout=log, stderr=subprocess.STDOUT)
     if finished.returncode != 0:
         tail = (folder / "flow.log").read_text(errors="replace").splitlines()[-20:]
         raise FlowError("the flow failed:\n" + "\n".join(tail))
 
 
+def views(folder):
+    """The slow and fast Liberty files as the flow's settings give them."""
+    finished = make(folder, "-s", *(f"print-{name}" for name in VIEWS),
+                    capture_output=True, text=True)
+    found = {}
+    for line in finished.stdout.splitlines():
+        name, _, value = line.partition(":")
+        if name in VIEWS and value.split():
+            found[name] = value.strip()
+    if finished.returncode != 0 or set(found) != set(VIEWS):
+        raise FlowError(f"the flow's Liberty settings are unreadable: {finished.stdout!r}")
+    return found
+
+
 def run_report(folder, results):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    environment = dict(os.environ, RESULTS_DIR=str(results),
-                       SLOW_LIB=f"{pdk}/{LIB_DIR}/{SLOW_LIB}",
-                       FAST_LIB=f"{pdk}/{LIB_DIR}/{FAST_LIB}")
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
         if not (results / name).is_file():
             raise FlowError(f"{results / name} is missing")
+    environment = dict(os.environ, RESULTS_DIR=str(results), **views(folder))
     finished = subprocess.run(["openroad", "-no_init", "-exit", str(REPORT)],
                               env=environment, capture_output=True, text=True)
     (folder / "report.log").write_text(finished.stdout + finished.stderr)
