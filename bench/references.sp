@@ -1,5 +1,5 @@
 *----------------------------------------------------------------
-* references.sp   reference current and trim pins of the testbenches
+* references.sp   reference current, trim and self-trim pins of the testbenches
 *----------------------------------------------------------------
 * A deck sets code (0 to 31) before including this file.
 
@@ -22,3 +22,11 @@ rtrim3 trim3s  trim3  1k
 rtrim2 trim2s  trim2  1k
 rtrim1 trim1s  trim1  1k
 rtrim0 trim0s  trim0  1k
+
+* Self-trim controls, held low through 1 kohm, so the detector and
+* comparator are off and q is left on its own node
+vctl   ctls   0  0
+ren    ctls   en     1k
+raz    ctls   az     1k
+rswap  ctls   swap   1k
+rlatch ctls   latch  1k

@@ -1,7 +1,7 @@
 *----------------------------------------------------------------
 * orcette.sp   Orcette LNA top level
 *----------------------------------------------------------------
-.subckt orcette inp inn outp outn vdd vss vss3 iref trim4 trim3 trim2 trim1 trim0
+.subckt orcette inp inn outp outn vdd vss vss3 iref trim4 trim3 trim2 trim1 trim0 en az swap latch q
 
 * Core
 xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss vdd3 vss3  orcette_core
@@ -9,6 +9,10 @@ xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep vdd vss vdd
 * Bias
 xreg   vdd vss rep vreg vreg ibias                                         orcette_regulator
 xdac   vdd vss iref trim4 trim3 trim2 trim1 trim0 rep ibias sense_dac sense_dac  orcette_trim_dac
+
+* Self-trim detector and comparator
+xdet   inp inn outp outn en swap det_a det_b vdd vss  orcette_detector
+xcmp   det_a det_b en az latch q vdd vss              orcette_comparator
 
 * Stage-1 gate resistance
 * The kit's models have no gate resistance, and an ideal resistor cannot

@@ -55,6 +55,11 @@ INTERNAL_BIAS = {"xrep_src": "vss"}
 BANK_RAIL = "vdd"
 
 
+# The self-trim detector and comparator sit on the pads and outputs with
+# en low in every run of the model. Their taps move S21 by 0.2 dB at most
+# and span the whole cascade, so the sections leave them out.
+SELF_TRIM = ("orcette_detector", "orcette_comparator")
+
 # The package's die pins on the top level's own rails and inputs, and in
 # a section run on the die's rails behind the bonds to the bench's board
 PACKAGE_PINS = {"pin_vdd": "vdd", "pin_vss": "vss", "pin_vss3": "vss3"}
@@ -248,7 +253,8 @@ def section_netlist(netlist_text, top_text, index, core="orcette_core",
     if len(wiring) != len(core_ports) or len(instances[0].nets) != len(core_ports):
         raise RawFileError(f"top level: {core} has {len(core_ports)} ports, "
                            f"its instance {len(instances[0].nets)} nets")
-    rest = [e for e in top_elements if e is not instances[0]]
+    rest = [e for e in top_elements
+            if e is not instances[0] and e.line.split()[-1] not in SELF_TRIM]
     top_parts, _ = partition(rest, f"top level {top}")
 
     name = f"{core}_{section.name}"

@@ -246,6 +246,18 @@ def test_a_bank_behind_its_resistor_is_taken_as_the_supply():
         sections.partition(elements, "test")
 
 
+def test_the_self_trim_cells_stay_out_of_every_section():
+    top_text = TOP.replace(
+        "xld2p  vreg  d2p   orcette_inductor l=1.68n\n",
+        "xld2p  vreg  d2p   orcette_inductor l=1.68n\n"
+        "xdet   inp inn outp outn en swap det_a det_b vdd vss  orcette_detector\n"
+        "xcmp   det_a det_b en az latch q vdd vss              orcette_comparator\n")
+    top, _ = sections.packaged(top_text, PACKAGE)
+    for index in range(len(sections.SECTIONS)):
+        text = sections.section_netlist(CORE, top, index)
+        assert "xdet" not in text and "xcmp" not in text
+
+
 def test_the_unpackaged_top_level_is_refused():
     with pytest.raises(RawFileError, match="span sections"):
         sections.section_netlist(CORE, TOP, 1)
