@@ -8,7 +8,7 @@ TABLES   := build/tables
 CORNERS  := tt_27C_1v80:tt:27 ss_n40C_1v62:ss:-40 ss_85C_1v62:ss:85 ff_n40C_1v98:ff:-40
 PARALLEL ?= 2
 
-.PHONY: all deps tables sizing layout test signoff crossings touchstone p1db overload clean
+.PHONY: all deps tables sizing layout test signoff crossings touchstone p1db overload selftrim clean
 
 all: signoff
 
@@ -63,6 +63,12 @@ p1db: deps layout
 # Strong-tone survival outside CI, in build/overload
 overload: deps layout
 	python3 -m orcette.overload
+
+# Whole self-trim loop, search logic in Icarus inside ngspice, at the other
+# corners and the typical corner's ends outside CI, PARALLEL points at once,
+# in build/selftrim
+selftrim: deps layout
+	python3 -m orcette.selftrim_corners --parallel $(PARALLEL)
 
 clean:
 	rm -rf build spec

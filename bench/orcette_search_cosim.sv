@@ -1,0 +1,44 @@
+// ----------------------------------------------------------------------------
+// orcette_search_cosim.sv   search logic on two vectors for d_cosim
+// ----------------------------------------------------------------------------
+// ivlng steps Icarus in ticks of the design's time precision, so this file
+// keeps 1 ps and is compiled ahead of the RTL, which inherits it if it
+// has no timescale of its own.
+`timescale 1ps/1ps
+
+module orcette_search_cosim #(
+    parameter int SETTLE_CYCLES = 32,
+    parameter int CHOP_CYCLES   = 8
+) (
+    input  logic [9:0] in,
+    output logic [9:0] out
+);
+
+    // Bit order of the bench's node lists
+    // d_cosim gives the first node of a list to the vector's top bit.
+    logic       clk, rst_n, start, mode, q;
+    logic [4:0] pins, code;
+    logic       done, en, az, swap, latch;
+
+    assign {clk, rst_n, start, mode, q, pins} = in;
+    assign out = {code, done, en, az, swap, latch};
+
+    orcette_search #(
+        .SETTLE_CYCLES (SETTLE_CYCLES),
+        .CHOP_CYCLES   (CHOP_CYCLES)
+    ) search (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .start (start),
+        .mode  (mode),
+        .q     (q),
+        .pins  (pins),
+        .code  (code),
+        .done  (done),
+        .en    (en),
+        .az    (az),
+        .swap  (swap),
+        .latch (latch)
+    );
+
+endmodule
