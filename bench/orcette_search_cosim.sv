@@ -16,12 +16,15 @@ module orcette_search_cosim #(
 
     // Bit order of the bench's node lists
     // d_cosim gives the first node of a list to the vector's top bit.
+    // code[4] leaves inverted, and the bench's inverter restores it. Every
+    // d_cosim output is low in the operating point, so the circuit then
+    // starts at midscale, as the reset sets it, with no bias transient.
     logic       clk, rst_n, start, mode, q;
     logic [4:0] pins, code;
     logic       done, en, az, swap, latch;
 
     assign {clk, rst_n, start, mode, q, pins} = in;
-    assign out = {code, done, en, az, swap, latch};
+    assign out = {~code[4], code[3:0], done, en, az, swap, latch};
 
     orcette_search #(
         .SETTLE_CYCLES (SETTLE_CYCLES),

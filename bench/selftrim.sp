@@ -67,14 +67,15 @@ rmode  modes   mode     1k
 *----------------------------------------------------------------
 * d_cosim takes the first node of each list as the vector's top bit, so
 * the lists follow the wrapper's {clk, rst_n, start, mode, q, pins} and
-* {code, done, en, az, swap, latch}. orcette.selftrim compiles the wrapper
-* and the RTL to orcette_search_cosim.vvp in the run folder.
+* {~code[4], code[3:0], done, en, az, swap, latch}. orcette.selftrim
+* compiles the wrapper and the RTL to orcette_search_cosim.vvp in the run
+* folder.
 ain    [clk rst_n start mode q trim4 trim3 trim2 trim1 trim0]
 +      [d_clk d_rst_n d_start d_mode d_q d_pin4 d_pin3 d_pin2 d_pin1 d_pin0]  to_logic
 asearch [d_clk d_rst_n d_start d_mode d_q d_pin4 d_pin3 d_pin2 d_pin1 d_pin0]
-+       [d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_en d_az d_swap d_latch]  search
-aout   [d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_en d_az d_swap d_latch]
-+      [l_code4 l_code3 l_code2 l_code1 l_code0 l_done l_en l_az l_swap l_latch]  to_die
++       [d_code4_n d_code3 d_code2 d_code1 d_code0 d_done d_en d_az d_swap d_latch]  search
+aout   [d_code4_n d_code3 d_code2 d_code1 d_code0 d_done d_en d_az d_swap d_latch]
++      [l_code4_n l_code3 l_code2 l_code1 l_code0 l_done l_en l_az l_swap l_latch]  to_die
 
 * Every bridge and the logic's clock-to-output get their delays here,
 * since XSPICE's default of 1 ns is longer than a real flop.
@@ -87,8 +88,10 @@ aout   [d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_en d_az d_swap d_latch]
 *----------------------------------------------------------------
 * The kit's standard cells on the die's rails drive every logic output,
 * so no ideal source reaches the analog blocks. orcette.selftrim adds
-* sky130_fd_sc_hd__buf_2 from the kit.
-xbcode4 l_code4 pin_vss pin_vss pin_vdd pin_vdd code4         sky130_fd_sc_hd__buf_2
+* sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_2 from the kit. code4
+* comes inverted from the logic, so the operating point, taken with every
+* logic output low, holds midscale 10000b as the reset does.
+xbcode4 l_code4_n pin_vss pin_vss pin_vdd pin_vdd code4       sky130_fd_sc_hd__inv_2
 xbcode3 l_code3 pin_vss pin_vss pin_vdd pin_vdd code3         sky130_fd_sc_hd__buf_2
 xbcode2 l_code2 pin_vss pin_vss pin_vdd pin_vdd code2         sky130_fd_sc_hd__buf_2
 xbcode1 l_code1 pin_vss pin_vss pin_vdd pin_vdd code1         sky130_fd_sc_hd__buf_2

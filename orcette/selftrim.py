@@ -25,7 +25,7 @@ BENCH = "selftrim"
 WRAPPER = ROOT / "bench" / "orcette_search_cosim.sv"
 RTL = ROOT / "rtl" / "orcette_search.sv"
 TOP = "orcette_search_cosim"
-BUFFER = "sky130_fd_sc_hd__buf_2"
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2")
 CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 # Bench parameters that `signoff sim --at` may set, as SIGNOFF_NAME
 PARAMETERS = ("settle_cycles", "chop_cycles", "tstep")
@@ -56,7 +56,8 @@ def kit_cell(text, name):
 
 def deck(folder):
     """The bench deck with the corner's header and netlist, at the pins'
-    midscale code, and the kit's buffer ahead of the final .end."""
+    midscale code, and the kit's buffer and inverter ahead of the final
+    .end."""
     path = trimmed.deck(BENCH, trim.UNTRIMMED, folder)
     text = path.read_text()
     for name in PARAMETERS:
@@ -66,9 +67,10 @@ def deck(folder):
             text = re.sub(rf"^(\.param {name} +)= \S+$",
                           lambda found: f"{found.group(1)}= {value}", text, flags=re.M)
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELLS
-    buffer = kit_cell(cells.read_text(), BUFFER)
+    library = cells.read_text()
+    kit = "".join(kit_cell(library, name) for name in KIT_CELLS)
     head, end = text.rsplit("\n.end", 1)
-    path.write_text(f"{head}\n* {BUFFER} from {cells}\n{buffer}.end{end}")
+    path.write_text(f"{head}\n* Standard cells from {cells}\n{kit}.end{end}")
     return path
 
 

@@ -105,11 +105,13 @@ def test_bench_lists_match_the_wrapper():
     joined = re.sub(r"\n\+", " ", bench)
     lists = re.search(r"^asearch\s+\[([^\]]*)\]\s+\[([^\]]*)\]", joined, re.M)
     inputs = [n.removeprefix("d_") for n in lists.group(1).split()]
-    outputs = [n.removeprefix("d_") for n in lists.group(2).split()]
+    outputs = [n.removeprefix("d_").replace("code4_n", "~code4") for n in lists.group(2).split()]
     order_in = re.search(r"assign \{([^}]*)\} = in;", wrapper).group(1)
     order_out = re.search(r"assign out = \{([^}]*)\};", wrapper).group(1)
     expand = {"pins": [f"pin{k}" for k in reversed(range(5))],
-              "code": [f"code{k}" for k in reversed(range(5))]}
+              "code": [f"code{k}" for k in reversed(range(5))],
+              "~code[4]": ["~code4"],
+              "code[3:0]": [f"code{k}" for k in reversed(range(4))]}
 
     def bits(order):
         return [b for name in order.replace(" ", "").split(",")
