@@ -152,9 +152,15 @@ minutes). `make overload` runs a 0 dBm 2.44 GHz tone for 200 ns between
 -40 dBm probe stretches through the whole circuit in its package, with the
 extracted core, at ff_n40C_1v98 and ss_85C_1v62, outside CI, and writes each
 device's peak terminal voltages, the ESD currents and the gain recovery to
-`build/overload/` (about 20 minutes). `python3 doc/plots.py` redraws the datasheet plots from
-the last sign-off run and the layout, and `--help` lists its options. CI
-runs `.ci/run`, which calls both commands above.
+`build/overload/` (about 20 minutes). `make selftrim` runs the whole
+self-trim loop of `bench/selftrim.sp`, with the search RTL in Icarus
+Verilog inside ngspice (d_cosim), at ss_n40C_1v62, ss_85C_1v62,
+ff_n40C_1v98 and the four supply and temperature crossings of the typical
+corner, outside CI, and writes the code found, S21 there and its distance
+from the pin search's code to `build/selftrim/` (about 22 minutes a point
+on one thread, PARALLEL points at once). `python3 doc/plots.py` redraws
+the datasheet plots from the last sign-off run and the layout, and `--help`
+lists its options. CI runs `.ci/run`, which calls both commands above.
 
 | Folder | Contents |
 |---|---|
