@@ -130,8 +130,9 @@ def transient_seconds(stdout):
 
 
 def loop(folder):
-    """Runs the whole loop and returns its code, the time that done rose,
-    the run's simulated length and ngspice's transient seconds."""
+    """Runs the whole loop and returns the code that it found. A comment
+    line gives the time that done rose, the simulated length and
+    ngspice's own transient time."""
     path = deck(folder)
     text = path.read_text()
     settle, chop = (round(float(parameter(text, n))) for n in ("settle_cycles", "chop_cycles"))
