@@ -83,7 +83,10 @@ set t_hold  = $&v(time_hold)
 set t_latch = $&v(time_latch)
 set t_valid = $&v(time_valid)
 set t_stop  = $&t_stop
-tran 20p $t_stop 0 20p
+* A 40 ps step, ten points a tone period, moved the comparator's input at
+* the latch edge by under 0.1 mV against a 20 ps step in one mismatch
+* sample, and halves the run.
+tran 40p $t_stop 0 40p
 
 * Supply current at the end of phase A
 * Taken from the transient, because the hold pair may rest metastable in

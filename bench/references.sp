@@ -24,9 +24,12 @@ rtrim1 trim1s  trim1  1k
 rtrim0 trim0s  trim0  1k
 
 * Self-trim controls, held low through 1 kohm, so the detector and
-* comparator are off and q is left on its own node
+* comparator are off and q is left on its own node. detector_en = 1 turns
+* the detector and comparator on for an AC run of the calibration state.
+.param detector_en = 0
+ven    ens    0  {vdd*detector_en}
 vctl   ctls   0  0
-ren    ctls   en     1k
+ren    ens    en     1k
 raz    ctls   az     1k
 rswap  ctls   swap   1k
 rlatch ctls   latch  1k

@@ -24,7 +24,7 @@ NODES = {"inp": "pin_inp", "inn": "pin_inn", "outp": "outp", "outn": "outn"}
 # Both input ports driven, ac 1 and ac 1 at 180 deg behind 50 ohm each: a
 # 2 V differential EMF into 100 ohm
 PORT_DBM = 10 * math.log10(2.0 ** 2 / (8 * 100) / 1e-3)
-PARAMETER_LINE = re.compile(r"^\.param (dc|amp|ph)_(inp|inn|outp|outn) = \S+$", re.M)
+PARAMETER_LINE = re.compile(r"^\.param (dc|amp|ph)_(inp|inn|outp|outn) +=\s+\S+$", re.M)
 RESULT_LINE = re.compile(r"^(decision|off_current_ua) = (\S+)$", re.M)
 VALUE_LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -144,6 +144,7 @@ def decision_results(stdout):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    temp = int(temp) if temp.is_integer() else temp
     tone_dbm = float(os.environ.get("SIGNOFF_TONE", TONE_DBM))
     off_currents = []
 

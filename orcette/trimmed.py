@@ -11,7 +11,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import post, trim
+import numpy as np
+
+from . import mixedmode, post, trim
 from .rawfile import RawFileError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +21,8 @@ CODE_LINE = re.compile(r"^\.param code = \d+$", re.M)
 FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = [-+0-9.e]+$")
 # Bench parameters that a row may set with `at`, as SIGNOFF_NAME
 PARAMETERS = ("lbond", "pin", "outref")
+# The self-trim's cells, which the tap bench takes out for its reference
+DETECTOR_LINE = re.compile(r"^x\S*\s.*\sorcette_(detector|comparator)\s*$", re.M)
 
 
 def nominal(name):
@@ -31,8 +35,14 @@ def nominal(name):
     return found[0]
 
 
-def deck(bench, code, folder):
+def deck(bench, code, folder, bare=False):
+    """bench/BENCH.sp at one code with the corner's header, in folder; bare
+    takes the detector and comparator out of the top level."""
     body = trim.inlined(ROOT / "bench" / f"{bench}.sp")
+    if bare:
+        if len(DETECTOR_LINE.findall(body)) != 2:
+            raise RawFileError(f"bench/{bench}.sp: no single detector and comparator instance")
+        body = DETECTOR_LINE.sub(lambda found: f"* {found.group(0)}", body)
     if len(CODE_LINE.findall(body)) != 1:
         raise RawFileError(f"bench/{bench}.sp: no single '.param code' line")
     title, rest = body.split("\n", 1)
@@ -57,6 +67,32 @@ def deck(bench, code, folder):
     return path
 
 
+def tap_figures(folder):
+    """S21 and the largest Sdd11 in the band (sp), and NF (noise), at F0 in
+    dB, from the raw files of the sp and noise decks run in folder."""
+    band = mixedmode.mixed_mode(
+        mixedmode.network_from_plot(post.only_plot(folder / "sp_band.raw")), **post.PORTS)
+    k = mixedmode.frequency_index(band.f, post.F0)
+    f, nf = post.noise_figure_sweep(folder)
+    return dict(s21=20 * np.log10(abs(band.dd[k, 1, 0])),
+                s11=mixedmode.sdd11_max_db(band, *post.BAND),
+                nf=float(nf[mixedmode.frequency_index(f, post.F0)]))
+
+
+def tap(code, folder):
+    """What the detector's taps cost with the detector off: the sp and noise
+    decks with the self-trim's cells and without them."""
+    figures = {}
+    for bare in (False, True):
+        where = folder / ("bare" if bare else "tapped")
+        where.mkdir(exist_ok=True)
+        for bench in ("sp", "noise"):
+            trim.ngspice(deck(bench, code, where, bare=bare))
+        figures[bare] = tap_figures(where)
+    for name in ("s21", "s11", "nf"):
+        post.figure(f"tap_{name}_change_db", figures[False][name] - figures[True][name])
+
+
 def searched(folder):
     """The code given with `signoff sim --at code=N` and no gains, or else
     the code that the trim search at 27 C and 1.80 V chooses and the gain
@@ -71,13 +107,17 @@ def chosen_code(folder):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in post.BENCHES:
+    if len(argv) != 2 or argv[1] not in (*post.BENCHES, "tap"):
         print("usage: python3 -m orcette.trimmed BENCH", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         code, gains = searched(folder)
+        if bench == "tap":
+            post.figure("code", code)
+            tap(code, folder)
+            return 0
         stdout = trim.ngspice(deck(bench, code, folder))
         post.figure("code", code)
         if gains is not None:

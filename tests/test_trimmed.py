@@ -75,3 +75,24 @@ def test_the_nominal_bond_comes_from_the_package():
     assert trimmed.nominal("lbond") == "1n"
     with pytest.raises(RawFileError):
         trimmed.nominal("no_such_parameter")
+
+
+@pytest.mark.parametrize("bench", ["sp", "noise"])
+def test_bare_deck_drops_the_detector_and_comparator_only(corner, bench):
+    tapped = trimmed.deck(bench, 13, corner).read_text().splitlines()
+    bare = trimmed.deck(bench, 13, corner, bare=True).read_text().splitlines()
+    changed = [(a, b) for a, b in zip(tapped, bare) if a != b]
+    assert len(tapped) == len(bare)
+    assert len(changed) == 2
+    assert sorted(a.split()[-1] for a, _ in changed) == ["orcette_comparator", "orcette_detector"]
+    assert all(b == f"* {a}" for a, b in changed)
+
+
+def test_bare_deck_fails_without_the_detector(corner, monkeypatch, tmp_path):
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    (bench / "sp.sp").write_text("* title\n.param code = 16\nxdut a b orcette\n.end\n")
+    monkeypatch.setattr(trimmed.trim, "ROOT", tmp_path)
+    monkeypatch.setattr(trimmed, "ROOT", tmp_path)
+    with pytest.raises(RawFileError):
+        trimmed.deck("sp", 13, corner, bare=True)
