@@ -450,7 +450,7 @@ The last two columns are the four crossings of 1.62 and 1.98 V with -40 and
 85 C. The gain moves by -0.34 to +0.38 dB from -40 to 85 C with the code
 held. At its corner, tt and ss keep 13 codes and ff keeps 11 codes to the
 nearer end of the range (row trim_headroom). The gain against code at each
-corner is plotted in section 12.
+corner is plotted in section 13.
 
 Each of the 30 mismatch samples of the cmrr bench at each corner is trimmed
 by the same search before its CMRR is read. The rows on those samples are
@@ -559,7 +559,166 @@ VREG rises about 200 mV as the regulator's load falls. The gain of stages 2
 and 3 then exceeds its normal value by up to 21.4 dB, and it returns within
 0.5 dB in 304 to 322 ns as the rail loop settles.
 
-11. Verification
+11. Self-trim
+=============
+
+The part can set its own trim code from a calibration tone at its operating
+temperature and supply, so that no RF measurement is needed at test and
+the gain does not drift with temperature at a held code. Two matched
+detector chains compare the tone at the input pads with the tone at the
+outputs behind a capacitive divider whose ratio is the trim target, and a
+comparator tells the search logic whether the gain is above or below it.
+Because both chains see the same tone, the result does not depend on its
+level.
+
+11.1 Procedure
+--------------
+
+With ``mode`` high, a rising edge of ``start`` (synchronised by two flops)
+starts a successive approximation over the five DAC bits from trim4 down.
+Each bit is one chopped comparison in four phases, whose lengths are
+parameters of ``rtl/orcette_search.sv``. The phases are listed in the
+following table, at the 50 MHz clock for which the logic is timed.
+
+=========================  ======  ====  ====  =====  ==================================================
+Phase                      Cycles  az    swap  latch  Purpose
+=========================  ======  ====  ====  =====  ==================================================
+Settle (phase A)           32      1     0     0      rail, gain and detectors settle at the trial code;
+                                                      the comparator stores phase A
+Hold                       1       0     0     0      the comparator holds before the chains move
+Chop (phase B)             8       0     1     0      detector chains exchanged between the taps
+Decide                     1       0     1     1      the comparator latches; the bit is kept when q = 0
+=========================  ======  ====  ====  =====  ==================================================
+
+A search takes 213 cycles from the start edge to done (4.26 us at
+50 MHz): 3 for the synchroniser and 42 for each bit. The settle phase is
+long because the DAC's mirror gate, kicked by the cascode switching,
+recovers in about 500 ns after an MSB step. After the last bit ``en``
+falls, the detector and comparator turn off, and ``done`` rises. A start
+edge during a search restarts it from the top. With ``mode`` low the DAC
+takes ``trim4`` to ``trim0`` from the pins and ``done`` is high.
+
+11.2 Pins
+---------
+
+The self-trim adds the pins below. All are 1.8 V CMOS.
+
+=========  =========  =================================================================
+Pin        Direction  Description
+=========  =========  =================================================================
+clk        in         search and comparator clock, 50 MHz or slower
+rst_n      in         asynchronous reset, low active, released on a clock edge
+mode       in         1: the search's code; 0: the code on trim4 to trim0
+start      in         rising edge starts the search; hold it high at least 2 cycles
+done       out        high while the code holds; low from the third edge after start
+=========  =========  =================================================================
+
+Inside the macro the logic drives the analog top level ``orcette`` on
+``trim4`` to ``trim0`` (the DAC code), ``en``, ``az``, ``swap`` and
+``latch``, and reads ``q``.
+
+11.3 Calibration tone
+---------------------
+
+The tone is differential at 2.44 GHz, from -45 to -30 dBm at the input, and
+its level need not be known. Rows run at -40 dBm, and at -45 and -30 dBm
+with nominal devices (row selftrim_error_levels). These runs take the
+tone's voltages at the taps from an AC run of the whole circuit, so they
+do not see the LNA's own compression, whose input 1 dB point lies between
+-28.1 and -24.9 dBm (section 6): at -30 dBm the loop will trim the
+compressed gain and land up to a few tenths of a dB high. Keep the tone at
+or below -35 dBm where that matters.
+
+11.4 Detector and comparator
+----------------------------
+
+Each input pad carries a series tap of 41 unit MIM plates (2 x 2 um). Each
+output carries 5 series plates and 36 shunt plates, so both taps show 41
+units to their switches and the balance is the plate ratio 41 / 5 = 8.2
+(18.28 dB) from the pads to the outputs, which sits 0.15 dB above the
+pad-to-output ratio of 18.1 dB at 16.6 dB S21. Four pairs of lvt switches
+(``swap``) put chain A on the input tap and chain B on the output tap, or
+the reverse. Each chain amplifies by about 10 in two resistor-loaded
+stages and drives a pair of nfet_01v8 square-law devices in weak inversion
+into 240 kohm and 0.1 pF. With ``en`` low every switch is open and every
+bias is off.
+
+The comparator has three resistor-loaded stages, each behind a pair of
+0.5 pF storage capacitors that ``az`` resets, and a latch clocked by
+``latch`` and held until the next decision. The comparison is the change of
+``det_b - det_a`` from phase A to phase B, which is twice the tap
+difference. The detectors' offsets and the comparator's stage offsets are
+stored in phase A and cancel, and the chains' gain mismatch cancels because
+each chain sees both taps.
+
+11.5 Offset budget
+------------------
+
+ngspice's transient is silent, so the budget below holds offsets and
+mismatch only. The search through simulated decisions (``decisions``
+bench) runs, at each code that the search tries, an AC run of the whole
+circuit with the detector on, then one chopped decision of the detector
+pair and comparator alone with the kit's mismatch, driven with the tone at
+the four taps. In the ``signoff sim`` of this bench at tt (30 samples, commit
+1d4cdb5 with a 20 ps step), the codes found lie between 10 and 17 and S21
+at them from 16.462 to 16.831 dB, an error of -0.14 to +0.23 dB with a
+standard deviation of 0.10 dB. The residual error is the sum of the
+leftover chop and auto-zero offset, the half code by which the balance
+sits above the target, and the code step of 0.26 to 0.31 dB. The decision
+noise, from the detectors' loads and the 0.5 pF storage capacitors, was not
+estimated from .noise in this release and is listed as open.
+
+11.6 Cost in normal use
+-----------------------
+
+With ``en`` low the detector and comparator draw 0.0036 uA at tt, 27 C,
+0.104 uA at tt, 85 C, 1.98 V and 0.76 uA at ff, 85 C, 1.98 V. Against the same circuit without them, at tt
+and the trimmed code, the taps change S21 by -0.003 dB, the largest Sdd11
+by +0.039 dB and NF by -0.001 dB (``signoff sim`` of the tap bench, commit
+1d4cdb5). With ``en`` high the pair and comparator draw 0.66 mA at tt and
+0.96 mA at ff, -40 C, 1.98 V.
+
+11.7 Results
+------------
+
+The figures below come from ``signoff sim`` runs of commit 1d4cdb5
+(extracted core, the other blocks from their schematics). ``make selftrim``, which runs the whole
+loop at the other corners and ends, was not run for this release.
+
+=============================================  =======================  ============
+Figure                                         Value                    Row
+=============================================  =======================  ============
+S21 error, 30 samples at tt, -40 dBm           -0.14 to +0.23 dB        selftrim_error
+S21 error, ss, -40 C, nominal devices          +0.39 dB                 selftrim_error
+S21 error, ss, 85 C, nominal devices           +0.63 dB (missed)        selftrim_error
+S21 error, ff, -40 C, nominal devices          -0.92 dB (missed)        selftrim_error
+S21 error at the four ends of tt, -40 dBm      -0.03 to +0.17 dB        selftrim_error_ends
+S21 error, whole loop at tt, -40 dBm           +0.90 dB (missed)        selftrim_loop
+Off current, tt / ff at 85 C, 1.98 V           0.0036 / 0.76 uA         selftrim_off_current
+Search length                                  213 cycles, 4.26 us      search_checks
+=============================================  =======================  ============
+
+Three rows are missed and stand in ``signoff/pending``. At ss, 85 C and at
+ff the balance, set on the pad voltage, lands on a different S21 because
+the input match differs (design note 59); the codes found are the same at
+-45, -40 and -30 dBm. The whole loop at tt, run with 16 settle and 4 chop
+cycles to fit CI, decided its first bit wrong and ended at 10000b
+(design note 60). The corner figures come from ``signoff sim`` of the
+decisions bench at 1d4cdb5 with nominal devices and a 40 ps step, the
+tt samples and ends from the same bench with a 20 ps step, and the whole
+loop from ``signoff sim`` of the selftrim bench at 1d4cdb5.
+
+The search logic synthesises to 2220 um2 of sky130hd cells on an 80 x 80 um
+block. Routed by OpenROAD-flow-scripts with a 5 % derate at 50 MHz, its
+worst setup and hold slacks are 3.27 and 0.62 ns at the slow view (ss,
+-40 C, 1.60 V) and 4.61 and 0.16 ns at the fast view (ff, -40 C, 1.95 V),
+with no DRC or antenna violation (``python3 -m orcette.flow`` on the logic
+of commit 04b4d64). The routed block is shown below.
+
+.. image:: search_layout.png
+   :width: 40%
+
+12. Verification
 ================
 
 The benches and the figures they print are listed below. Every bench prints
@@ -644,7 +803,7 @@ in all. They come from ``make crossings`` on the design of commit d8c5482
 and were not run again on the present design. The regulator, the trim DAC
 and the inductors are not drawn and are simulated from their schematics.
 
-12. Plots
+13. Plots
 =========
 
 The plots below are drawn by ``doc/plots.py`` from the sign-off run, at

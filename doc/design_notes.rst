@@ -592,3 +592,80 @@ and vdd3 falls only as the stage-3 current rises. Its peak settles to 1.56
 to 1.72 V within 25 ns. Both need either a clamp at the input or a lower
 idle drain level, which moves gain, noise and the stage-3 rows, so neither
 was made, and both stand in ``signoff/pending`` with their figures.
+
+53. Detector change below the offsets at -45 dBm
+================================================
+
+A square-law device at the pads changes its output by well under one
+percent at -45 dBm, far less than the Vt mismatch of two detectors. Chopping
+alone could not close that gap with the signal so small, so each chain
+now amplifies about 10 times in two resistor-loaded stages ahead of its
+detector. The swap puts each chain on both taps, so their gain mismatch
+cancels along with their offsets.
+
+54. Numerical error as large as the detected difference
+=======================================================
+
+With ngspice's default vntol of 1 uV the two phases of one decision differed
+by a numerical error as large as the signal, tens of microvolts on a 1 V
+node. The decision bench sets vntol to 1 nV. A 40 ps step, ten points a
+tone period, moved the comparator's input at the latch edge by under
+0.1 mV against a 20 ps step and halves the run.
+
+55. Phase A too short to settle
+===============================
+
+With phase A cut to 10 clock cycles the comparator's input at the latch
+edge moved from -1.1 mV to +12.8 mV in one mismatch sample, because the
+detectors' step from their operating point had not settled and the chop
+cannot remove a drift. The decision bench keeps 20 cycles, and the logic
+32, which also covers the rail's slow tail after an MSB step.
+
+56. Rail tail after a code step
+===============================
+
+After an MSB step of the DAC the rail settles most of the way in about
+100 ns and then moves another 2.6 mV over 500 ns, about two codes, while
+the DAC's mirror gate recovers from the cascode switching. The search waits
+32 cycles at 50 MHz before each comparison.
+
+57. Double clock edges through the bridges
+==========================================
+
+An adc_bridge with in_low 0.6 V and in_high 1.2 V gives an unknown value
+between them, and Icarus counts 0 to x and x to 1 as two rising edges, so
+the search ended after 171 cycles. The bridges into the logic use one
+threshold at half the supply.
+
+58. Code after reset in search mode
+===================================
+
+The mode synchroniser first reset to 0, so for a cycle after each reset the
+code showed the pins (00000b) before the search's midscale. It now resets to
+1, and the code holds 10000b from reset in search mode.
+
+59. Balance on the pad voltage
+==============================
+
+The input tap reads the voltage at the pads, which is the incident wave
+times |1 + S11|. That factor is 0.85 at tt but 0.75 at ff, -40 C, 1.98 V
+and 0.89 at ss, 85 C, 1.62 V, so the fixed plate ratio of 41 / 5 lands on a
+different S21 at each corner. The search through simulated decisions
+finds S21 within 0.25 dB at tt (30 samples) and 0.39 dB high at ss, -40 C,
+but 0.63 dB high at ss, 85 C and 0.92 dB low at ff (nominal devices, at
+-45, -40 and -30 dBm alike). This is the first attempt at the row. A tap
+that reads the incident wave, or a balance that follows the input match,
+is needed; neither was made, and the rows stand in ``signoff/pending``.
+
+60. Whole loop wrong on its first decision
+==========================================
+
+The whole loop at tt found 10000b (17.50 dB) where the pin search and the
+decisions bench find 01101b. Every decision after the first was right for
+the code tried. The loop runs 16 settle and 4 chop cycles to fit CI (the
+logic's defaults are 32 and 8), and its first comparison comes 320 ns after
+en rises, while the decisions bench starts each decision with the
+detector and comparator already on. The detector's bias (500 kohm on
+0.5 pF) and the comparator's reset level (2 pF) settle with time constants
+of 150 to 250 ns, which would bias that first decision, but this was not
+traced. The row stands in ``signoff/pending``.

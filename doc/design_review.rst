@@ -23,7 +23,9 @@ core, figures of rows D from the ``signoff run`` of commit d8c5482 with the
 package in every bench, the mirrored core extracted and the regulator, DAC
 and inductors from their schematics, and figures of rows F from the
 ``signoff run`` of commit f731bb0, built the same way, unless a row names
-another run.
+another run. E1 to E7 were met while the self-trim was built, and their
+figures come from ``signoff sim`` runs at tt of commit 1d4cdb5 and from the
+one-decision bench with nominal devices.
 
 1. Findings
 ===========
@@ -313,6 +315,70 @@ following table. Rows named in the last column are ``signoff`` rows of
        exceed 1.95 V (design note 52). No clamp was added, and both stand
        as open items with their figures.
      - ``make overload`` outside CI; ``signoff/pending``
+   * - E1
+     - A square-law detector at the pads sees 2.1 mV differential peak at
+       -45 dBm. Its DC change is far below the Vt mismatch of two detectors
+       and of any comparator, and a 0.25 dB gain error is a 6 % power
+       difference.
+     - serious
+     - Each chain amplifies about 10 times ahead of its detector, the
+       chains are exchanged between the taps (swap) and the comparator
+       stores phase A in each of its three stages (az), so static offsets
+       and the chains' gain mismatch cancel. The decision noise is not yet
+       estimated (open item selftrim_noise).
+     - rows selftrim_error, selftrim_error_levels
+   * - E2
+     - The pad voltage is not the incident wave. Between the pads and the
+       source the ratio |1 + S11| moves from 0.83 to 0.87 over the codes, so
+       a balance set on the pads maps onto S21 through the input match.
+     - serious
+     - The plate ratio 41 / 5 is set from the pad-to-output ratio at the
+       target at tt. At ss, 85 C and at ff the factor is 0.89 and 0.75,
+       and the search lands 0.63 dB high and 0.92 dB low (design note 59).
+       Not mended; the rows stand in ``signoff/pending``.
+     - rows selftrim_error, selftrim_error_ends
+   * - E3
+     - After an MSB step the rail first settles in about 100 ns, then
+       moves another 2.6 mV (about two codes) over 500 ns while the DAC's
+       mirror gate recovers from the cascode switching. A decision taken
+       within 300 ns would be biased by two codes.
+     - serious
+     - The settle phase is 32 cycles (640 ns at 50 MHz).
+     - row selftrim_loop
+   * - E4
+     - At -30 dBm the LNA is within 2 to 5 dB of its input compression
+       point, so the loop trims a compressed gain.
+     - moderate
+     - The datasheet asks for a tone at or below -35 dBm where a few
+       tenths of a dB matter. The decision rows take the taps' tone from
+       an AC run and do not show it; the whole loop at -30 dBm was not
+       run.
+     - ``make selftrim`` (not run for this release)
+   * - E5
+     - The taps stay on the pads and outputs in normal use, and the
+       off-state leakage is largest hot.
+     - moderate
+     - The input tap has no shunt plate and every switch is open with en
+       low. The taps move S21 by -0.003 dB, Sdd11 by +0.039 dB and NF by
+       -0.001 dB at tt, and the off current is 0.10 uA at 85 C, 1.98 V.
+     - rows tap_s21, tap_s11, tap_nf, selftrim_off_current
+   * - E6
+     - In the mixed-signal run an adc_bridge with separate low and high
+       thresholds passed an unknown value between them, which Icarus
+       counted as two clock edges, so the search ended after 171 cycles.
+     - moderate
+     - The bridges into the logic use one threshold at half the supply.
+     - row selftrim_loop, row search_checks
+   * - E7
+     - start, mode and rst_n come from outside the clock domain. A start
+       pulse shorter than two cycles can be missed, and done stays at its
+       old value for three edges after start rises.
+     - minor
+     - Both are synchronised by two flops; the datasheet asks for start
+       high for two cycles and says when done falls. The testbench checks
+       restart mid-search, mode 0, an abandoned search and reset with no
+       unknown output.
+     - row search_checks
 
 2. Operating points
 ===================

@@ -163,6 +163,7 @@ def main():
         gain = trim.code_gain(spice, folder, temp, vdd, code)
 
     print(f"# {tone_dbm:g} dBm tone: {trim.binary(code)} found, S21 {gain:.3f} dB")
+    figure("tone_dbm", tone_dbm)
     figure("selftrim_code", code)
     figure("selftrim_s21_db", gain)
     figure("selftrim_error_db", gain - trim.TARGET_DB)

@@ -20,7 +20,7 @@ from .trim import CROSSINGS, TARGET_DB, binary
 from .worst import worst
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "selftrim/orcette_selftrim.toml"
+CONFIG = "signoff/orcette.toml"
 BENCH = "selftrim"
 OUT = ROOT / "build" / "selftrim"
 FIGURES = ("selftrim_code", "selftrim_s21_db", "selftrim_error_db", "selftrim_code_offset")

@@ -119,13 +119,43 @@ bonds and the package. `doc/design_review.rst` holds the reviews,
 `doc/design_notes.rst` the failures met while the design was built, and
 `doc/crossings.rst` the runs at the corner crossings.
 
+### Self-trim
+
+A detector pair on the input pads and, behind a 41 / 5 plate divider, on
+the outputs, an auto-zeroed comparator and a successive-approximation
+search in `rtl/orcette_search.sv` set the trim code from a -45 to -30 dBm
+calibration tone at 2.44 GHz, chopping the detector chains between the two
+taps in each comparison. A search takes 213 cycles (4.26 us at 50 MHz);
+pin mode keeps the static trim pins. The figures below come from
+`signoff sim` runs of commit 1d4cdb5 (extracted core, the other blocks
+from their schematics) and from the flow runner on the logic of 04b4d64;
+datasheet section 11 gives the rest.
+
+| Figure | Limit | tt | Unit |
+|---|---|---|---|
+| S21 error after self-trim, 30 mismatch samples, -40 dBm, project row | within 0.5 | -0.14 to +0.23 | dB |
+| S21 error at the four supply and temperature ends, project row | within 0.5 | -0.03 to +0.17 | dB |
+| S21 error at ss 85 C and ff -40 C, nominal devices, project row (missed, pending) | within 0.5 | +0.63, -0.92 | dB |
+| S21 error of the whole loop in ngspice with the logic in Icarus, project row (missed, pending) | within 0.5 | +0.90 | dB |
+| S21 change from the taps, detector off, project row | within 0.2 | -0.003 | dB |
+| Sdd11 change from the taps, detector off, project row | within 0.1 | +0.039 | dB |
+| NF change from the taps, detector off, project row | within 0.1 | -0.001 | dB |
+| Detector and comparator current, off, project row | at most 1 | 0.0036 | uA |
+| Search logic: setup / hold slack at the slow view, 5 % derate | at least 0 | 3.27 / 0.62 | ns |
+| Search logic: setup / hold slack at the fast view, 5 % derate | at least 0 | 4.61 / 0.16 | ns |
+
+The circuit figures of the table above this section are of f731bb0, before
+the taps were added to the pads and outputs; the tap rows give what the
+taps move.
+
 ## Set-up and use
 
 `signoff` is a required tool: it is the project's sign-off, and only a run
 whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that every failing item is on the pending list.
-ngspice 45, Python 3.11 and the SKY130 kit under `$PDK_ROOT` are also
-required.
+ngspice 45 with its d_cosim code model, Icarus Verilog 13, Python 3.11,
+the SKY130 kit under `$PDK_ROOT`, and OpenROAD-flow-scripts under
+`$FLOW_HOME` (with its openroad and yosys) are also required.
 
 On a fresh machine the first command below installs the Python packages,
 builds the gm/ID tables, draws the core and runs the whole sign-off, first
@@ -170,7 +200,9 @@ lists its options. CI runs `.ci/run`, which calls both commands above.
 | crossings/ | configuration of the corner crossings |
 | p1db/ | configuration of the whole-circuit power sweep |
 | overload/ | configuration of the strong-tone runs |
-| orcette/ | raw-file reader, mixed-mode S-parameters, noise figure, bench posts, trim search, cascade model and its sections, crossings, Touchstone export, whole-circuit power sweep |
+| rtl/ | SystemVerilog of the self-trim search |
+| flow/ | OpenROAD-flow-scripts settings and constraints of the search |
+| orcette/ | raw-file reader, mixed-mode S-parameters, noise figure, bench posts, trim search, cascade model and its sections, crossings, Touchstone export, whole-circuit power sweep, self-trim loop, decisions and logic flow runners |
 | sizing/ | gm/ID sweep deck and the sizing scripts |
 | signoff/ | configurations of the whole circuit and of the drawn core, the locked limits copy, pending list |
 | tests/ | pytest tests, their decks, and the planted faults |
