@@ -664,9 +664,32 @@ the four taps. In the ``signoff sim`` of this bench at tt (30 samples, commit
 at them from 16.462 to 16.831 dB, an error of -0.14 to +0.23 dB with a
 standard deviation of 0.10 dB. The residual error is the sum of the
 leftover chop and auto-zero offset, the half code by which the balance
-sits above the target, and the code step of 0.26 to 0.31 dB. The decision
-noise, from the detectors' loads and the 0.5 pF storage capacitors, was not
-estimated from .noise in this release and is listed as open.
+sits above the target, and the code step of 0.26 to 0.31 dB.
+
+The decision noise was estimated outside the sign-off from .noise of
+det_a - det_b with the detector pair and comparator alone, weighted by the
+180 ns between the phase A and phase B samples, plus the kT/C of the
+0.5 pF storage capacitors (91 uV a side). The detectors' flicker noise
+dominates. Its standard deviation, as a gain error of one decision, is
+listed below; it sets the tone level at which a search can be trusted.
+
+=================  ========  ========  ========
+Corner             -45 dBm   -40 dBm   -30 dBm
+=================  ========  ========  ========
+tt, 27 C           0.89 dB   0.28 dB   0.03 dB
+ss, 85 C           2.8 dB    0.88 dB   0.09 dB
+ss, -40 C          3.2 dB    1.0 dB    0.10 dB
+ff, -40 C          0.20 dB   0.07 dB   0.01 dB
+=================  ========  ========  ========
+
+With one chopped comparison a bit the search is therefore reliable only
+near -30 dBm at the ss corners. More comparisons a bit, or more detected
+power, would be needed to use the low end of the tone range; this is an
+open item. The mismatch of the pair and comparator alone, from 30 seeds at
+the flip point, is 0.03 dB (tt), 0.12 dB (ss, 85 C), 0.33 dB (ss, -40 C)
+and 0.01 dB (ff) at -45 dBm; at ss, -40 C it comes mostly from the
+on-resistance mismatch of the weakly driven swap switches, which the chop
+does not cancel.
 
 11.6 Cost in normal use
 -----------------------

@@ -669,3 +669,19 @@ detector and comparator already on. The detector's bias (500 kohm on
 0.5 pF) and the comparator's reset level (2 pF) settle with time constants
 of 150 to 250 ns, which would bias that first decision, but this was not
 traced. The row stands in ``signoff/pending``.
+
+61. Detector and comparator first cuts
+======================================
+
+A single RF stage gave a gain of 3.9, and the tap reached its gate at only
+0.70 of its amplitude through a 2 kohm switch, so a second stage and lvt
+switches were added. Six-micron switches moved Sdd11 by +0.145 dB at ss,
+85 C and were cut to 3 um. L = 0.15 mirrors ran 60 % high from DIBL until
+the tails sat at the reference's drain voltage. The detectors' flicker
+noise gave 2.0 dB sigma at -45 dBm at tt until they ran in deep weak
+inversion at 1.8 uA. The comparator's hold pair could rest metastable in
+the standby operating point and draw 34 uA, so en low now clears q.
+Unequal loads on the latch outputs decided wrong at a 17 mV input until
+equal buffers and a NOR set-reset pair replaced them. 3 pF storage
+capacitors on the 240 kohm loads took 0.7 us to settle and were cut to
+0.5 pF.

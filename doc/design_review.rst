@@ -23,7 +23,7 @@ core, figures of rows D from the ``signoff run`` of commit d8c5482 with the
 package in every bench, the mirrored core extracted and the regulator, DAC
 and inductors from their schematics, and figures of rows F from the
 ``signoff run`` of commit f731bb0, built the same way, unless a row names
-another run. E1 to E7 were met while the self-trim was built, and their
+another run. E1 to E9 were met while the self-trim was built, and their
 figures come from ``signoff sim`` runs at tt of commit 1d4cdb5 and from the
 one-decision bench with nominal devices.
 
@@ -324,8 +324,9 @@ following table. Rows named in the last column are ``signoff`` rows of
      - Each chain amplifies about 10 times ahead of its detector, the
        chains are exchanged between the taps (swap) and the comparator
        stores phase A in each of its three stages (az), so static offsets
-       and the chains' gain mismatch cancel. The decision noise is not yet
-       estimated (open item selftrim_noise).
+       and the chains' gain mismatch cancel. The decision noise, from
+       .noise outside the sign-off, is 0.89 to 3.2 dB a decision at
+       -45 dBm and 0.03 to 0.10 dB at -30 dBm (open item selftrim_noise).
      - rows selftrim_error, selftrim_error_levels
    * - E2
      - The pad voltage is not the incident wave. Between the pads and the
@@ -379,6 +380,22 @@ following table. Rows named in the last column are ``signoff`` rows of
        restart mid-search, mode 0, an abandoned search and reset with no
        unknown output.
      - row search_checks
+   * - E8
+     - At ss, -40 C the swap switches are weakly driven and their
+       on-resistance mismatch differs between the phases, so the chop does
+       not cancel it: 0.36 dB sigma of the balance, and one seed of 30 off
+       by about -0.8 dB.
+     - serious
+     - Not mended. Wider switches move Sdd11 beyond 0.1 dB; a boosted
+       switch drive or a lower gate bias is the likely fix.
+     - row selftrim_error (pending)
+   * - E9
+     - The references are resistor-fed, so the detected power varies about
+       five times between ff and ss, and with mismatch the pair and
+       comparator draw up to 1.18 mA at ff, over the 1 mA plan.
+     - minor
+     - Not mended; a constant-gm bias would hold it.
+     - outside CI, one-decision bench with 30 seeds
 
 2. Operating points
 ===================
