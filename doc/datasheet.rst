@@ -704,32 +704,34 @@ by +0.039 dB and NF by -0.001 dB (``signoff sim`` of the tap bench, commit
 11.7 Results
 ------------
 
-The figures below come from ``signoff sim`` runs of commit 1d4cdb5
-(extracted core, the other blocks from their schematics). ``make selftrim``, which runs the whole
+The figures below come from the runs named after the table (extracted
+core, the other blocks from their schematics). ``make selftrim``, which runs the whole
 loop at the other corners and ends, was not run for this release.
 
-=============================================  =======================  ============
-Figure                                         Value                    Row
-=============================================  =======================  ============
-S21 error, 30 samples at tt, -40 dBm           -0.14 to +0.23 dB        selftrim_error
-S21 error, ss, -40 C, nominal devices          +0.39 dB                 selftrim_error
-S21 error, ss, 85 C, nominal devices           +0.63 dB (missed)        selftrim_error
-S21 error, ff, -40 C, nominal devices          -0.92 dB (missed)        selftrim_error
-S21 error at the four ends of tt, -40 dBm      -0.03 to +0.17 dB        selftrim_error_ends
-S21 error, whole loop at tt, -40 dBm           +0.90 dB (missed)        selftrim_loop
-Off current, tt / ff at 85 C, 1.98 V           0.0036 / 0.76 uA         selftrim_off_current
-Search length                                  213 cycles, 4.26 us      search_checks
-=============================================  =======================  ============
+=============================================  ==========================  =====================
+Figure                                         Value                       Row
+=============================================  ==========================  =====================
+S21 error, 30 samples at tt, -40 dBm           -0.14 to +0.23 dB           selftrim_error
+S21 error, 30 samples at ss, -40 C             -0.59 to +1.13 dB (missed)  selftrim_error
+S21 error, 30 samples at ss, 85 C              +0.29 to +0.77 dB (missed)  selftrim_error
+S21 error, 30 samples at ff, -40 C             -1.19 to -0.86 dB (missed)  selftrim_error
+S21 error, ss 85 C / ff at -45 and -30 dBm     +0.63 / -0.92 dB (missed)   selftrim_error_levels
+S21 error at the four ends of tt, -40 dBm      -0.03 to +0.17 dB           selftrim_error_ends
+S21 error, whole loop at tt, -40 dBm           +0.90 dB (missed)           selftrim_loop
+Off current, tt / ff at 85 C, 1.98 V           0.0036 / 0.76 uA            selftrim_off_current
+Search length                                  213 cycles, 4.26 us         search_checks
+=============================================  ==========================  =====================
 
 Three rows are missed and stand in ``signoff/pending``. At ss, 85 C and at
 ff the balance, set on the pad voltage, lands on a different S21 because
 the input match differs (design note 59); the codes found are the same at
 -45, -40 and -30 dBm. The whole loop at tt, run with 16 settle and 4 chop
 cycles to fit CI, decided its first bit wrong and ended at 10000b
-(design note 60). The corner figures come from ``signoff sim`` of the
-decisions bench at 1d4cdb5 with nominal devices and a 40 ps step, the
-tt samples and ends from the same bench with a 20 ps step, and the whole
-loop from ``signoff sim`` of the selftrim bench at 1d4cdb5.
+(design note 60). At ss, -40 C the mismatch of the swap switches adds to
+the spread. The sample, level and whole-loop figures come from the
+sign-off run of the CI run of commit cc5226d (SIGNOFF OPEN), the tt ends
+and the ff off current from ``signoff sim`` of the decisions bench at
+1d4cdb5.
 
 The search logic synthesises to 2220 um2 of sky130hd cells on an 80 x 80 um
 block. Routed by OpenROAD-flow-scripts with a 5 % derate at 50 MHz, its

@@ -135,7 +135,7 @@ datasheet section 11 gives the rest.
 |---|---|---|---|
 | S21 error after self-trim, 30 mismatch samples, -40 dBm, project row | within 0.5 | -0.14 to +0.23 | dB |
 | S21 error at the four supply and temperature ends, project row | within 0.5 | -0.03 to +0.17 | dB |
-| S21 error at ss 85 C and ff -40 C, nominal devices, project row (missed, pending) | within 0.5 | +0.63, -0.92 | dB |
+| S21 error, 30 samples at ss -40 C, ss 85 C and ff -40 C (CI run of cc5226d), project row (missed, pending) | within 0.5 | -0.59 to +1.13, +0.29 to +0.77, -1.19 to -0.86 | dB |
 | S21 error of the whole loop in ngspice with the logic in Icarus, project row (missed, pending) | within 0.5 | +0.90 | dB |
 | S21 change from the taps, detector off, project row | within 0.2 | -0.003 | dB |
 | Sdd11 change from the taps, detector off, project row | within 0.1 | +0.039 | dB |
