@@ -2,7 +2,7 @@
 * The deck carries no .lib. A header with the corner, the mismatch draw,
 * .temp, vdd and both cells is placed in front of it.
 *----------------------------------------------------------------
-* Tone at the four taps
+* Tone at the six taps
 *----------------------------------------------------------------
 .param dc_inp   = 0.45
 .param amp_inp  = 1.05m
@@ -10,6 +10,12 @@
 .param dc_inn   = 0.45
 .param amp_inn  = 1.05m
 .param ph_inn   = 180
+.param dc_srcp  = 0.006
+.param amp_srcp = 0.70m
+.param ph_srcp  = -2
+.param dc_srcn  = 0.006
+.param amp_srcn = 0.70m
+.param ph_srcn  = 178
 .param dc_outp  = 1.5
 .param amp_outp = 8.442m
 .param ph_outp  = 72
@@ -55,13 +61,15 @@ vt_valid  time_valid  0  {t_valid}
 *----------------------------------------------------------------
 vinp    inp    0  dc {dc_inp}   sin({dc_inp}  {amp_inp}  {fin} 0 0 {ph_inp})
 vinn    inn    0  dc {dc_inn}   sin({dc_inn}  {amp_inn}  {fin} 0 0 {ph_inn})
+vsrcp   srcp   0  dc {dc_srcp}  sin({dc_srcp} {amp_srcp} {fin} 0 0 {ph_srcp})
+vsrcn   srcn   0  dc {dc_srcn}  sin({dc_srcn} {amp_srcn} {fin} 0 0 {ph_srcn})
 voutp   outp   0  dc {dc_outp}  sin({dc_outp} {amp_outp} {fin} 0 0 {ph_outp})
 voutn   outn   0  dc {dc_outn}  sin({dc_outn} {amp_outn} {fin} 0 0 {ph_outn})
 
 *----------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------
-xdet  inp inn outp outn en swap det_a det_b vdd 0  orcette_detector
+xdet  inp inn srcp srcn outp outn en swap det_a det_b vdd 0  orcette_detector
 xcmp  det_a det_b en az latch q vdd 0             orcette_comparator
 
 *----------------------------------------------------------------

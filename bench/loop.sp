@@ -28,7 +28,7 @@ xpkg   inp inn vdd 0  pin_inp pin_inn pin_vdd pin_vss pin_vss3  orcette_package
 xcore  in1p in1n s1p s1n t1 d1p d1n d2p d2n t2 outp outn t3 vreg rep pin_vdd pin_vss vdd3 pin_vss3  orcette_core
 xreg   pin_vdd pin_vss rep vreg sense ibias                                          orcette_regulator
 xdac   pin_vdd pin_vss iref trim4 trim3 trim2 trim1 trim0 rep ibias sense_dac dac_in      orcette_trim_dac
-xdet   pin_inp pin_inn outp outn en swap det_a det_b pin_vdd pin_vss                   orcette_detector
+xdet   pin_inp pin_inn s1p s1n outp outn en swap det_a det_b pin_vdd pin_vss           orcette_detector
 xcmp   det_a det_b en az latch q pin_vdd pin_vss                                      orcette_comparator
 rgp    lgp   in1p  1.5
 rgn    lgn   in1n  1.5

@@ -11,7 +11,7 @@ xreg   vdd vss rep vreg vreg ibias                                         orcet
 xdac   vdd vss iref trim4 trim3 trim2 trim1 trim0 rep ibias sense_dac sense_dac  orcette_trim_dac
 
 * Self-trim detector and comparator
-xdet   inp inn outp outn en swap det_a det_b vdd vss  orcette_detector
+xdet   inp inn s1p s1n outp outn en swap det_a det_b vdd vss  orcette_detector
 xcmp   det_a det_b en az latch q vdd vss              orcette_comparator
 
 * Stage-1 gate resistance

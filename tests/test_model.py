@@ -250,7 +250,7 @@ def test_the_self_trim_cells_stay_out_of_every_section():
     top_text = TOP.replace(
         "xld2p  vreg  d2p   orcette_inductor l=1.68n\n",
         "xld2p  vreg  d2p   orcette_inductor l=1.68n\n"
-        "xdet   inp inn outp outn en swap det_a det_b vdd vss  orcette_detector\n"
+        "xdet   inp inn s1p s1n outp outn en swap det_a det_b vdd vss  orcette_detector\n"
         "xcmp   det_a det_b en az latch q vdd vss              orcette_comparator\n")
     top, _ = sections.packaged(top_text, PACKAGE)
     for index in range(len(sections.SECTIONS)):
