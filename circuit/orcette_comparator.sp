@@ -39,8 +39,8 @@ xcref_off         bias_tail     en_b          vss           vss  sky130_fd_pr__n
 
 * Reset level
 xvr_en            reset_top     en_b          vdd           vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ enable
-xvr_rt            reset_top     reset_level   vss           sky130_fd_pr__res_high_po         w=0.35  l=134.51 $ 135k, reset level 0.55 vdd, 6 uA
-xvr_rb            reset_level   vss           vss           sky130_fd_pr__res_high_po         w=0.35  l=164.62 $ 165k
+xvr_rt            reset_top     reset_level   vss           sky130_fd_pr__res_high_po         w=0.35  l=10.9   $ 11.8k, 0.55 vdd with the enable's drop
+xvr_rb            reset_level   vss           vss           sky130_fd_pr__res_high_po         w=0.35  l=15.59  $ 16.5k, 60 uA, so the storage plates charge before the first comparison
 xvr_c             reset_level   vss           sky130_fd_pr__cap_mim_m3_1                      w=31.5  l=31.5   $ 2 pF, absorbs the switch charge
 
 *------------------------------------------------------------------------------

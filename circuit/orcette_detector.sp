@@ -38,10 +38,10 @@ xref_c            bias_rf       vss           sky130_fd_pr__cap_mim_m3_1        
 
 * Detector reference
 xdref_en          dref_top      en_b          vdd           vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ enable
-xdref_r           dref_top      bias_det      vss           sky130_fd_pr__res_high_po         w=0.35  l=500.81 $ 500k, 2.5 uA at tt
-xdref             bias_det      bias_det      vss           vss  sky130_fd_pr__nfet_01v8      w=16    l=0.15  nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58  $ twice a detector device, 1.8 uA in each
+xdref_r           dref_top      bias_det      vss           sky130_fd_pr__res_high_po         w=0.35  l=124.48 $ 125k, 10 uA at tt, so the bias settles 130 ns after en
+xdref             bias_det      bias_det      vss           vss  sky130_fd_pr__nfet_01v8      w=64    l=0.15  nf=4  ad=9.28   as=13.92  pd=65.16  ps=97.74  $ eight detector devices, 1.8 uA in each
 xdref_off         bias_det      en_b          vss           vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ holds the detectors off
-xdref_c           bias_det      vss           sky130_fd_pr__cap_mim_m3_1                      w=16    l=16     $ 0.5 pF, common to both detectors
+xdref_c           bias_det      vss           sky130_fd_pr__cap_mim_m3_1                      w=7     l=7      $ 0.1 pF, its noise reaches both detectors alike
 
 *------------------------------------------------------------------------------
 * Taps
