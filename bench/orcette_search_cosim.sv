@@ -7,6 +7,7 @@
 `timescale 1ps/1ps
 
 module orcette_search_cosim #(
+    parameter int WAKE_CYCLES   = 8,
     parameter int SETTLE_CYCLES = 32,
     parameter int CHOP_CYCLES   = 8
 ) (
@@ -27,6 +28,7 @@ module orcette_search_cosim #(
     assign out = {~code[4], code[3:0], done, en, az, swap, latch};
 
     orcette_search #(
+        .WAKE_CYCLES   (WAKE_CYCLES),
         .SETTLE_CYCLES (SETTLE_CYCLES),
         .CHOP_CYCLES   (CHOP_CYCLES)
     ) search (

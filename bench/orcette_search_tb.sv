@@ -5,6 +5,7 @@
 
 module orcette_search_tb;
 
+    localparam int  WAKE_CYCLES   = 8;
     localparam int  SETTLE_CYCLES = 32;
     localparam int  CHOP_CYCLES   = 8;
     localparam int  BITS          = 5;
@@ -24,6 +25,7 @@ module orcette_search_tb;
     logic       done, en, az, swap, latch;
 
     orcette_search #(
+        .WAKE_CYCLES   (WAKE_CYCLES),
         .SETTLE_CYCLES (SETTLE_CYCLES),
         .CHOP_CYCLES   (CHOP_CYCLES)
     ) dut (
@@ -119,6 +121,7 @@ module orcette_search_tb;
         logic [4:0] trial;
 
         repeat (START_EDGES) @(posedge clk);
+        expect_phase("wake", WAKE_CYCLES, 5'b10000, 1'b1, 1'b0, 1'b0);
         for (int b = BITS - 1; b >= 0; b--) begin
             trial = kept | 5'(1 << b);
             expect_phase("settle", SETTLE_CYCLES, trial, 1'b1, 1'b0, 1'b0);
@@ -166,7 +169,7 @@ module orcette_search_tb;
         // Restart in mid-search
         answer = 5;
         pulse_start();
-        repeat (2 * (SETTLE_CYCLES + CHOP_CYCLES + 2) + SETTLE_CYCLES + 4) @(posedge clk);
+        repeat (WAKE_CYCLES + 2 * (SETTLE_CYCLES + CHOP_CYCLES + 2) + SETTLE_CYCLES + 4) @(posedge clk);
         #(SKEW);
         if (!(en && swap && !az))
             fail("restart test does not stand in the chop phase");

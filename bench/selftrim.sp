@@ -13,6 +13,7 @@
 .param vsrc = {sqrt(8*100*1e-3*10**(pin/10))}
 
 * Logic and run
+.param wake_cycles   = 4
 .param settle_cycles = 16
 .param chop_cycles   = 4
 .param tclk          = 20n
@@ -21,7 +22,7 @@
 .param tstart        = 100n
 .param tstep         = 20p
 * The run stops once done rises, or at the longest search plus ten cycles
-.csparam tmax  = {tstart + (5*(settle_cycles + chop_cycles + 2) + 10)*tclk}
+.csparam tmax  = {tstart + (wake_cycles + 5*(settle_cycles + chop_cycles + 2) + 10)*tclk}
 .csparam tstep = {tstep}
 
 *----------------------------------------------------------------

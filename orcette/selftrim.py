@@ -28,7 +28,7 @@ TOP = "orcette_search_cosim"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2")
 CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 # Bench parameters that `signoff sim --at` may set, as SIGNOFF_NAME
-PARAMETERS = ("settle_cycles", "chop_cycles", "tstep")
+PARAMETERS = ("wake_cycles", "settle_cycles", "chop_cycles", "tstep")
 CODE_NODES = tuple(f"v(code{bit})" for bit in reversed(range(trim.BITS)))
 # A logic level is read below 30 % or above 70 % of the supply
 LOW, HIGH = 0.3, 0.7
@@ -74,12 +74,13 @@ def deck(folder):
     return path
 
 
-def compile_logic(folder, settle, chop):
+def compile_logic(folder, wake, settle, chop):
     """The wrapper and RTL built for ivlng as orcette_search_cosim.vvp."""
     target = folder / f"{TOP}.vvp"
     run = subprocess.run(
-        ["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.SETTLE_CYCLES={settle}",
-         f"-P{TOP}.CHOP_CYCLES={chop}", "-o", str(target), str(WRAPPER), str(RTL)],
+        ["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.WAKE_CYCLES={wake}",
+         f"-P{TOP}.SETTLE_CYCLES={settle}", f"-P{TOP}.CHOP_CYCLES={chop}",
+         "-o", str(target), str(WRAPPER), str(RTL)],
         capture_output=True, text=True)
     (folder / "iverilog.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
@@ -135,8 +136,9 @@ def loop(folder):
     ngspice's own transient time."""
     path = deck(folder)
     text = path.read_text()
-    settle, chop = (round(float(parameter(text, n))) for n in ("settle_cycles", "chop_cycles"))
-    compile_logic(folder, settle, chop)
+    wake, settle, chop = (round(float(parameter(text, n)))
+                          for n in ("wake_cycles", "settle_cycles", "chop_cycles"))
+    compile_logic(folder, wake, settle, chop)
     vdd = float(os.environ["SIGNOFF_VDD"])
     after = float(spice_number(parameter(text, "tstart")))
 
@@ -151,7 +153,7 @@ def loop(folder):
                            f"so the search never finished")
     ends = {node: float(np.real(find_vector(plot, node))[-1]) for node in CODE_NODES}
     code = final_code(ends, vdd)
-    print(f"# loop: SETTLE_CYCLES {settle}, CHOP_CYCLES {chop}, done at "
+    print(f"# loop: WAKE_CYCLES {wake}, SETTLE_CYCLES {settle}, CHOP_CYCLES {chop}, done at "
           f"{rose * 1e6:.3f} us, {t[-1] * 1e6:.3f} us simulated, "
           f"{len(t)} points, ngspice {transient_seconds(stdout):.0f} s "
           f"({wall:.0f} s with set-up)")

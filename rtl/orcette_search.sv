@@ -4,6 +4,7 @@
 `timescale 1ns/1ps
 
 module orcette_search #(
+    parameter int WAKE_CYCLES   = 8,
     parameter int SETTLE_CYCLES = 32,
     parameter int CHOP_CYCLES   = 8
 ) (
@@ -21,11 +22,12 @@ module orcette_search #(
     output logic       latch
 );
 
-    localparam int          COUNT_BITS = $clog2(SETTLE_CYCLES > CHOP_CYCLES ? SETTLE_CYCLES : CHOP_CYCLES);
+    localparam int          PHASE_MAX  = SETTLE_CYCLES > CHOP_CYCLES ? SETTLE_CYCLES : CHOP_CYCLES;
+    localparam int          COUNT_BITS = $clog2(WAKE_CYCLES > PHASE_MAX ? WAKE_CYCLES : PHASE_MAX);
     localparam int          WIDTH      = COUNT_BITS > 0 ? COUNT_BITS : 1;
     localparam logic [4:0]  MIDSCALE   = 5'b10000;
 
-    typedef enum logic [2:0] {IDLE, SETTLE, HOLD, CHOP, DECIDE} phase_t;
+    typedef enum logic [2:0] {IDLE, WAKE, SETTLE, HOLD, CHOP, DECIDE} phase_t;
 
     // Reset release
     // The reset is asserted at once and released on a clock edge, so that
@@ -72,12 +74,27 @@ module orcette_search #(
         if (!mode_sync) begin
             phase_next = IDLE;
         end else if (restart) begin
-            phase_next = SETTLE;
-            count_next = WIDTH'(SETTLE_CYCLES - 1);
             bit_next   = 3'd4;
             trial_next = MIDSCALE;
+            if (WAKE_CYCLES > 0) begin
+                phase_next = WAKE;
+                count_next = WIDTH'(WAKE_CYCLES - 1);
+            end else begin
+                phase_next = SETTLE;
+                count_next = WIDTH'(SETTLE_CYCLES - 1);
+            end
         end else begin
             case (phase)
+                // The detector outputs and the comparator's bias come up
+                // from standby here, before the first bit's own settle.
+                WAKE:
+                    if (count == 0) begin
+                        phase_next = SETTLE;
+                        count_next = WIDTH'(SETTLE_CYCLES - 1);
+                    end else begin
+                        count_next = count - 1'b1;
+                    end
+
                 SETTLE:
                     if (count == 0) phase_next = HOLD;
                     else            count_next = count - 1'b1;
@@ -142,7 +159,7 @@ module orcette_search #(
             code  <= !mode_sync ? pins : phase_next == IDLE ? result_next : trial_next;
             done  <= !mode_sync || (phase_next == IDLE && searched_next);
             en    <= phase_next != IDLE;
-            az    <= phase_next == SETTLE;
+            az    <= phase_next == WAKE || phase_next == SETTLE;
             swap  <= phase_next == CHOP || phase_next == DECIDE;
             latch <= phase_next == DECIDE;
         end
