@@ -576,13 +576,16 @@ level.
 
 With ``mode`` high, a rising edge of ``start`` (synchronised by two flops)
 starts a successive approximation over the five DAC bits from trim4 down.
-Each bit is one chopped comparison in four phases, whose lengths are
-parameters of ``rtl/orcette_search.sv``. The phases are listed in the
+A wake phase lets the detector and comparator come up from standby, and
+then each bit is one chopped comparison in four phases. The phase lengths
+are parameters of ``rtl/orcette_search.sv`` and are listed in the
 following table, at the 50 MHz clock for which the logic is timed.
 
 =========================  ======  ====  ====  =====  ==================================================
 Phase                      Cycles  az    swap  latch  Purpose
 =========================  ======  ====  ====  =====  ==================================================
+Wake                       8       1     0     0      before the first bit only, the detector outputs
+                                                      and the comparator's reset level leave standby
 Settle (phase A)           32      1     0     0      rail, gain and detectors settle at the trial code;
                                                       the comparator stores phase A
 Hold                       1       0     0     0      the comparator holds before the chains move
@@ -590,10 +593,10 @@ Chop (phase B)             8       0     1     0      detector chains exchanged 
 Decide                     1       0     1     1      the comparator latches; the bit is kept when q = 0
 =========================  ======  ====  ====  =====  ==================================================
 
-A search takes 213 cycles from the start edge to done (4.26 us at
-50 MHz): 3 for the synchroniser and 42 for each bit. The settle phase is
-long because the DAC's mirror gate, kicked by the cascode switching,
-recovers in about 500 ns after an MSB step. After the last bit ``en``
+A search takes 221 cycles from the start edge to done (4.42 us at
+50 MHz): 3 for the synchroniser, 8 to wake and 42 for each bit. The
+settle phase is long because the DAC's mirror gate, kicked by the cascode
+switching, recovers in about 500 ns after an MSB step. After the last bit ``en``
 falls, the detector and comparator turn off, and ``done`` rises. A start
 edge during a search restarts it from the top. With ``mode`` low the DAC
 takes ``trim4`` to ``trim0`` from the pins and ``done`` is high.
@@ -698,8 +701,9 @@ With ``en`` low the detector and comparator draw 0.0036 uA at tt, 27 C,
 0.104 uA at tt, 85 C, 1.98 V and 0.76 uA at ff, 85 C, 1.98 V. Against the same circuit without them, at tt
 and the trimmed code, the taps change S21 by -0.003 dB, the largest Sdd11
 by +0.039 dB and NF by -0.001 dB (``signoff sim`` of the tap bench, commit
-1d4cdb5). With ``en`` high the pair and comparator draw 0.66 mA at tt and
-0.96 mA at ff, -40 C, 1.98 V.
+1d4cdb5). With ``en`` high the pair and comparator draw 0.72 mA at tt and
+1.04 mA at ff, -40 C, 1.98 V (one decision started with the detector on,
+schematic, run loop/trace).
 
 11.7 Results
 ------------
@@ -719,7 +723,7 @@ S21 error, ss 85 C / ff at -45 and -30 dBm     +0.63 / -0.92 dB (missed)   selft
 S21 error at the four ends of tt, -40 dBm      -0.03 to +0.17 dB           selftrim_error_ends
 S21 error, whole loop at tt, -40 dBm           +0.90 dB (missed)           selftrim_loop
 Off current, tt / ff at 85 C, 1.98 V           0.0036 / 0.76 uA            selftrim_off_current
-Search length                                  213 cycles, 4.26 us         search_checks
+Search length                                  221 cycles, 4.42 us         search_checks
 =============================================  ==========================  =====================
 
 Three rows are missed and stand in ``signoff/pending``. At ss, 85 C and at
@@ -738,7 +742,8 @@ block. Routed by OpenROAD-flow-scripts with a 5 % derate at 50 MHz, its
 worst setup and hold slacks are 3.27 and 0.62 ns at the slow view (ss,
 -40 C, 1.60 V) and 4.61 and 0.16 ns at the fast view (ff, -40 C, 1.95 V),
 with no DRC or antenna violation (``python3 -m orcette.flow`` on the logic
-of commit 04b4d64). The routed block is shown below.
+of commit 04b4d64). The routed block with the wake phase (``signoff sim``
+of the search_flow bench, run loop/flow1) is shown below.
 
 .. image:: search_layout.png
    :width: 40%

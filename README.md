@@ -125,7 +125,7 @@ A detector pair on the input pads and, behind a 41 / 5 plate divider, on
 the outputs, an auto-zeroed comparator and a successive-approximation
 search in `rtl/orcette_search.sv` set the trim code from a -45 to -30 dBm
 calibration tone at 2.44 GHz, chopping the detector chains between the two
-taps in each comparison. A search takes 213 cycles (4.26 us at 50 MHz);
+taps in each comparison. A search takes 221 cycles (4.42 us at 50 MHz);
 pin mode keeps the static trim pins. The figures below come from
 `signoff sim` runs of commit 1d4cdb5 (extracted core, the other blocks
 from their schematics) and from the flow runner on the logic of 04b4d64;
