@@ -663,12 +663,52 @@ is needed; neither was made, and the rows stand in ``signoff/pending``.
 The whole loop at tt found 10000b (17.50 dB) where the pin search and the
 decisions bench find 01101b. Every decision after the first was right for
 the code tried. The loop runs 16 settle and 4 chop cycles to fit CI (the
-logic's defaults are 32 and 8), and its first comparison comes 320 ns after
-en rises, while the decisions bench starts each decision with the
-detector and comparator already on. The detector's bias (500 kohm on
-0.5 pF) and the comparator's reset level (2 pF) settle with time constants
-of 150 to 250 ns, which would bias that first decision, but this was not
-traced. The row stands in ``signoff/pending``.
+logic's defaults are 32 and 8), and its first comparison came 320 ns after
+en rose, while the decisions bench starts each decision with the
+detector and comparator already on.
+
+The cause was traced with a copy of the decision bench that starts from
+the standby operating point and raises en and az together, as the logic
+does, with the tap tones of 10000b at tt and the loop's 16 and 4 cycles
+(schematic, run loop/trace). The comparator's reset level had to charge
+its 2 pF and the eight 0.5 pF storage plates through 74 kohm, and also
+take up the charge of the detector outputs, which fall 0.95 V from vdd
+behind the stage-1 plates. It settled with a time constant of about
+0.65 us and stood at 0.50 V instead of 0.98 V when az fell. The detector
+outputs (240 kohm on 0.6 pF, 144 ns) were still 0.29 V high at that point
+and fell another 0.3 V in the chop, which pulled the floating stage-1
+gates down to 0.23 V. Every comparator stage was then cut off, so the
+latch input at the latch edge was under 1 uV instead of the +246 mV of
+the same decision started with the detector on, and q stayed low, which
+keeps the bit. The detector bias (500 kohm on 0.5 pF and the coupling
+plates) came within 10 mV after 226 ns and only delayed the outputs
+further.
+
+The fix is in the bias networks and the logic. The reset divider was cut
+tenfold to 11.8 and 16.5 kohm, which draws 60 uA while en is high. The
+detector reference now runs 10 uA into a diode four times as wide, at the
+same bias voltage, and its plate is 0.1 pF instead of 0.5 pF. That plate's
+noise reaches all four detectors alike and cancels in the comparison. The
+logic gained a wake phase of WAKE_CYCLES (8 by default, 4 in the loop
+bench) with en and az high ahead of the first bit, which covers the
+detector outputs' own 144 ns. From standby the latch input at the latch
+edge is now +245.7 mV against +246.5 mV with the detector on at 10000b,
+and -61.6 mV against -59.1 mV at 01101b. The circuit changes alone give
++230.4 mV at 10000b, and the old circuit after 32 wake cycles only
++157 mV. With en high the pair and comparator draw 0.72 mA instead of
+0.66 mA at tt. Their off current is unchanged at tt and 0.01 uA higher at
+ff, 85 C, 1.98 V.
+
+At ss, -40 C, 1.62 V, with the tt tones in the same decks, the standby
+decision still read 34.4 mV against 44.9 mV after 8 wake and 16 settle
+cycles, because the detector outputs settle more slowly there. The logic's
+32 settle cycles give them twice that time, but this was not run.
+
+With the fix the whole loop at tt found 01110b, one code above the pin
+search's 01101b, at 16.925 dB S21, an error of +0.32 dB (``signoff sim``
+of the selftrim bench, extracted core and the other blocks from their
+schematics, run loop/selftrim1). The decisions bench at tt still finds
+01101b (run loop/decisions1).
 
 61. Detector and comparator first cuts
 ======================================
