@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 
 import pytest
 
@@ -70,3 +71,23 @@ def test_decision_results_fail_on_a_missing_or_garbled_line(stdout):
 def test_node_values_skip_words():
     values = decisions.node_values("dc_inp = 4.500000e-01\nnote = yes\nre_outp = -1.5e-02\n")
     assert values == {"dc_inp": 0.45, "re_outp": -0.015}
+
+
+def references_levels(code, vdd):
+    """The levels that bench/references.sp's own expressions give the trim
+    pins and en at a code with detector_en = 1."""
+    text = (trim.ROOT / "bench" / "references.sp").read_text()
+    names = {"vdd": vdd, "code": code, "detector_en": 1, "floor": math.floor}
+    levels = {}
+    for source, expression in re.findall(r"^(vtrim\d|ven)\s+\S+\s+0\s+\{(.+)\}$", text, re.M):
+        levels[source] = eval(expression, {"__builtins__": {}}, names)
+    return levels
+
+
+@pytest.mark.parametrize("code", range(trim.LAST_CODE + 1))
+def test_pin_commands_follow_the_references_bench(code):
+    commands = decisions.pin_commands(code, 1.62)
+    found = {source: float(level)
+             for source, level in (re.fullmatch(r"alter (\w+) dc = (\S+)", c).groups() for c in commands)}
+    assert found == pytest.approx(references_levels(code, 1.62), abs=1e-12)
+    assert len(found) == trim.BITS + 1
