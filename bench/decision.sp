@@ -22,7 +22,9 @@
 *----------------------------------------------------------------
 * Phase A runs 20 cycles instead of the logic's 32 to keep the run short.
 * The detectors start from their operating point, and the part of their
-* step that the chop does not remove settles to a few percent by then.
+* step that the chop does not remove is not wholly settled by then. At
+* ss, -40 C the latch input moved by up to 4.3 mV from 20 to 48 cycles
+* (Orcette design notes, note 62).
 .param fin           = 2.44g
 .param tclk          = 20n
 .param settle_cycles = 20
@@ -83,9 +85,10 @@ set t_hold  = $&v(time_hold)
 set t_latch = $&v(time_latch)
 set t_valid = $&v(time_valid)
 set t_stop  = $&t_stop
-* A 40 ps step, ten points a tone period, moved the comparator's input at
-* the latch edge by under 0.1 mV against a 20 ps step in one mismatch
-* sample, and halves the run.
+* A 40 ps step, ten points a tone period, halves the run against 20 ps.
+* It moved the comparator's input at the latch edge by up to 0.46 mV at
+* ss, -40 C and by 4 % on inputs of 100 mV and more. 50 ps moved it by
+* 0.74 mV, too near the smallest inputs, so the step stays at 40 ps.
 tran 40p $t_stop 0 40p
 
 * Supply current at the end of phase A

@@ -19,6 +19,8 @@
 .param tedge         = 200p
 .param trst          = 20n
 .param tstart        = 100n
+* 40 ps halved the run at tt (713 s against 1303 s of ngspice) but
+* flipped the fourth decision, and the loop found 10011b for 10000b.
 .param tstep         = 20p
 * The run stops once done rises, or at the longest search plus ten cycles
 .csparam tmax  = {tstart + (5*(settle_cycles + chop_cycles + 2) + 10)*tclk}

@@ -685,3 +685,38 @@ Unequal loads on the latch outputs decided wrong at a 17 mV input until
 equal buffers and a NOR set-reset pair replaced them. 3 pF storage
 capacitors on the 240 kohm loads took 0.7 us to settle and were cut to
 0.5 pF.
+
+62. Self-trim benches not shortened
+===================================
+
+The decisions bench and the whole loop carry most of the CI time, so a
+shorter phase A and a longer step were tried. Plain ngspice runs of eight
+decision decks that a ``signoff sim`` of the decisions bench wrote (tt and
+ss, -40 C, 1.62 V, three samples, the ends and both levels, detector and
+comparator from their schematics) were set against the smallest latch
+input of that run, 1.2 mV among its 100 decisions.
+
+Phase A is not settled at 20 cycles. From 20 to 48 cycles the latch input
+of one ss, -40 C sample at code 10000b moved from +2.73 mV to -1.59 mV,
+which flips the decision, and 64 cycles gave -1.54 mV. 16 cycles moved the
+small inputs by up to 0.98 mV, 12 cycles by 3.0 mV, and 8 cycles flipped a
+decision at tt, -40 C, 1.62 V. With 8, 12 and 96 cycles some runs stopped
+with a time step too small at the az edge (node ``xdet.en_b``).
+
+The 40 ps step is not converged either. Against 20 ps it moved the small
+inputs by up to 0.46 mV and the large ones by up to 4 %. 50 ps moved them
+by 0.74 mV, 80 ps by 2.6 mV and method=gear by 2.4 mV, and bypass=1 moved a
+104 mV input by 20 mV. KLU, vntol=1e-8 and abstol=1e-11 left every input
+unchanged and saved nothing, since three Newton iterations a time point and
+the model load (7.2 s of a 9.8 s run) do not depend on them. The whole loop
+at tt with a 40 ps step (``signoff sim``, extracted core) ran 713 s against
+1303 s but flipped its fourth decision and found 10011b for 10000b.
+
+Both benches keep their phase lengths and steps. The decisions bench now
+sets the pins by alter and reads the tap levels from the AC run's kept
+operating point. In ``signoff sim`` runs of that bench with three samples
+at tt and at ss, -40 C, 1.62 V (extracted core) this cut the AC step at
+each code after the first from 2.4 s to 1.3 s and the mean run from 72 s
+to 67 s on a shared machine, with the same decision decks and latch
+inputs. The unsettled phase A bears on the missed selftrim_error rows at
+ss, -40 C and was not traced further.
