@@ -635,16 +635,22 @@ or below -35 dBm where that matters.
 11.4 Detector and comparator
 ----------------------------
 
-Each input pad carries a series tap of 41 unit MIM plates (2 x 2 um). Each
-output carries 5 series plates and 36 shunt plates, so both taps show 41
-units to their switches and the balance is the plate ratio 41 / 5 = 8.2
-(18.28 dB) from the pads to the outputs, which sits 0.15 dB above the
-pad-to-output ratio of 18.1 dB at 16.6 dB S21. Four pairs of lvt switches
-(``swap``) put chain A on the input tap and chain B on the output tap, or
-the reverse. Each chain amplifies by about 10 in two resistor-loaded
-stages and drives a pair of nfet_01v8 square-law devices in weak inversion
-into 240 kohm and 0.1 pF. With ``en`` low every switch is open and every
-bias is off.
+The input tap sums the pad voltage and the stage-1 source voltage of the
+same side in equal parts. The pad voltage alone is the incident wave times
+1 + S11, which moves with the input match from corner to corner. The
+source voltage moves the other way, so the balance follows the incident
+wave more closely (design note 63). Each pad and each source carries a
+series branch of 24 unit MIM plates (2 x 2 um), and each output carries two
+branches of 24 units, of 3 and 2 series plates with the rest in shunt.
+Every branch has its own lvt switch, so all of them show the same 24 units
+to their switches and the balance is the plate ratio 48 / 5 = 9.6
+(19.6 dB) from the mean of the pad and source voltages to the output. The
+switches (``swap``) put chain A on the input tap and chain B on the output
+tap, or the reverse. They sit at ground behind ten coupling plates for
+each chain input, so every switch sees the whole supply as overdrive.
+Each chain amplifies by about 10 in two resistor-loaded stages and drives
+a pair of nfet_01v8 square-law devices in weak inversion into 240 kohm and
+0.1 pF. With ``en`` low every switch is open and every bias is off.
 
 The comparator has three resistor-loaded stages, each behind a pair of
 0.5 pF storage capacitors that ``az`` resets, and a latch clocked by
@@ -703,7 +709,8 @@ and the trimmed code, the taps change S21 by -0.003 dB, the largest Sdd11
 by +0.039 dB and NF by -0.001 dB (``signoff sim`` of the tap bench, commit
 1d4cdb5). With ``en`` high the pair and comparator draw 0.72 mA at tt and
 1.04 mA at ff, -40 C, 1.98 V (one decision started with the detector on,
-schematic, run loop/trace).
+schematic, one decision started with the detector on, outside the
+sign-off).
 
 11.7 Results
 ------------
@@ -743,7 +750,7 @@ worst setup and hold slacks are 3.27 and 0.62 ns at the slow view (ss,
 -40 C, 1.60 V) and 4.61 and 0.16 ns at the fast view (ff, -40 C, 1.95 V),
 with no DRC or antenna violation (``python3 -m orcette.flow`` on the logic
 of commit 04b4d64). The routed block with the wake phase (``signoff sim``
-of the search_flow bench, run loop/flow1) is shown below.
+of the search_flow bench) is shown below.
 
 .. image:: search_layout.png
    :width: 40%

@@ -736,7 +736,8 @@ ss, -40 C, 1.62 V, three samples, the ends and both levels, detector and
 comparator from their schematics) were set against the smallest latch
 input of that run, 1.2 mV among its 100 decisions.
 
-Phase A is not settled at 20 cycles. From 20 to 48 cycles the latch input
+Phase A is not settled at 20 cycles on the circuit of commit aa53aa5,
+before the bias changes of design note 60. From 20 to 48 cycles the latch input
 of one ss, -40 C sample at code 10000b moved from +2.73 mV to -1.59 mV,
 which flips the decision, and 64 cycles gave -1.54 mV. 16 cycles moved the
 small inputs by up to 0.98 mV, 12 cycles by 3.0 mV, and 8 cycles flipped a
@@ -760,3 +761,43 @@ each code after the first from 2.4 s to 1.3 s and the mean run from 72 s
 to 67 s on a shared machine, with the same decision decks and latch
 inputs. The unsettled phase A bears on the missed selftrim_error rows at
 ss, -40 C and was not traced further.
+
+63. Input tap on the pads and the stage-1 sources
+=================================================
+
+This is the second attempt at the selftrim_error rows (design note 59).
+AC runs of the whole circuit with the detector on, at the four corners and
+the four supply and temperature ends of tt (schematic, outside the
+sign-off), gave the tone at the pads, gates, sources and drains at five
+codes, and from them the S21 at which a balance on each reference lands.
+On the pads alone the landing points spread over 1.53 dB. The pads plus a
+quarter of the gate voltage at 120 degrees follow the incident wave to
+0.01 dB, but 2 fF on each gate moved Sdd11 by 0.2 to 0.3 dB, so the gates
+cannot be tapped.
+
+A resistor from the opposite source into the input tap was meant to add a
+term in quadrature. In the circuit it acted near 180 degrees, and the
+balance at ss moved by 1 dB between -40 and 85 C, so it was dropped
+without the cause being found. Plates from the same-side source in equal
+parts with the pad plates bring the spread to 0.54 dB in the AC runs, with
+ss, 85 C highest and tt at -40 C, 1.98 V lowest. Summing both on one node
+coupled each pad to its source through 120 fF with en low, so each branch
+now has its own switch. Branches of unequal plate count behind equal
+switches moved the balance by 0.17 dB from -40 to 85 C through the
+switches' RC, so every branch (pad, source and two output halves) shows
+24 units. The switches now sit at ground behind coupling plates, with the
+whole supply as overdrive, against the on-resistance mismatch at ss,
+-40 C (review row E8).
+
+``signoff sim`` of the decisions bench with 30 samples on commit cf4e6fa
+(extracted core, other blocks from their schematics, before the bias
+changes of note 60) found S21 errors of -0.53 to +0.03 dB at tt (one
+outside), -0.46 to +0.91 dB at ss, 85 C (nine outside), -0.15 to +0.24 dB at
+ss, -40 C and -0.32 to -0.02 dB at ff, against -0.14 to +0.23, +0.29 to
++0.77, -0.59 to +1.13 and -1.19 to -0.86 dB before. The nominal device at
+ss, 85 C lands +0.35 dB high. Its samples spread over 1.4 dB. With the tone
+held at the nominal level, the latch input of the detector pair and
+comparator alone moved by a standard deviation of about 0.18 dB over 12
+seeds. The rest of the spread, which includes the LNA's own mismatch seen
+through the taps, was not traced. The rows stay in ``signoff/pending``.
+
