@@ -333,11 +333,12 @@ following table. Rows named in the last column are ``signoff`` rows of
        source the ratio |1 + S11| moves from 0.83 to 0.87 over the codes, so
        a balance set on the pads maps onto S21 through the input match.
      - serious
-     - The plate ratio 41 / 5 is set from the pad-to-output ratio at the
-       target at tt. At ss, 85 C and at ff the factor is 0.89 and 0.75,
-       and the search lands 0.63 dB high and 0.92 dB low (design note 59).
-       Not mended; the rows stand in ``signoff/pending``.
-     - rows selftrim_error, selftrim_error_ends
+     - The input tap now sums the pad and the stage-1 source voltages in
+       equal parts, which brought the ff and ss, -40 C samples within
+       0.32 dB. At ss, 85 C the nominal device still lands 0.35 dB high and
+       its samples spread over 1.4 dB (design note 63). Partly mended; the
+       row stands in ``signoff/pending`` after two attempts.
+     - rows selftrim_error, selftrim_error_ends, selftrim_error_levels
    * - E3
      - After an MSB step the rail first settles in about 100 ns, then
        moves another 2.6 mV (about two codes) over 500 ns while the DAC's
@@ -386,9 +387,10 @@ following table. Rows named in the last column are ``signoff`` rows of
        not cancel it: 0.36 dB sigma of the balance, and one seed of 30 off
        by about -0.8 dB.
      - serious
-     - Not mended. Wider switches move Sdd11 beyond 0.1 dB; a boosted
-       switch drive or a lower gate bias is the likely fix.
-     - row selftrim_error (pending)
+     - The switches now sit at ground behind coupling plates and see the
+       whole supply as overdrive. The samples at ss, -40 C lie within
+       -0.15 to +0.24 dB (design note 63).
+     - row selftrim_error
    * - E9
      - The references are resistor-fed, so the detected power varies about
        five times between ff and ss, and with mismatch the pair and
@@ -396,6 +398,24 @@ following table. Rows named in the last column are ``signoff`` rows of
      - minor
      - Not mended; a constant-gm bias would hold it.
      - outside CI, one-decision bench with 30 seeds
+   * - E10
+     - The first comparison of a search came 320 ns after en rose, while
+       the comparator's reset level (0.65 us) and the detector outputs
+       (144 ns) were still leaving standby, so every comparator stage was
+       cut off and the first bit was kept wrongly.
+     - serious
+     - A 11.8k / 16.5k reset divider, a 10 uA detector reference on a
+       0.1 pF plate, and a wake phase of 8 cycles before the first bit
+       (design note 60).
+     - row selftrim_loop
+   * - E11
+     - Pad and source plates summed on one node join each pad to its
+       source through about 120 fF while en is low, which would move the
+       match in normal use.
+     - serious
+     - Each branch has its own switch, so with en low the pads and sources
+       see only the switch junctions (design note 63).
+     - rows tap_s21, tap_s11, tap_nf
 
 2. Operating points
 ===================
