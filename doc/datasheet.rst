@@ -722,34 +722,33 @@ loop at the other corners and ends, was not run for this release.
 =============================================  ==========================  =====================
 Figure                                         Value                       Row
 =============================================  ==========================  =====================
-S21 error, 30 samples at tt, -40 dBm           -0.14 to +0.23 dB           selftrim_error
-S21 error, 30 samples at ss, -40 C             -0.59 to +1.13 dB (missed)  selftrim_error
-S21 error, 30 samples at ss, 85 C              +0.29 to +0.77 dB (missed)  selftrim_error
-S21 error, 30 samples at ff, -40 C             -1.19 to -0.86 dB (missed)  selftrim_error
-S21 error, ss 85 C / ff at -45 and -30 dBm     +0.63 / -0.92 dB (missed)   selftrim_error_levels
-S21 error at the four ends of tt, -40 dBm      -0.03 to +0.17 dB           selftrim_error_ends
-S21 error, whole loop at tt, -40 dBm           +0.90 dB (missed)           selftrim_loop
-Off current, tt / ff at 85 C, 1.98 V           0.0036 / 0.76 uA            selftrim_off_current
+S21 error, 30 samples at tt, -40 dBm           -0.53 to +0.03 (missed)     selftrim_error
+S21 error, 30 samples at ss, -40 C             -0.15 to +0.24 dB           selftrim_error
+S21 error, 30 samples at ss, 85 C              -0.46 to +0.91 dB (missed)  selftrim_error
+S21 error, 30 samples at ff, -40 C             -0.32 to -0.02 dB           selftrim_error
+S21 error at -45 and -30 dBm, four corners     -0.29 to +0.35 dB           selftrim_error_levels
+S21 error at the four ends of tt, -40 dBm      -0.24 to -0.03 dB           selftrim_error_ends
+S21 error, whole loop at tt, -40 dBm           +0.02 dB                    selftrim_loop
+Off current, four corners                      0.0001 to 0.0084 uA         selftrim_off_current
 Search length                                  221 cycles, 4.42 us         search_checks
 =============================================  ==========================  =====================
 
-Three rows are missed and stand in ``signoff/pending``. At ss, 85 C and at
-ff the balance, set on the pad voltage, lands on a different S21 because
-the input match differs (design note 59); the codes found are the same at
--45, -40 and -30 dBm. The whole loop at tt, run with 16 settle and 4 chop
-cycles to fit CI, decided its first bit wrong and ended at 10000b
-(design note 60). At ss, -40 C the mismatch of the swap switches adds to
-the spread. The sample, level and whole-loop figures come from the
-sign-off run of the CI run of commit cc5226d (SIGNOFF OPEN), the tt ends
-and the ff off current from ``signoff sim`` of the decisions bench at
-1d4cdb5.
+One row is missed and stands in ``signoff/pending``. With the tap on the
+pads and sources (design note 63) the corners' nominal devices land
+within -0.29 to +0.35 dB at every tone level, but the 30 samples at ss,
+85 C spread over 1.4 dB and nine of them, with one at tt, lie outside
+0.5 dB. The whole loop at tt, with the wake phase and the start-up fix of
+design note 60, finds 01101b as the pin search does. The figures come from
+the sign-off run of the clean-clone CI run of commit c81e638 (SIGNOFF
+OPEN). Sections 11.5 and 11.6 give earlier figures of commit 1d4cdb5,
+before the tap and bias changes, and were not rerun.
 
 The search logic synthesises to 2220 um2 of sky130hd cells on an 80 x 80 um
 block. Routed by OpenROAD-flow-scripts with a 5 % derate at 50 MHz, its
-worst setup and hold slacks are 3.27 and 0.62 ns at the slow view (ss,
--40 C, 1.60 V) and 4.61 and 0.16 ns at the fast view (ff, -40 C, 1.95 V),
+worst setup and hold slacks are 3.27 and 0.19 ns at the slow view (ss,
+-40 C, 1.60 V) and 4.61 and 0.096 ns at the fast view (ff, -40 C, 1.95 V),
 with no DRC or antenna violation (``python3 -m orcette.flow`` on the logic
-of commit 04b4d64). The routed block with the wake phase (``signoff sim``
+of commit c81e638). The routed block with the wake phase (``signoff sim``
 of the search_flow bench) is shown below.
 
 .. image:: search_layout.png

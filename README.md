@@ -121,28 +121,29 @@ bonds and the package. `doc/design_review.rst` holds the reviews,
 
 ### Self-trim
 
-A detector pair on the input pads and, behind a 41 / 5 plate divider, on
-the outputs, an auto-zeroed comparator and a successive-approximation
-search in `rtl/orcette_search.sv` set the trim code from a -45 to -30 dBm
-calibration tone at 2.44 GHz, chopping the detector chains between the two
-taps in each comparison. A search takes 221 cycles (4.42 us at 50 MHz);
-pin mode keeps the static trim pins. The figures below come from
-`signoff sim` runs of commit 1d4cdb5 (extracted core, the other blocks
-from their schematics) and from the flow runner on the logic of 04b4d64;
+A detector pair on a tap that sums the input pads and the stage-1 sources
+and, behind a 48 / 5 plate divider, on the outputs, an auto-zeroed
+comparator and a successive-approximation search in `rtl/orcette_search.sv`
+set the trim code from a -45 to -30 dBm calibration tone at 2.44 GHz,
+chopping the detector chains between the two taps in each comparison. A
+search takes 221 cycles (4.42 us at 50 MHz); pin mode keeps the static trim
+pins. The figures below come from the sign-off run of the CI run of commit
+c81e638 (extracted core, the other blocks from their schematics);
 datasheet section 11 gives the rest.
 
 | Figure | Limit | tt | Unit |
 |---|---|---|---|
-| S21 error after self-trim, 30 mismatch samples, -40 dBm, project row | within 0.5 | -0.14 to +0.23 | dB |
-| S21 error at the four supply and temperature ends, project row | within 0.5 | -0.03 to +0.17 | dB |
-| S21 error, 30 samples at ss -40 C, ss 85 C and ff -40 C (CI run of cc5226d), project row (missed, pending) | within 0.5 | -0.59 to +1.13, +0.29 to +0.77, -1.19 to -0.86 | dB |
-| S21 error of the whole loop in ngspice with the logic in Icarus, project row (missed, pending) | within 0.5 | +0.90 | dB |
-| S21 change from the taps, detector off, project row | within 0.2 | -0.003 | dB |
-| Sdd11 change from the taps, detector off, project row | within 0.1 | +0.039 | dB |
-| NF change from the taps, detector off, project row | within 0.1 | -0.001 | dB |
-| Detector and comparator current, off, project row | at most 1 | 0.0036 | uA |
-| Search logic: setup / hold slack at the slow view, 5 % derate | at least 0 | 3.27 / 0.62 | ns |
-| Search logic: setup / hold slack at the fast view, 5 % derate | at least 0 | 4.61 / 0.16 | ns |
+| S21 error after self-trim, 30 mismatch samples at tt, -40 dBm, project row (missed, pending) | within 0.5 | -0.53 to +0.03 | dB |
+| S21 error at the four supply and temperature ends, project row | within 0.5 | -0.24 to -0.03 | dB |
+| S21 error, 30 samples at ss -40 C, ss 85 C and ff -40 C, project row (ss 85 C missed, pending) | within 0.5 | -0.15 to +0.24, -0.46 to +0.91, -0.32 to -0.02 | dB |
+| S21 error at -45 and -30 dBm, nominal devices at the four corners, project row | within 0.5 | -0.29 to +0.35 | dB |
+| S21 error of the whole loop in ngspice with the logic in Icarus, project row | within 0.5 | +0.02 | dB |
+| S21 change from the taps, detector off, four corners, project row | within 0.2 | -0.039 to +0.018 | dB |
+| Sdd11 change from the taps, detector off, four corners, project row | within 0.1 | -0.024 to +0.078 | dB |
+| NF change from the taps, detector off, four corners, project row | within 0.1 | -0.001 | dB |
+| Detector and comparator current, off, four corners, project row | at most 1 | 0.0001 to 0.0084 | uA |
+| Search logic: setup / hold slack at the slow view, 5 % derate | at least 0 | 3.27 / 0.19 | ns |
+| Search logic: setup / hold slack at the fast view, 5 % derate | at least 0 | 4.61 / 0.096 | ns |
 
 The circuit figures of the table above this section are of f731bb0, before
 the taps were added to the pads and outputs; the tap rows give what the
