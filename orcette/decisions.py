@@ -25,7 +25,7 @@ NODES = {"inp": "pin_inp", "inn": "pin_inn", "srcp": "xdut.s1p", "srcn": "xdut.s
 # Both input ports driven, ac 1 and ac 1 at 180 deg behind 50 ohm each: a
 # 2 V differential EMF into 100 ohm
 PORT_DBM = 10 * math.log10(2.0 ** 2 / (8 * 100) / 1e-3)
-PARAMETER_LINE = re.compile(r"^\.param (dc|amp|ph)_(inp|inn|srcp|srcn|outp|outn) +=\s+\S+$", re.M)
+PARAMETER_LINE = re.compile(rf"^\.param (dc|amp|ph)_({'|'.join(NODES)}) +=\s+\S+$", re.M)
 RESULT_LINE = re.compile(r"^(decision|off_current_ua) = (\S+)$", re.M)
 VALUE_LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
