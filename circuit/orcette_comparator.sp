@@ -14,10 +14,10 @@ xen_p             en_b          en            vdd           vdd  sky130_fd_pr__p
 * Auto-zero drive
 xaz_n             az_b          az            vss           vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ minimum inverter
 xaz_p             az_b          az            vdd           vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ minimum inverter
-xazt_n            az_t          az_b          vss           vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ eight switch gates
-xazt_p            az_t          az_b          vdd           vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ eight switch gates
-xazc_n            az_c          az_t          vss           vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ eight switch gates
-xazc_p            az_c          az_t          vdd           vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ eight switch gates
+xazt_n            az_t          az_b          vss           vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ ten switch gates
+xazt_p            az_t          az_b          vdd           vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ ten switch gates
+xazc_n            az_c          az_t          vss           vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ ten switch gates
+xazc_p            az_c          az_t          vdd           vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ ten switch gates
 
 * Latch clock
 xclk_pa           clk_b         latch         vdd           vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ NAND of latch and en
@@ -109,18 +109,40 @@ xrl3p             vdd           o3p           vss           sky130_fd_pr__res_hi
 xrl3n             vdd           o3n           vss           sky130_fd_pr__res_high_po         w=0.35  l=29.14  $ 30k, gain near 5.5
 
 *------------------------------------------------------------------------------
+* Stage 4
+*------------------------------------------------------------------------------
+
+* Offset storage
+xc4p              o3p           g4p           sky130_fd_pr__cap_mim_m3_1                      w=15.7  l=15.7   $ 0.5 pF, output offset of the stage before
+xc4n              o3n           g4n           sky130_fd_pr__cap_mim_m3_1                      w=15.7  l=15.7   $ 0.5 pF, output offset of the stage before
+xs4p_n            g4p           az_t          reset_level   vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, conducts at the reset level at ss, -40 C
+xs4p_p            g4p           az_c          reset_level   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pfet half, cancels part of the nfet charge
+xs4n_n            g4n           az_t          reset_level   vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, conducts at the reset level at ss, -40 C
+xs4n_p            g4n           az_c          reset_level   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pfet half, cancels part of the nfet charge
+
+* Pair and loads
+xtail4_0          tail4         bias_tail     vss           vss  sky130_fd_pr__nfet_01v8      w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ reference unit, 10 uA
+xtail4_1          tail4         bias_tail     vss           vss  sky130_fd_pr__nfet_01v8      w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ reference unit, 10 uA
+xin4p             o4n           g4p           tail4         vss  sky130_fd_pr__nfet_01v8      w=10    l=0.5   nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ weak inversion, gm/ID 20
+xin4n             o4p           g4n           tail4         vss  sky130_fd_pr__nfet_01v8      w=10    l=0.5   nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ weak inversion, gm/ID 20
+xrl4p             vdd           o4p           vss           sky130_fd_pr__res_high_po         w=0.35  l=29.14  $ 30k, gain near 5.5
+xrl4n             vdd           o4n           vss           sky130_fd_pr__res_high_po         w=0.35  l=29.14  $ 30k, gain near 5.5
+
+*------------------------------------------------------------------------------
 * Latch
 *------------------------------------------------------------------------------
 
 * Offset storage
-* Stage 3 keeps its own offset on these plates, which leaves the latch
-* offset divided by the gain of the three stages.
-xc4p              o3p           latch_inp     sky130_fd_pr__cap_mim_m3_1                      w=15.7  l=15.7   $ 0.5 pF
-xc4n              o3n           latch_inn     sky130_fd_pr__cap_mim_m3_1                      w=15.7  l=15.7   $ 0.5 pF
-xs4p_n            latch_inp     az_t          reset_level   vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, conducts at the reset level at ss, -40 C
-xs4p_p            latch_inp     az_c          reset_level   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pfet half, cancels part of the nfet charge
-xs4n_n            latch_inn     az_t          reset_level   vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, conducts at the reset level at ss, -40 C
-xs4n_p            latch_inn     az_c          reset_level   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pfet half, cancels part of the nfet charge
+* Stage 4 keeps its own offset on these plates, which leaves the latch
+* offset divided by the gain of the four stages. With three stages the
+* latch offset decided at ss, 85 C, where a dB of gain error moves the
+* latch input by only 17 mV (design note 64).
+xc5p              o4p           latch_inp     sky130_fd_pr__cap_mim_m3_1                      w=15.7  l=15.7   $ 0.5 pF
+xc5n              o4n           latch_inn     sky130_fd_pr__cap_mim_m3_1                      w=15.7  l=15.7   $ 0.5 pF
+xs5p_n            latch_inp     az_t          reset_level   vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, conducts at the reset level at ss, -40 C
+xs5p_p            latch_inp     az_c          reset_level   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pfet half, cancels part of the nfet charge
+xs5n_n            latch_inn     az_t          reset_level   vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt, conducts at the reset level at ss, -40 C
+xs5n_p            latch_inn     az_c          reset_level   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pfet half, cancels part of the nfet charge
 
 * Regenerative core
 xl_tail           latch_tail    clk           vss           vss  sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ tail
