@@ -636,15 +636,18 @@ or below -35 dBm where that matters.
 ----------------------------
 
 The input tap sums the pad voltage and the stage-1 source voltage of the
-same side in equal parts. The pad voltage alone is the incident wave times
-1 + S11, which moves with the input match from corner to corner. The
-source voltage moves the other way, so the balance follows the incident
-wave more closely (design note 63). Each pad and each source carries a
-series branch of 24 unit MIM plates (2 x 2 um), and each output carries two
-branches of 24 units, of 3 and 2 series plates with the rest in shunt.
-Every branch has its own lvt switch, so all of them show the same 24 units
-to their switches and the balance is the plate ratio 48 / 5 = 9.6
-(19.6 dB) from the mean of the pad and source voltages to the output. The
+same side. The pad voltage alone is the incident wave times 1 + S11, which
+moves with the input match from corner to corner. The source voltage moves
+the other way, so the balance follows the incident wave more closely
+(design note 63). Each pad carries a series branch of 34 unit MIM plates
+(2 x 2 um) and each source one of 14. Each output carries two branches of
+24 units: 3 and 2 series plates, and in shunt 18 and 19 MIM units and a
+pfet gate of about three units (1.5 x 2 um) held in inversion from vdd.
+The input match moves with the MIM corner, and the gate units do not, so
+on the high MIM corner the output branches divide less as the pads read
+high (design note 64). Every branch has its own lvt switch. The balance is
+the plate ratio 48 / 5 = 9.6 (19.6 dB) from the weighted input sum
+(34 pad + 14 source) / 48 to the output. The
 switches (``swap``) put chain A on the input tap and chain B on the output
 tap, or the reverse. They sit at ground behind ten coupling plates for
 each chain input, so every switch sees the whole supply as overdrive.
@@ -652,13 +655,16 @@ Each chain amplifies by about 10 in two resistor-loaded stages and drives
 a pair of nfet_01v8 square-law devices in weak inversion into 240 kohm and
 0.1 pF. With ``en`` low every switch is open and every bias is off.
 
-The comparator has three resistor-loaded stages, each behind a pair of
+The comparator has four resistor-loaded stages, each behind a pair of
 0.5 pF storage capacitors that ``az`` resets, and a latch clocked by
 ``latch`` and held until the next decision. The comparison is the change of
 ``det_b - det_a`` from phase A to phase B, which is twice the tap
 difference. The detectors' offsets and the comparator's stage offsets are
 stored in phase A and cancel, and the chains' gain mismatch cancels because
 each chain sees both taps.
+The latch's own offset is not stored. It is divided by the gain of the
+four stages ahead of it, which matters most at ss, 85 C, where the detected
+power is least (design note 64).
 
 11.5 Offset budget
 ------------------
@@ -668,19 +674,33 @@ mismatch only. The search through simulated decisions (``decisions``
 bench) runs, at each code that the search tries, an AC run of the whole
 circuit with the detector on, then one chopped decision of the detector
 pair and comparator alone with the kit's mismatch, driven with the tone at
-the four taps. In the ``signoff sim`` of this bench at tt (30 samples, commit
-1d4cdb5 with a 20 ps step), the codes found lie between 10 and 17 and S21
-at them from 16.462 to 16.831 dB, an error of -0.14 to +0.23 dB with a
-standard deviation of 0.10 dB. The residual error is the sum of the
-leftover chop and auto-zero offset, the half code by which the balance
-sits above the target, and the code step of 0.26 to 0.31 dB.
+the six taps. The error of a search is the sum of three parts:
+
+- where the balance lands in S21 at the corner, which follows the input
+  match. In AC runs of the whole circuit at the four corners and the four
+  ends of tt (outside the sign-off, commit 3c93b1c's tap) it lands within
+  -0.15 to +0.02 dB of tt, and 0.27 dB above the target at tt;
+- the code step, 0.25 to 0.35 dB: the search keeps the largest code whose
+  gain is below the balance, so the code found lies up to one step below
+  the landing point;
+- the offset left by the chop and the auto-zero. The latch's own offset
+  is divided by the gain of the four comparator stages. In the
+  ``signoff sim`` of the decisions bench on commit d793375 (extracted core,
+  the other blocks from their schematics) a dB of gain error moves the
+  latch input by a median of 535 mV at tt, 271 mV at ss, -40 C, 57 mV at
+  ss, 85 C and 2.25 V at ff. Of the decisions of the 30 samples, one at
+  tt and three at ss, 85 C went against the sign of the latch input. The
+  landing points of the samples spread with a standard deviation of
+  0.13 dB at ss, 85 C and under 0.05 dB elsewhere.
 
 The decision noise was estimated outside the sign-off from .noise of
 det_a - det_b with the detector pair and comparator alone, weighted by the
 180 ns between the phase A and phase B samples, plus the kT/C of the
 0.5 pF storage capacitors (91 uV a side). The detectors' flicker noise
 dominates. Its standard deviation, as a gain error of one decision, is
-listed below; it sets the tone level at which a search can be trusted.
+listed below; it sets the tone level at which a search can be trusted. It
+was estimated on the circuit of commit 44532b1, before the tap, bias and
+comparator changes of design notes 60, 63 and 64, and was not rerun.
 
 =================  ========  ========  ========
 Corner             -45 dBm   -40 dBm   -30 dBm
@@ -694,11 +714,7 @@ ff, -40 C          0.20 dB   0.07 dB   0.01 dB
 With one chopped comparison a bit the search is therefore reliable only
 near -30 dBm at the ss corners. More comparisons a bit, or more detected
 power, would be needed to use the low end of the tone range; this is an
-open item. The mismatch of the pair and comparator alone, from 30 seeds at
-the flip point, is 0.03 dB (tt), 0.12 dB (ss, 85 C), 0.33 dB (ss, -40 C)
-and 0.01 dB (ff) at -45 dBm; at ss, -40 C it comes mostly from the
-on-resistance mismatch of the weakly driven swap switches, which the chop
-does not cancel.
+open item (``selftrim_noise``).
 
 11.6 Cost in normal use
 -----------------------
@@ -715,33 +731,56 @@ sign-off).
 11.7 Results
 ------------
 
-The figures below come from the runs named after the table (extracted
-core, the other blocks from their schematics). ``make selftrim``, which runs the whole
-loop at the other corners and ends, was not run for this release.
+The figures below come from the runs named after each table (extracted
+core, the other blocks from their schematics).
 
 =============================================  ==========================  =====================
 Figure                                         Value                       Row
 =============================================  ==========================  =====================
-S21 error, 30 samples at tt, -40 dBm           -0.53 to +0.03 (missed)     selftrim_error
-S21 error, 30 samples at ss, -40 C             -0.15 to +0.24 dB           selftrim_error
-S21 error, 30 samples at ss, 85 C              -0.46 to +0.91 dB (missed)  selftrim_error
-S21 error, 30 samples at ff, -40 C             -0.32 to -0.02 dB           selftrim_error
-S21 error at -45 and -30 dBm, four corners     -0.29 to +0.35 dB           selftrim_error_levels
-S21 error at the four ends of tt, -40 dBm      -0.24 to -0.03 dB           selftrim_error_ends
-S21 error, whole loop at tt, -40 dBm           +0.02 dB                    selftrim_loop
-Off current, four corners                      0.0001 to 0.0084 uA         selftrim_off_current
+S21 error, 30 samples at tt, -40 dBm           -0.09 to +0.23 dB           selftrim_error
+S21 error, 30 samples at ss, -40 C             -0.18 to +0.14 dB           selftrim_error
+S21 error, 30 samples at ss, 85 C              -0.32 to +0.49 dB           selftrim_error
+S21 error, 30 samples at ff, -40 C             +0.05 to +0.35 dB           selftrim_error
+S21 error at -45 and -30 dBm, four corners     +0.02 to +0.20 dB           selftrim_error_levels
+S21 error at the four ends of tt, -40 dBm      -0.03 to +0.17 dB           selftrim_error_ends
+S21 error, whole loop at tt, -40 dBm           +0.32 dB (01110b)           selftrim_loop
+Off current, four corners, nominal             0.0001 to 0.0084 uA         selftrim_off_current
 Search length                                  221 cycles, 4.42 us         search_checks
 =============================================  ==========================  =====================
 
-One row is missed and stands in ``signoff/pending``. With the tap on the
-pads and sources (design note 63) the corners' nominal devices land
-within -0.29 to +0.35 dB at every tone level, but the 30 samples at ss,
-85 C spread over 1.4 dB and nine of them, with one at tt, lie outside
-0.5 dB. The whole loop at tt, with the wake phase and the start-up fix of
-design note 60, finds 01101b as the pin search does. The figures come from
-the sign-off run of the clean-clone CI run of commit c81e638 (SIGNOFF
-OPEN). Sections 11.5 and 11.6 give earlier figures of commit 1d4cdb5,
-before the tap and bias changes, and were not rerun.
+The decision rows come from a ``signoff sim`` of the decisions bench on
+commit d793375, and the whole loop at tt from a ``signoff sim`` of the
+selftrim bench on the same commit. Every row is met. The sample furthest
+out, at ss, 85 C, lies 0.014 dB inside the window. The 30 samples at ss,
+85 C spread with a standard deviation of 0.20 dB, against 0.09 dB at the
+other corners, since the detected power there is least (section 11.5).
+The nominal devices land 0.02 to 0.20 dB above the target at every tone
+level. The balance sits about half a code step above the target, so the
+code found lies at most a step below it. The whole loop at tt finds
+01110b, one code above the pin search's 01101b.
+
+``make selftrim`` ran the whole loop at the other corners and the ends of
+tt on commit d793375 (extracted core, the other blocks from their
+schematics; seven points side by side, each on one thread):
+
+==============  ======  ========  ==========  ==============
+Point           Code    S21 (dB)  Error (dB)  Offset (codes)
+==============  ======  ========  ==========  ==============
+ss, -40 C       01111b  17.29     +0.69       +2
+ss, 85 C        10000b  17.23     +0.63       +2
+ff, -40 C       10101b  16.80     +0.20       +1
+tt, -40 C 1.62  01111b  17.04     +0.44       +1
+tt, -40 C 1.98  01110b  16.99     +0.39       +1
+tt, 85 C 1.62   01110b  16.86     +0.26       +1
+tt, 85 C 1.98   01110b  17.07     +0.47       +2
+==============  ======  ========  ==========  ==============
+
+Both ss points miss the 0.5 dB window, and every point lands one or two
+codes above the pin search, more than the decisions bench predicts. The
+loop bench runs 16 settle and 4 chop cycles against the logic's 32 and 8,
+to keep its run near 30 minutes, and after an MSB step the rail takes
+about 500 ns to settle (review row E3). The loop may therefore trim a gain
+that is still rising. This is an open item (``selftrim_corners``).
 
 The search logic synthesises to 2220 um2 of sky130hd cells on an 80 x 80 um
 block. Routed by OpenROAD-flow-scripts with a 5 % derate at 50 MHz, its

@@ -801,3 +801,71 @@ comparator alone moved by a standard deviation of about 0.18 dB over 12
 seeds. The rest of the spread, which includes the LNA's own mismatch seen
 through the taps, was not traced. The rows stay in ``signoff/pending``.
 
+
+64. Latch offset at ss, 85 C and the MIM corner in the input match
+==================================================================
+
+This is the third attempt at the selftrim_error rows (design notes 59 and
+63). The sample folders of the decisions bench in the clean-clone CI run
+of commit 842828a (extracted core, other blocks from their schematics)
+were read at every code that each search tried: the tone at the taps, the
+decision, and the differential latch input at the latch edge. Between the
+two codes whose decisions differ, the latch input was interpolated to zero
+to give the S21 at which each sample's balance lands.
+
+Two causes came out. First, the latch input moves 115 mV for a dB of gain
+error at tt, 65 mV at ss, -40 C and 822 mV at ff, but only 17 mV at ss,
+85 C, where the detected power is least and the three comparator stages
+gain least (about 70 against 110 at tt in one decision deck). There, 22 of
+the 150 decisions went against the sign of the latch input, so the
+latch's own offset, which the auto-zero does not store, decided them. This
+gave most of the 1.4 dB spread at ss, 85 C: 0.15 dB standard deviation of
+the landing point, against 0.04 to 0.05 dB at the other corners. A fourth
+resistor-loaded stage with its own storage plates, as stage 3, now sits
+before the latch. In a ``signoff sim`` of the decisions bench at ss, 85 C
+with five samples on commit 3c93b1c, the latch input moves 64 mV a dB,
+no decision goes against its sign, and the landing points spread by
+0.06 dB.
+
+Second, the nominal landing points were -0.03 dB at tt, +0.21 dB at ss,
+-40 C, +0.53 dB at ss, 85 C and -0.03 dB at ff, with the tt ends between
+-0.14 and +0.01 dB. AC runs of the whole circuit at tt with one model
+group changed at a time (outside the sign-off) traced the ss shift to the
+MIM corner: the high MIM corner alone moved the landing point by
++0.33 dB and the low one by -0.21 dB, the resistor corner by -0.06 dB, and
+the slow transistors alone by +0.09 dB. With the detector's own plates
+held at their typical value the shift was the same, so it is the LNA's
+input match (the input coupling and the neutralising plates of stage 1)
+that moves with the MIM corner, and a plate divider cannot follow it.
+Three of the shunt units of each output branch are now a pfet gate, held
+in inversion from vdd, which does not follow the MIM corner, and the input
+tap takes 34 pad and 14 source plates instead of 24 and 24. Over a grid of
+two to eight gate units and 0 to 14 plates moved, in the same AC runs at
+the four corners and the four ends, three units and ten plates gave the
+smallest spread: -0.15 to +0.02 dB about tt, against -0.16 to +0.54 dB
+before. The balance now lands 0.27 dB above the target at tt, about half
+a code step, so the code found (the largest code below the balance) lies
+within a code step below it.
+
+The switch on-resistance was tried first as the corner-following element,
+with narrower input switches than output switches. It moved the landing
+points by less than 0.05 dB, since the switches are small against the
+branch impedance, and was dropped.
+
+In a ``signoff sim`` of the decisions bench on commit d793375 (extracted
+core, the other blocks from their schematics), the 30 samples lie within
+-0.09 to +0.23 dB at tt, -0.18 to +0.14 dB at ss, -40 C, -0.32 to +0.49 dB
+at ss, 85 C and +0.05 to +0.35 dB at ff, -40 C; the ends of tt within
+-0.03 to +0.17 dB and the nominal devices at -45 and -30 dBm within +0.02
+to +0.20 dB. Every row is met; the sample furthest out, at ss, 85 C, lies
+0.014 dB inside the window. At ss, 85 C the latch input still moves only
+57 mV a dB (median), three decisions of 30 samples went against its sign,
+and the landing points spread by 0.13 dB, against under 0.05 dB elsewhere.
+
+``make selftrim`` on the same commit runs the whole loop with 16 settle
+and 4 chop cycles. It lands one or two codes above the pin search at every
+point, +0.69 dB at ss, -40 C and +0.63 dB at ss, 85 C, which the decisions
+bench does not show. The rail takes about 500 ns after an MSB step (review
+row E3), more than the bench's 320 ns of settling, so the loop may trim a
+gain that is still rising. This was not confirmed when the note was
+written; it stands as the open item selftrim_corners.

@@ -323,7 +323,7 @@ following table. Rows named in the last column are ``signoff`` rows of
      - serious
      - Each chain amplifies about 10 times ahead of its detector, the
        chains are exchanged between the taps (swap) and the comparator
-       stores phase A in each of its three stages (az), so static offsets
+       stores phase A in each of its four stages (az), so static offsets
        and the chains' gain mismatch cancel. The decision noise, from
        .noise outside the sign-off, is 0.89 to 3.2 dB a decision at
        -45 dBm and 0.03 to 0.10 dB at -30 dBm (open item selftrim_noise).
@@ -333,11 +333,11 @@ following table. Rows named in the last column are ``signoff`` rows of
        source the ratio |1 + S11| moves from 0.83 to 0.87 over the codes, so
        a balance set on the pads maps onto S21 through the input match.
      - serious
-     - The input tap now sums the pad and the stage-1 source voltages in
-       equal parts, which brought the ff and ss, -40 C samples within
-       0.32 dB. At ss, 85 C the nominal device still lands 0.35 dB high and
-       its samples spread over 1.4 dB (design note 63). Partly mended; the
-       row stands in ``signoff/pending`` after two attempts.
+     - The input tap sums the pad and the stage-1 source voltages (34 and
+       14 plates), and three pfet gate units in each output shunt follow
+       the MIM corner (design notes 63 and 64, row E13). In a ``signoff
+       sim`` of the decisions bench on commit d793375 the 120 samples lie
+       within -0.32 to +0.49 dB and the ends within -0.03 to +0.17 dB.
      - rows selftrim_error, selftrim_error_ends, selftrim_error_levels
    * - E3
      - After an MSB step the rail first settles in about 100 ns, then
@@ -355,7 +355,7 @@ following table. Rows named in the last column are ``signoff`` rows of
        tenths of a dB matter. The decision rows take the taps' tone from
        an AC run and do not show it; the whole loop at -30 dBm was not
        run.
-     - ``make selftrim`` (not run for this release)
+     - ``make selftrim`` (run on commit d793375 at -40 dBm only)
    * - E5
      - The taps stay on the pads and outputs in normal use, and the
        off-state leakage is largest hot.
@@ -416,6 +416,27 @@ following table. Rows named in the last column are ``signoff`` rows of
      - Each branch has its own switch, so with en low the pads and sources
        see only the switch junctions (design note 63).
      - rows tap_s21, tap_s11, tap_nf
+   * - E12
+     - At ss, 85 C a dB of gain error moved the latch input by only 17 mV,
+       against 115 mV at tt, and 22 of 150 decisions went against the sign
+       of the latch input: the latch's own offset, which the auto-zero
+       does not store, decided them (design note 64).
+     - serious
+     - A fourth auto-zeroed stage before the latch. At ss, 85 C the latch
+       input now moves 64 mV a dB and no decision of five samples went
+       against its sign (``signoff sim``, commit 3c93b1c).
+     - row selftrim_error
+   * - E13
+     - The input match moves with the MIM corner: the high MIM corner alone
+       moved the balance's landing point by +0.33 dB and the low one by
+       -0.21 dB, so no plate divider could follow it, and ss, 85 C landed
+       0.53 dB above tt.
+     - serious
+     - Three shunt units of each output branch are a pfet gate, and the
+       input tap takes 34 pad and 14 source plates. In AC runs of the
+       whole circuit at the four corners and four ends the landing points
+       lie within -0.15 to +0.02 dB of tt (design note 64).
+     - rows selftrim_error, selftrim_error_ends
 
 2. Operating points
 ===================

@@ -122,22 +122,25 @@ bonds and the package. `doc/design_review.rst` holds the reviews,
 ### Self-trim
 
 A detector pair on a tap that sums the input pads and the stage-1 sources
-and, behind a 48 / 5 plate divider, on the outputs, an auto-zeroed
-comparator and a successive-approximation search in `rtl/orcette_search.sv`
+(34 and 14 plates) and, behind a 48 / 5 plate divider, on the outputs, an
+auto-zeroed four-stage comparator and a successive-approximation search in `rtl/orcette_search.sv`
 set the trim code from a -45 to -30 dBm calibration tone at 2.44 GHz,
 chopping the detector chains between the two taps in each comparison. A
 search takes 221 cycles (4.42 us at 50 MHz); pin mode keeps the static trim
-pins. The figures below come from the sign-off run of the CI run of commit
-c81e638 (extracted core, the other blocks from their schematics);
-datasheet section 11 gives the rest.
+pins. The self-trim figures below come from `signoff sim` runs of the
+decisions and selftrim benches on commit d793375, and the tap, off-current
+and logic rows from the sign-off run of the CI run of commit c81e638
+(extracted core, the other blocks from their schematics); datasheet
+section 11 gives the rest.
 
 | Figure | Limit | tt | Unit |
 |---|---|---|---|
-| S21 error after self-trim, 30 mismatch samples at tt, -40 dBm, project row (missed, pending) | within 0.5 | -0.53 to +0.03 | dB |
-| S21 error at the four supply and temperature ends, project row | within 0.5 | -0.24 to -0.03 | dB |
-| S21 error, 30 samples at ss -40 C, ss 85 C and ff -40 C, project row (ss 85 C missed, pending) | within 0.5 | -0.15 to +0.24, -0.46 to +0.91, -0.32 to -0.02 | dB |
-| S21 error at -45 and -30 dBm, nominal devices at the four corners, project row | within 0.5 | -0.29 to +0.35 | dB |
-| S21 error of the whole loop in ngspice with the logic in Icarus, project row | within 0.5 | +0.02 | dB |
+| S21 error after self-trim, 30 mismatch samples at tt, -40 dBm, project row | within 0.5 | -0.09 to +0.23 | dB |
+| S21 error at the four supply and temperature ends, project row | within 0.5 | -0.03 to +0.17 | dB |
+| S21 error, 30 samples at ss -40 C, ss 85 C and ff -40 C, project row | within 0.5 | -0.18 to +0.14, -0.32 to +0.49, +0.05 to +0.35 | dB |
+| S21 error at -45 and -30 dBm, nominal devices at the four corners, project row | within 0.5 | +0.02 to +0.20 | dB |
+| S21 error of the whole loop in ngspice with the logic in Icarus, project row | within 0.5 | +0.32 | dB |
+| S21 error of the whole loop at ss -40 C, ss 85 C, ff -40 C and the ends of tt, `make selftrim` (ss points missed, pending) | within 0.5 | +0.69, +0.63, +0.20, +0.26 to +0.47 | dB |
 | S21 change from the taps, detector off, four corners, project row | within 0.2 | -0.039 to +0.018 | dB |
 | Sdd11 change from the taps, detector off, four corners, project row | within 0.1 | -0.024 to +0.078 | dB |
 | NF change from the taps, detector off, four corners, project row | within 0.1 | -0.001 | dB |
