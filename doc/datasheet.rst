@@ -779,8 +779,13 @@ Both ss points miss the 0.5 dB window, and every point lands one or two
 codes above the pin search, more than the decisions bench predicts. The
 loop bench runs 16 settle and 4 chop cycles against the logic's 32 and 8,
 to keep its run near 30 minutes, and after an MSB step the rail takes
-about 500 ns to settle (review row E3). The loop may therefore trim a gain
-that is still rising. This is an open item (``selftrim_corners``).
+about 500 ns to settle (review row E3), so the loop trims a gain that is
+still rising. With the logic's 32 settle cycles (``signoff sim`` of the
+selftrim bench with ``--at settle_cycles=32``, same commit, 4 chop cycles)
+the loop at ss, -40 C finds 01110b, +0.39 dB, within the window, and at tt
+01110b, +0.32 dB, as with 16. ``make selftrim`` was not rerun with 32
+settle cycles at the other points; this is an open item
+(``selftrim_corners``).
 
 The search logic synthesises to 2220 um2 of sky130hd cells on an 80 x 80 um
 block. Routed by OpenROAD-flow-scripts with a 5 % derate at 50 MHz, its

@@ -866,6 +866,11 @@ and the landing points spread by 0.13 dB, against under 0.05 dB elsewhere.
 and 4 chop cycles. It lands one or two codes above the pin search at every
 point, +0.69 dB at ss, -40 C and +0.63 dB at ss, 85 C, which the decisions
 bench does not show. The rail takes about 500 ns after an MSB step (review
-row E3), more than the bench's 320 ns of settling, so the loop may trim a
-gain that is still rising. This was not confirmed when the note was
-written; it stands as the open item selftrim_corners.
+row E3), more than the bench's 320 ns of settling, so the loop trims a
+gain that is still rising. With 32 settle cycles, as the logic has
+(``signoff sim`` of the selftrim bench with ``--at settle_cycles=32`` on
+commit d793375, 4 chop cycles), the loop at ss, -40 C finds 01110b,
++0.39 dB, against 01111b, +0.69 dB, with 16; at tt it finds 01110b,
++0.32 dB, either way. ``make selftrim`` was not rerun with 32 settle
+cycles, which take about 43 minutes a point; it stands as the open item
+selftrim_corners.
