@@ -720,13 +720,15 @@ open item (``selftrim_noise``).
 -----------------------
 
 With ``en`` low the detector and comparator draw 0.0036 uA at tt, 27 C,
-0.104 uA at tt, 85 C, 1.98 V and 0.76 uA at ff, 85 C, 1.98 V. Against the same circuit without them, at tt
-and the trimmed code, the taps change S21 by -0.003 dB, the largest Sdd11
-by +0.039 dB and NF by -0.001 dB (``signoff sim`` of the tap bench, commit
-1d4cdb5). With ``en`` high the pair and comparator draw 0.72 mA at tt and
-1.04 mA at ff, -40 C, 1.98 V (one decision started with the detector on,
-schematic, one decision started with the detector on, outside the
-sign-off).
+0.0001 to 0.0084 uA at the other corners, and 0.104 uA at tt, 85 C, 1.98 V
+(decisions bench in the sign-off run of the clean-clone CI run of commit
+5804608; 0.76 uA at ff, 85 C, 1.98 V on commit 1d4cdb5, not rerun). Against
+the same circuit without them, at the trimmed code, the taps change S21 by
+-0.039 to +0.018 dB, Sdd11 by -0.024 to +0.078 dB and NF by -0.001 dB over
+the four corners (tap bench, same CI run). With ``en`` high the pair and
+comparator draw 0.60 mA at tt in one decision deck (decisions bench,
+commit d793375) and 0.45 mA at ss, 85 C; 1.04 mA at ff, -40 C, 1.98 V was
+read on commit 1d4cdb5 with three comparator stages and not rerun.
 
 11.7 Results
 ------------
@@ -750,7 +752,9 @@ Search length                                  221 cycles, 4.42 us         searc
 
 The decision rows come from a ``signoff sim`` of the decisions bench on
 commit d793375, and the whole loop at tt from a ``signoff sim`` of the
-selftrim bench on the same commit. Every row is met. The sample furthest
+selftrim bench on the same commit. The sign-off run of the clean-clone CI
+run of commit 5804608 (SIGNOFF PASS) gave the same figures. Every row is
+met. The sample furthest
 out, at ss, 85 C, lies 0.014 dB inside the window. The 30 samples at ss,
 85 C spread with a standard deviation of 0.20 dB, against 0.09 dB at the
 other corners, since the detected power there is least (section 11.5).
@@ -787,12 +791,12 @@ the loop at ss, -40 C finds 01110b, +0.39 dB, within the window, and at tt
 settle cycles at the other points; this is an open item
 (``selftrim_corners``).
 
-The search logic synthesises to 2220 um2 of sky130hd cells on an 80 x 80 um
+The search logic synthesises to 2227 um2 of sky130hd cells on an 80 x 80 um
 block. Routed by OpenROAD-flow-scripts with a 5 % derate at 50 MHz, its
 worst setup and hold slacks are 3.27 and 0.19 ns at the slow view (ss,
 -40 C, 1.60 V) and 4.61 and 0.096 ns at the fast view (ff, -40 C, 1.95 V),
-with no DRC or antenna violation (``python3 -m orcette.flow`` on the logic
-of commit c81e638). The routed block with the wake phase (``signoff sim``
+with no DRC or antenna violation (search_flow bench in the sign-off run of
+the clean-clone CI run of commit 5804608). The routed block with the wake phase (``signoff sim``
 of the search_flow bench) is shown below.
 
 .. image:: search_layout.png

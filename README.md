@@ -127,11 +127,10 @@ auto-zeroed four-stage comparator and a successive-approximation search in `rtl/
 set the trim code from a -45 to -30 dBm calibration tone at 2.44 GHz,
 chopping the detector chains between the two taps in each comparison. A
 search takes 221 cycles (4.42 us at 50 MHz); pin mode keeps the static trim
-pins. The self-trim figures below come from `signoff sim` runs of the
-decisions and selftrim benches on commit d793375, and the tap, off-current
-and logic rows from the sign-off run of the CI run of commit c81e638
-(extracted core, the other blocks from their schematics); datasheet
-section 11 gives the rest.
+pins. The figures below come from the sign-off run of the clean-clone CI
+run of commit 5804608 (SIGNOFF PASS; extracted core, the other blocks from
+their schematics) and the `make selftrim` row from commit d793375;
+datasheet section 11 gives the rest.
 
 | Figure | Limit | tt | Unit |
 |---|---|---|---|
