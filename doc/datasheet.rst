@@ -787,9 +787,9 @@ about 500 ns to settle (review row E3), so the loop trims a gain that is
 still rising. With the logic's 32 settle cycles (``signoff sim`` of the
 selftrim bench with ``--at settle_cycles=32``, same commit, 4 chop cycles)
 the loop at ss, -40 C finds 01110b, +0.39 dB, within the window, and at tt
-01110b, +0.32 dB, as with 16. ``make selftrim`` was not rerun with 32
-settle cycles at the other points; this is an open item
-(``selftrim_corners``).
+01110b, +0.32 dB, as with 16, and at tt, -40 C, 1.98 V 01110b, +0.39 dB.
+At the other five points the run reached the bench's 45-minute stop; this
+is an open item (``selftrim_corners``).
 
 The search logic synthesises to 2227 um2 of sky130hd cells on an 80 x 80 um
 block. Routed by OpenROAD-flow-scripts with a 5 % derate at 50 MHz, its

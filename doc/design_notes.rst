@@ -871,6 +871,13 @@ gain that is still rising. With 32 settle cycles, as the logic has
 (``signoff sim`` of the selftrim bench with ``--at settle_cycles=32`` on
 commit d793375, 4 chop cycles), the loop at ss, -40 C finds 01110b,
 +0.39 dB, against 01111b, +0.69 dB, with 16; at tt it finds 01110b,
-+0.32 dB, either way. ``make selftrim`` was not rerun with 32 settle
-cycles, which take about 43 minutes a point; it stands as the open item
-selftrim_corners.
++0.32 dB, either way, and at tt, -40 C, 1.98 V 01110b, +0.39 dB. The same
+run at the other five points, six side by side, reached the bench's
+45-minute stop. It stands as the open item selftrim_corners.
+
+The clean-clone CI run on record for commit 842828a failed in its spec
+group after 3264 s. A clean-clone run of the same commit here passed with
+the whole loop at 27.5 minutes against the bench's 30-minute stop, so the
+recorded failure was most likely that stop (its log shows only the tail).
+The bench now stops at 45 minutes; a 40 ps step was tried again to shorten
+the loop and found 10000b, +0.90 dB, at tt, so the step stays at 20 ps.
